@@ -1,0 +1,172 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CLOCK = 10e-9
+LEVEL_HIGH = 0.990
+LEVEL_LOW = 0.965
+TARGET = 1.000                  # mV per clock
+TOLERANCE = 1e-3
+MAX_RUNS = 6
+ROOT = Path(__file__).resolve().parent.parent
+
+# Written only where the work folder has no start-up file of its own. The kit's
+# models need ngbehavior=hsa.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+DECK = """Ramp slope trim at IREF = {iref_ua:.6f} uA
+
+.include {header}
+.include {netlist}
+.include {root}/spice/vstart.spice
+.include {root}/spice/iref.spice
+.include {root}/spice/ramp_bus.spice
+.include {root}/spice/ramp_load.spice
+.option reltol=1e-5
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {{vdd}}
+xvstart vstart1 vstart2 vstart3 vstart4 0 vstart_ref
+xiref vdd iref 0 iref_src current={iref:.9e}
+
+* GENERATOR, BUS AND COLUMN LOADS
+xgen vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1 rst2 rst3 rst4 run1 run2 run3 run4 gen1 gen2 gen3 gen4 ramp_generator
+xbus gen1 gen2 gen3 gen4 far1 far2 far3 far4 0 ramp_bus
+xload far1 far2 far3 far4 0 ramp_load
+
+* CONTROLS
+* Ramp 1 is released at 100 ns. The others stay in reset.
+vrst1 rst1_in 0 pwl(0 {{vdd}} 99.95n {{vdd}} 100.05n 0)
+vrun1 run1_in 0 pwl(0 0 99.95n 0 100.05n {{vdd}})
+vrst rst_in 0 {{vdd}}
+vrun run_in 0 0
+rrst1 rst1_in rst1_src 100
+rrun1 run1_in run1_src 100
+rrst rst_in rst_src 100
+rrun run_in run_src 100
+xbuf_rst1 rst1_src 0 0 vdd vdd rst1 sky130_fd_sc_hd__buf_4
+xbuf_run1 run1_src 0 0 vdd vdd run1 sky130_fd_sc_hd__buf_4
+xbuf_rst2 rst_src 0 0 vdd vdd rst2 sky130_fd_sc_hd__buf_4
+xbuf_rst3 rst_src 0 0 vdd vdd rst3 sky130_fd_sc_hd__buf_4
+xbuf_rst4 rst_src 0 0 vdd vdd rst4 sky130_fd_sc_hd__buf_4
+xbuf_run2 run_src 0 0 vdd vdd run2 sky130_fd_sc_hd__buf_4
+xbuf_run3 run_src 0 0 vdd vdd run3 sky130_fd_sc_hd__buf_4
+xbuf_run4 run_src 0 0 vdd vdd run4 sky130_fd_sc_hd__buf_4
+
+.control
+save far1
+tran 0.5n 700n
+meas tran cross_high when v(far1)={high} fall=1
+meas tran cross_low when v(far1)={low} fall=1
+.endc
+.end
+"""
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def parse_measures(log, names):
+    values = {}
+    for name in names:
+        match = re.search(r"^\s*%s\s*=\s*(\S+)" % re.escape(name), log, re.MULTILINE)
+        if match is None:
+            raise TrimError("measure %s missing from the log" % name)
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise TrimError("measure %s is not a number: %r" % (name, match.group(1)))
+    return values
+
+
+def slope_mv_per_clock(cross_high, cross_low, high=LEVEL_HIGH, low=LEVEL_LOW, clock=CLOCK):
+    if not cross_low > cross_high:
+        raise TrimError("ramp crossed %g V at %g s, not after %g V at %g s" % (low, cross_low, high, cross_high))
+    return 1000 * (high - low) / ((cross_low - cross_high) / clock)
+
+
+def secant_search(slope_of, guess, target=TARGET, tolerance=TOLERANCE, max_runs=MAX_RUNS):
+    # The first step assumes slope proportional to IREF, which it nearly is.
+    currents = [guess]
+    slopes = [slope_of(guess)]
+    while abs(slopes[-1] / target - 1) > tolerance:
+        if len(currents) == max_runs:
+            raise TrimError("no slope within %g of %g after %d runs: %s"
+                            % (tolerance, target, max_runs, list(zip(currents, slopes))))
+        if len(currents) == 1:
+            current = currents[-1] * target / slopes[-1]
+        else:
+            gain = (slopes[-1] - slopes[-2]) / (currents[-1] - currents[-2])
+            if not gain > 0:
+                raise TrimError("slope does not rise with IREF: %s" % list(zip(currents, slopes)))
+            current = currents[-1] + (target - slopes[-1]) / gain
+        if not current > 0:
+            raise TrimError("search left the positive currents: %g" % current)
+        currents.append(current)
+        slopes.append(slope_of(current))
+    return currents[-1]
+
+
+def run_ngspice(deck, workdir, name):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    spiceinit = workdir / ".spiceinit"
+    if not spiceinit.exists():
+        spiceinit.write_text(SPICEINIT)
+    path = workdir / (name + ".sp")
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / (name + ".log")).write_text(log)
+    if result.returncode != 0:
+        raise TrimError("ngspice exited with %d on %s" % (result.returncode, path))
+    if re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
+        raise TrimError("ngspice reported an error in %s" % path)
+    return log
+
+
+def trim_iref(header, netlist, workdir, iref_guess=2.85e-6):
+    runs = []
+
+    def slope_of(current):
+        deck = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), root=ROOT,
+                           iref=current, iref_ua=current * 1e6, high=LEVEL_HIGH, low=LEVEL_LOW)
+        log = run_ngspice(deck, workdir, "trim%d" % (len(runs) + 1))
+        values = parse_measures(log, ["cross_high", "cross_low"])
+        slope = slope_mv_per_clock(values["cross_high"], values["cross_low"])
+        runs.append((current, slope))
+        return slope
+
+    return secant_search(slope_of, iref_guess)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim IREF for a 1 mV per clock ramp slope.")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/trim"))
+    parser.add_argument("--guess", type=float, default=2.85e-6, help="first IREF in A")
+    args = parser.parse_args(argv)
+    if not args.header or not args.netlist:
+        parser.error("header and netlist are needed (or SIGNOFF_HEADER and SIGNOFF_NETLIST)")
+
+    try:
+        current = trim_iref(args.header, args.netlist, args.workdir, args.guess)
+    except TrimError as error:
+        print("trim failed: %s" % error, file=sys.stderr)
+        return 1
+    print("iref_ua = %.6f" % (current * 1e6))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+Auto-zero loop gain of the comparator
+
+.include $ROOT/spice/bias.spice
+
+* SUPPLIES AND BIASES
+vdd vdd 0 {vdd}
+xbias vdd 0 vbn vbp bias_gen
+xvbn_load 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=14 mult=319 m=319      $ sink and tail gates of the other 319 columns
+xvbp_load vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1.35 mult=319 m=319  $ CS load gates of the other 319 columns
+
+* COLUMN INPUT
+vfd fd 0 {vdd - 0.35}
+vrs rs_in 0 {vdd}
+xbuf_rs rs_in 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
+xfollower vdd 0 fd rs vbn col pixel_follower
+ccol col 0 1.5p                  $ wire estimate, column line
+
+* RAMP AT VSTART
+vramp ramp_src 0 1.0
+rramp ramp_src rin 100
+xcramp rin 0 sky130_fd_pr__cap_mim_m3_1 W=120 L=120 MF=1 m=1
+
+* COMPARATOR IN AUTO-ZERO
+vaz az_in 0 {vdd}
+xbuf_az az_in 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
+veq eq_in 0 0
+xbuf_eq eq_in 0 0 vdd vdd eq sky130_fd_sc_hd__buf_2
+xdut vdd 0 col rin az vbp vbn cmp eq comparator
+xload cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2
+
+* INJECTION
+* Each loop runs through a gate node and a drain node that the closed switch joins. Two AC
+* runs inject a unit current into each node in turn and give the 2x2 impedance matrix. Its
+* inverse splits into a reciprocal part and the gate-to-drain transconductance that makes it
+* unsymmetric; the return ratio of that transconductance is the loop gain,
+* T = (y21 - y12) * z0_21, with z0 the impedance matrix of the reciprocal part.
+igc 0 xdut.gc dc 0 ac 0
+ix2 0 xdut.x2 dc 0 ac 0
+ig2 0 xdut.g2 dc 0 ac 0
+iout2 0 xdut.out2 dc 0 ac 0
+
+.control
+save xdut.gc xdut.x2 xdut.g2 xdut.out2
+
+* PREAMP LOOP
+alter @igc[acmag] = 1
+ac dec 50 10k 10g
+alter @igc[acmag] = 0
+alter @ix2[acmag] = 1
+ac dec 50 10k 10g
+alter @ix2[acmag] = 0
+let z11 = ac1.v(xdut.gc)
+let z21 = ac1.v(xdut.x2)
+let z12 = v(xdut.gc)
+let z22 = v(xdut.x2)
+let det = z11 * z22 - z12 * z21
+let y11 = z22 / det
+let y12 = -z12 / det
+let y21 = -z21 / det
+let y22 = z11 / det
+let loop_gain = (y21 - y12) * (-y12 / (y11 * y22 - y12 * y12))
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac preamp_loop_gain find loop_mag at=10k
+meas ac preamp_unity_hz when loop_mag=1 fall=1
+meas ac preamp_phase_deg find loop_phase at=preamp_unity_hz
+let margin = 180 + preamp_phase_deg
+set preamp_margin = "$&margin"
+
+* CS STAGE LOOP
+alter @ig2[acmag] = 1
+ac dec 50 10k 10g
+alter @ig2[acmag] = 0
+alter @iout2[acmag] = 1
+ac dec 50 10k 10g
+let z11 = ac3.v(xdut.g2)
+let z21 = ac3.v(xdut.out2)
+let z12 = v(xdut.g2)
+let z22 = v(xdut.out2)
+let det = z11 * z22 - z12 * z21
+let y11 = z22 / det
+let y12 = -z12 / det
+let y21 = -z21 / det
+let y22 = z11 / det
+let loop_gain = (y21 - y12) * (-y12 / (y11 * y22 - y12 * y12))
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac cs_loop_gain find loop_mag at=10k
+meas ac cs_unity_hz when loop_mag=1 fall=1
+meas ac cs_phase_deg find loop_phase at=cs_unity_hz
+let margin = 180 + cs_phase_deg
+
+* RESULTS
+let worst = ac2.margin
+if margin < worst
+  let worst = margin
+end
+echo "preamp_phase_margin_deg = $preamp_margin"
+echo "cs_phase_margin_deg = $&margin"
+echo "phase_margin_deg = $&worst"
+.endc
+.end
