@@ -10,13 +10,13 @@ from adc import predict
 from adc.trim import ROOT, TrimError, run_ngspice, trim_iref
 
 CLOCK = 10e-9
-FIRST_EDGE = 20e-9            # first clock edge after reset, cycle 0 of the line
+FIRST_EDGE = 1.02e-6          # first clock edge after reset, cycle 0 of the line
 LINE = 484
 RESET_CONVERSION = 50
 SIGNAL = 228
 TARGETS = [12, 22, 26, 36, 46, 50, 72, 94, 98, 168]    # crossings in clocks from the ramp's release
-C0_GUESS = 5.5                # pedestal plus comparator delay, clocks
-FD_PROBE = 100e-15            # transfer charge of the follower-gain run
+C0_GUESS = 7.0                # pedestal, release step and comparator delay, clocks
+FD_PROBE = 1e-15              # transfer charge of the follower-gain run, about 140 mV at FD
 END = FIRST_EDGE + (LINE + 1) * CLOCK
 
 
@@ -31,6 +31,16 @@ def releases(ramp):
 
 
 RESET_RELEASES = [RESET_CONVERSION + 32 * k for k in range(predict.RESET_SAMPLES)]
+
+
+# TRIM LOAD
+# The channel's own ramp load: the lumped bank on ramp 4 with its other dummies connected, and a kit
+# MIM a ramp for the ten test columns.
+CHANNEL_LOAD = "\n".join(
+    ["vbank_on bank_on 0 {vdd}", "vbank_off bank_off 0 0",
+     "xbank vdd 0 far1 far2 far3 far4 bank_off bank_off bank_off bank_on bank_on bank_on bank_on bank_off"
+     " column_bank"]
+    + ["xcolumns%d far%d 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1" % (k, k) for k in range(1, 5)])
 
 
 # FOLLOWER GAIN
@@ -95,13 +105,15 @@ def channel_deck(header, netlist, workdir, iref, charges, ms_en, ports):
 
     lines += ["", "* SUPPLIES",
               "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vboost vboost 0 {vdd + 0.8}",
-              "xbias vdda 0 vbn vbp bias_gen"]
+              "xbias vdda 0 vbn vbp bias_bank"]
 
     lines += ["", "* CLOCK, RESET AND MODE",
-              "vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)",
+              "vclk clk_source 0 pulse(0 {vdd} %.6e 100p 100p 4.9n 10n)" % (FIRST_EDGE - 6 * CLOCK),
               "rclk clk_source clk_pin 50",
               "cclk clk_pin 0 20f",
-              "vrst_n rst_n_pin 0 pwl(0 0 15n 0 15.1n {vdd})",
+              "* The reset falls at 1 ns and holds for 1 us with the clock stopped, so the shared biases settle",
+              "* cheaply in the logic's reset state before the line.",
+              "vrst_n rst_n_pin 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 1.015u 0 1.0151u {vdd})",
               "vms_en ms_en_pin 0 %s" % ("{vdd}" if ms_en else "0"),
               "ainputs [clk_pin rst_n_pin ms_en_pin] [clk rst_n ms_en] to_logic",
               ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
@@ -145,7 +157,7 @@ def channel_deck(header, netlist, workdir, iref, charges, ms_en, ports):
     lines += ["", ".control", "save " + " ".join(
         ["v(ramp%d)" % k for k in range(1, 5)] + ["v(cmp%d)" % i for i in range(len(charges))]
         + ["v(xcolumn%d.col)" % i for i in range(len(charges))]),
-        "tran 1n %.4en 0 2n" % (END * 1e9)]
+        "tran 1n %.6e 0 2n" % END, "write channel.raw", "rusage all"]
     lines += measure_lines(len(charges))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -179,26 +191,33 @@ def measure_lines(columns):
     half = "{vdd/2}"
     out = []
     for i in range(columns):
-        out.append("meas tran c0_time%d when v(cmp%d)=%s rise=1 from=%.4en" % (i, i, half, edge(RESET_CONVERSION) * 1e9))
-        out.append("meas tran cross_time%d when v(cmp%d)=%s rise=1 from=%.4en" % (i, i, half, edge(SIGNAL) * 1e9))
-        out.append("meas tran col_reset%d find v(xcolumn%d.col) at=%.4en" % (i, i, edge(RESET_CONVERSION + 10) * 1e9))
-        out.append("meas tran col_signal%d find v(xcolumn%d.col) at=%.4en" % (i, i, edge(SIGNAL) * 1e9))
-    for name, ramp, cycle, duration in fall_list():
-        out.append("meas tran start_%s find v(ramp%d) at=%.4en" % (name, ramp, edge(cycle) * 1e9))
-        out.append("meas tran early_%s find v(ramp%d) at=%.4en" % (name, ramp, edge(cycle + 2) * 1e9))
-        out.append("meas tran late_%s find v(ramp%d) at=%.4en" % (name, ramp, edge(cycle + duration - 5) * 1e9))
+        out.append("meas tran c0_time%d when v(cmp%d)=%s rise=1 from=%.6e" % (i, i, half, edge(RESET_CONVERSION)))
+        out.append("meas tran cross_time%d when v(cmp%d)=%s rise=1 from=%.6e" % (i, i, half, edge(SIGNAL)))
+        out.append("meas tran col_reset%d find v(xcolumn%d.col) at=%.6e" % (i, i, edge(RESET_CONVERSION + 10)))
+        out.append("meas tran col_signal%d find v(xcolumn%d.col) at=%.6e" % (i, i, edge(SIGNAL)))
+    for name, ramp, cycle, last in fall_list():
+        out.append("meas tran start_%s find v(ramp%d) at=%.6e" % (name, ramp, edge(cycle)))
+        out.append("meas tran early_%s find v(ramp%d) at=%.6e" % (name, ramp, edge(cycle + 2)))
+        out.append("meas tran late_%s find v(ramp%d) at=%.6e" % (name, ramp, edge(cycle + last)))
     return [line.replace("{vdd/2}", "%.4f" % (vdd_value() / 2)) for line in out]
 
 
 def fall_list():
-    """Every fall that a sample can use: name, ramp, release cycle, duration."""
+    """Every fall that a sample can use: name, ramp, release cycle, clock of its last measured point.
+
+    The first signal fall of ramps 4, 3 and 2 is measured only up to the selection instant, because
+    the columns that leave the ramp there take their load with them.
+    """
     falls = []
     for n, cycle in enumerate(RESET_RELEASES):
         for ramp in (1, 4):
-            falls.append(("r%d_%d" % (ramp, n), ramp, cycle, 32))
+            falls.append(("r%d_%d" % (ramp, n), ramp, cycle, 32 - 5))
     for ramp in (1, 2, 3, 4):
         for n, cycle in enumerate(releases(ramp)):
-            falls.append(("s%d_%d" % (ramp, n), ramp, cycle, predict.DURATION[ramp]))
+            last = predict.DURATION[ramp] - 5
+            if n == 0 and ramp in predict.LEAVE_AT:
+                last = predict.LEAVE_AT[ramp] + 1
+            falls.append(("s%d_%d" % (ramp, n), ramp, cycle, last))
     return falls
 
 
@@ -223,9 +242,9 @@ def logic_words(log, columns):
 def fall_table(values):
     """(start, slope) of every fall, slope in volts per clock."""
     table = {}
-    for name, ramp, cycle, duration in fall_list():
+    for name, ramp, cycle, last in fall_list():
         start = values["start_" + name]
-        slope = (values["early_" + name] - values["late_" + name]) / (duration - 7)
+        slope = (values["early_" + name] - values["late_" + name]) / (last - 2)
         table[name] = (start, slope)
     return table
 
@@ -279,7 +298,7 @@ def main():
     shutil.copy(model, workdir / "channel_cosim.so")
 
     try:
-        iref = trim_iref(header, netlist, workdir)
+        iref = trim_iref(header, netlist, workdir, load=CHANNEL_LOAD)
         gain = follower_gain(header, netlist, workdir)
         charges = [max(target - C0_GUESS, 0.0) * 1e-3 / gain for target in TARGETS]
         ports = output_ports(outputs.read_text())
@@ -300,11 +319,15 @@ def main():
     print("iref_ua = %.4f" % (iref * 1e6))
     wrong = 0
     for i, (target, row) in enumerate(zip(TARGETS, rows)):
-        if row["ramp"] != target_ramp(target) or row["overflow"]:
+        # The ideal channel's ramp is the reference. The target only places the column near a
+        # boundary, because c0 of each corner is known only after the run.
+        if row["ramp"] != row["predicted_ramp"] or row["overflow"]:
             wrong += 1
+        print("target_ramp_%d = %d" % (i, target_ramp(target)))
         print("c0_%d = %.3f" % (i, row["c0"]))
         print("crossing_%d = %.3f" % (i, row["crossing"]))
         print("ramp_%d = %d" % (i, row["ramp"]))
+        print("predicted_ramp_%d = %d" % (i, row["predicted_ramp"]))
         print("code_%d = %d" % (i, row["code"]))
         print("predicted_%d = %d" % (i, row["predicted"]))
     print("wrong_ramps = %d" % wrong)

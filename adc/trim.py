@@ -30,6 +30,7 @@ DECK = """Ramp slope trim at IREF = {iref_ua:.6f} uA
 .include {root}/spice/iref.spice
 .include {root}/spice/ramp_bus.spice
 .include {root}/spice/ramp_load.spice
+.include {root}/spice/column_bank.spice
 .option reltol=1e-5
 
 * SUPPLIES AND REFERENCES
@@ -40,7 +41,7 @@ xiref vdd iref 0 iref_src current={iref:.9e}
 * GENERATOR, BUS AND COLUMN LOADS
 xgen vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1 rst2 rst3 rst4 run1 run2 run3 run4 gen1 gen2 gen3 gen4 ramp_generator
 xbus gen1 gen2 gen3 gen4 far1 far2 far3 far4 0 ramp_bus
-xload far1 far2 far3 far4 0 ramp_load
+{load}
 
 * CONTROLS
 * Ramp 1 is released at 100 ns. The others stay in reset.
@@ -134,11 +135,14 @@ def run_ngspice(deck, workdir, name):
     return log
 
 
-def trim_iref(header, netlist, workdir, iref_guess=2.85e-6):
+LUMPED_LOAD = "xload far1 far2 far3 far4 0 ramp_load"
+
+
+def trim_iref(header, netlist, workdir, iref_guess=2.85e-6, load=LUMPED_LOAD):
     runs = []
 
     def slope_of(current):
-        deck = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), root=ROOT,
+        deck = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), root=ROOT, load=load,
                            iref=current, iref_ua=current * 1e6, high=LEVEL_HIGH, low=LEVEL_LOW)
         log = run_ngspice(deck, workdir, "trim%d" % (len(runs) + 1))
         values = parse_measures(log, ["cross_high", "cross_low"])

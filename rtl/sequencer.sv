@@ -11,6 +11,7 @@ module sequencer (
   output logic       tx,
   output logic       rs,
   output logic       line_start, // clears the columns
+  output logic       preset,     // every path and dummy on, to set the dummy gates while the ramps are held
   output logic       sig_phase,
   output logic       decide,     // selection instants at phase counts 24, 48 and 96
   output logic       line_end
@@ -73,6 +74,7 @@ module sequencer (
       tx         <= 1'b0;
       rs         <= 1'b1;
       line_start <= 1'b0;
+      preset     <= 1'b0;
       sig_phase  <= 1'b0;
       decide     <= 1'b0;
       line_end   <= 1'b0;
@@ -88,6 +90,7 @@ module sequencer (
       tx         <= int'(next) >= 188 && int'(next) < 208;
       rs         <= 1'b1;
       line_start <= next == '0;
+      preset     <= int'(next) >= 2 && int'(next) < 24;
       sig_phase  <= int'(next) >= SIGNAL;
       decide     <= int'(next) == SIGNAL + 25 || int'(next) == SIGNAL + 49 || int'(next) == SIGNAL + 97;
       line_end   <= next == LAST;

@@ -9,7 +9,7 @@ module logic_tb;
   logic ms_en;
 
   logic [3:0] ramp_rst, ramp_run, window, equalise;
-  logic az, pixrst, tx, rs, line_start, sig_phase, decide, line_end;
+  logic az, pixrst, tx, rs, line_start, preset, sig_phase, decide, line_end;
 
   always #5 clk = ~clk;
 
@@ -30,7 +30,7 @@ module logic_tb;
 
   for (genvar i = 0; i < COLUMNS; i++) begin : g_col
     column_logic u_col (
-      .clk, .rst_n, .cmp(cmp[i]), .ms_en, .ramp_rst, .window, .equalise, .line_start, .sig_phase, .decide,
+      .clk, .rst_n, .cmp(cmp[i]), .ms_en, .ramp_rst, .window, .equalise, .line_start, .preset, .sig_phase, .decide,
       .sel(sel[i]), .dum(dum[i]), .code(code[i]), .ramp_id(ramp_id[i]), .ovf(ovf[i]), .eq(eq[i])
     );
   end
@@ -50,19 +50,24 @@ module logic_tb;
   logic transferred;
   always @(posedge tx) transferred = 1'b1;
 
-  // A sticky comparator stays tripped through each ramp reset and for some clocks after the release.
+  // A sticky comparator that enters a ramp reset tripped stays tripped through it and for some clocks
+  // after the release.
   for (genvar i = 0; i < COLUMNS; i++) begin : g_cmp
-    int  hold;
-    real level;
-    int  k;
+    int   after;
+    logic stuck = 1'b0;
+    real  level;
+    int   k;
     always @(posedge clk) begin
       k = 0;
       for (int j = 0; j < 4; j++) if (sel[i][j]) k = j;
       level = transferred ? c0[i] + signal[i] : c0[i];
-      if (ramp_rst[k]) hold = cmp[i] ? sticky[i] + 1 : hold;
-      else if (hold > 0) hold--;
+      after = ramp_rst[k] ? 0 : after + 1;
+      if (stuck && !ramp_rst[k] && after > sticky[i]) stuck = 1'b0;
     end
-    always #0.5 cmp[i] = hold > 0 ? 1'b1 : drop[k] > level;
+    always #0.5 begin
+      if (ramp_rst[k] && cmp[i] && sticky[i] > 0) stuck = 1'b1;
+      cmp[i] = stuck || drop[k] > level;
+    end
   end
 
   // IDEAL CHANNEL
@@ -161,10 +166,10 @@ module logic_tb;
     end
 
   // DUMMIES
-  // Every ramp carries each column's path or its dummy, except a ramp that the column has left in this sample.
+  // No ramp carries both a column's path and its dummy, except while the preset sets the dummy gates.
   always @(posedge clk)
     for (int i = 0; i < COLUMNS; i++)
-      if ((sel[i] & dum[i]) != 0) begin
+      if ((sel[i] & dum[i]) != 0 && !(sel[i] == 4'b1111 && dum[i] == 4'b1111 && ramp_rst == 4'b1111)) begin
         failures++;
         $display("FAIL column %0d: path and dummy both on, sel %b dum %b", i, sel[i], dum[i]);
       end

@@ -57,3 +57,22 @@ def test_measures_take_the_last_value_and_refuse_gaps():
 
 def test_target_ramps_at_the_boundaries():
     assert [bench.target_ramp(t) for t in (22, 26, 46, 50, 94, 98)] == [4, 3, 3, 2, 2, 1]
+
+
+def test_first_falls_end_before_the_columns_leave():
+    falls = {name: (ramp, cycle, last) for name, ramp, cycle, last in bench.fall_list()}
+    assert falls["s4_0"] == (4, 228, 25)
+    assert falls["s4_1"] == (4, 260, 27)
+    assert falls["s1_0"] == (1, 228, 251)
+    assert falls["r4_3"] == (4, 146, 27)
+
+
+def test_slope_is_volts_per_clock_and_positive_for_a_fall():
+    values = {}
+    for name, ramp, cycle, last in bench.fall_list():
+        values["start_" + name] = 1.0
+        values["early_" + name] = 1.0 - 2e-3
+        values["late_" + name] = 1.0 - last * 1e-3
+    table = bench.fall_table(values)
+    assert table["s4_0"][1] == pytest.approx(1e-3)
+    assert table["s1_0"][1] == pytest.approx(1e-3)

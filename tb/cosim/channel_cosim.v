@@ -17,11 +17,11 @@ module channel_cosim (
   wire [9:0] cmp = in[9:0];
 
   wire [3:0] ramp_rst, ramp_run, window, equalise;
-  wire az, pixrst, tx, rs, line_start, sig_phase, decide, line_end;
+  wire az, pixrst, tx, rs, line_start, preset, sig_phase, decide, line_end;
 
   sequencer u_sequencer (
     .clk(clk), .rst_n(rst_n), .ramp_rst(ramp_rst), .ramp_run(ramp_run), .window(window), .equalise(equalise),
-    .az(az), .pixrst(pixrst), .tx(tx), .rs(rs), .line_start(line_start), .sig_phase(sig_phase),
+    .az(az), .pixrst(pixrst), .tx(tx), .rs(rs), .line_start(line_start), .preset(preset), .sig_phase(sig_phase),
     .decide(decide), .line_end(line_end)
   );
 
@@ -38,7 +38,7 @@ module channel_cosim (
       wire eq;
       column_logic u_column (
         .clk(clk), .rst_n(rst_n), .cmp(cmp[9 - i]), .ms_en(ms_en), .ramp_rst(ramp_rst), .window(window), .equalise(equalise),
-        .line_start(line_start), .sig_phase(sig_phase), .decide(decide), .sel(sel), .dum(dum),
+        .line_start(line_start), .preset(preset), .sig_phase(sig_phase), .decide(decide), .sel(sel), .dum(dum),
         .code(code[i]), .ramp_id(ramp_id[i]), .ovf(ovf[i]), .eq(eq)
       );
       assign column_out[i] = {sel, dum, eq};
@@ -65,7 +65,7 @@ module channel_cosim (
 
   column_logic u_bright (
     .clk(clk), .rst_n(rst_n), .cmp(bright_cmp), .ms_en(ms_en), .ramp_rst(ramp_rst), .window(window), .equalise(equalise),
-    .line_start(line_start), .sig_phase(sig_phase), .decide(decide), .sel(bank_sel), .dum(bank_dum),
+    .line_start(line_start), .preset(preset), .sig_phase(sig_phase), .decide(decide), .sel(bank_sel), .dum(bank_dum),
     .code(bank_code), .ramp_id(bank_ramp), .ovf(bank_ovf), .eq()
   );
 

@@ -20,6 +20,24 @@ Failures met while designing, each with its cause and fix. Figures come from the
 - In the noise bench, junction leakage moved the open-AZ gate 379 mV off its stored level, and a 100 Mohm hold made a 92 kHz high-pass through the Miller effect. The bench now holds each gate at its drain through a noiseless 1 TH inductor.
 - The closed-form CDS integral lost its digits at low frequency (6% error). The weighting now integrates by Gauss-Legendre on short segments.
 
+## Follower, selector and column
+
+- A sink of W=8 L=8 copied from the W=2 L=8 reference gave 4.6 uA, because the narrow reference shifts its threshold. The sink is W=7 now (4.0 uA).
+- Standard-Vt selector switches of W=0.42 reached 1.6 Mohm at 0.85 V at slow, where both halves are nearly off. The switches are lvt devices of W=1 now.
+- Resetting a dummy gate while the dummy was disconnected did nothing, because the MIM keeps its charge and the gate returns on reconnection. The dummy gate is reset while the dummy is connected and the ramps are held at VSTART (SELk and DUMk both high, in the preset at the start of each line).
+- Off copies of the path switches tied to VSS and VDD leaked about 5 nA per dummy from the ramp. Each copy is tied to another ramp, as the real off switches are.
+- With source and drain on VSS, the dummy device was 12% above the path once the comparator took an lvt input. Source and drain are on VDD now, with the gate near 0.59 V.
+- The dummy matches the selected path to -0.2% on average over the ramp span at tt, but to -11% at slow and -12% to +8% point by point, because the path's capacitance follows the preamp's state. The 0.6% budget is not met and stays listed.
+- The kit's pfet W=0.42 L=20 stops with a model error (negative Pclm) at ss and -20 C. The dummy-gate reference uses W=1 L=20.
+
+## Channel
+
+- In the first channel run VBN fell by 40 mV during the line. The single 1 uA reference diode could not hold the gates of ten columns after the logic left its power-up state, with a time constant near 1 us. The channel bench now uses a bias bank of ten reference diodes at the column's current density with kit MIM decoupling, and it holds the logic in reset for 1 us with the clock stopped so that the biases settle before the line.
+- Every ramp stepped up by 2 to 3 mV when the 310 lumped columns arrived on it at a selection instant, after a 20 mV spike that settled in about 2 ns. The uncrossed test columns then crossed 2 to 5.5 clocks late, and the code error was 5.5 LSB at tt.
+  - First we suspected the dummy-gate reset, which is decoded from SELk and DUMk both high and could conduct while one rises and the other falls. Moving SEL half a clock after DUM did not remove the step. It also moved the end of the line preset to a falling edge half a clock before the pedestal, where the switching of 320 selectors stepped ramp 4 by 24 mV that RST could not absorb in time, so c0 rose from 7.2 to 11.1 clocks. Both changes were reverted, and the preset now ends 7 clocks before the pedestal.
+  - A bench of the lumped bank alone, with current-source ramps of 22 pF, showed the cause. A transmission gate that turns off returns most of its channel charge to the ramp, and the pfet (W=1 L=0.35) holds about 2.3 times the channel charge of the nfet (W=1 L=0.15), so every dummy leaving a ramp adds holes to it (+1.8 mV for 310 columns). The swap step was +2.1 mV at 0.99 V.
+  - The nfet of every selector switch is now W=2.4, which balances the two channel charges near 0.95 V. The same bench gives +0.35, -0.04 and -0.52 mV at 0.99, 0.95 and 0.90 V, the ramp levels of the three selection instants.
+
 ## Logic and co-simulation
 
 - Two d_cosim instances in one ngspice run crash with a segmentation fault, whether they load one library, two copies of it or two different designs. The channel logic is therefore one wrapper, with the sequencer, the ten test columns and the bright column of the bank inside.
