@@ -30,7 +30,23 @@ The comparator has one port more than the first plan: EQ equalises the preamp in
 
 ## Results
 
-RESULTS_TABLE
+Figures of `signoff run signoff/channel.toml` on 2026-12-22 (schematic, three corners, 30 fixed seeds where a row has samples). The channel row names each corner.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Columns on the wrong ramp, ten columns converting at once | 0 | 0 / 0 / 1 | tt / slow / fast | met at tt, missed at fast |
+| Averaged-code error against the ideal channel | 1 LSB | 2 / 2 / 2 LSB | tt / slow / fast | missed |
+| Slope mismatch, worst pair | 0.3% sigma | 0.208% | tt, 30 seeds | met |
+| Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0085 mV | tt, 30 seeds | met, stretch met |
+| Single-sample input-referred noise (.noise estimate) | 800 uV | 377 uV | slow, 85 C | met |
+| Column analog power | 30 uW | 18.7 uW | tt | met |
+| Auto-zero loop phase margin | 60 deg | 69.7 deg | slow (94.5 at tt) | met |
+| Recovery after a tripped sample, offset at -2 and +2 mV | 0.1 LSB | 0.093 LSB | slow, -2 mV | met |
+| CMP low after each ramp release | 20 ns | 0 ns | every corner | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | met |
+| Dark noise ratio, model agreement, boundary steps, flow | | not built yet | | pending |
+
+The channel's dark crossing c0 is 6.2, 6.8 and 5.1 clocks at tt, slow and fast, inside the 3 to 10 clock window. The open items and their reasons are listed in `signoff/pending`, which CI prints.
 
 Every figure comes from the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Nothing is drawn or extracted yet. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -49,7 +65,20 @@ The tools come with the machine image: ngspice 45 with d_cosim, xschem, Verilato
 
 ## Benches
 
-BENCH_TABLE
+Each bench prints its figures as `name = number`. CPU times are for one corner and one sample on this machine (ngspice on one thread), measured with `signoff sim ... --samples 0`.
+
+| Bench | Kind | What it measures | CPU time |
+|---|---|---|---|
+| channel | command (`adc/channel_bench.py`) | trims IREF on the channel's ramp load, then ten columns, the generator, the lumped bank and the logic (d_cosim) convert one line in MS mode: each column's c0, crossing, ramp and code, `wrong_ramps`, `code_error_lsb` | about 20 min |
+| ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 24 s |
+| column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply current | 23 s |
+| noise | deck and `adc/noise.py` | `.noise` of follower and comparator at the trip point, CDS-weighted and referred to FD | 2 s |
+| az_loop | deck | phase margin of the auto-zero loop, from the return ratio of the gate-to-drain transconductance | 1.5 s |
+| recovery | deck | a sample after a tripped one against one after a settled one, with the residual offset at -2 and +2 mV | 10 s |
+| logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with a comparator held high across each reset gap | 2 s |
+| logic_reset | Icarus | outputs still unknown after reset | 1.5 s |
+
+A whole `signoff run` (three corners, 30 seeds for the mismatch rows) takes about 25 minutes on 8 cores, most of it the channel bench.
 
 ## Documents
 
