@@ -29,10 +29,6 @@ module column_logic (
   // EQUALISER
   assign eq = equalise[ramp_id];
 
-  // PATH SWITCHES
-  logic [3:0] path;
-  assign sel = path;
-
   // SAMPLE STATE
   logic       in_sample;
   logic       armed;
@@ -76,12 +72,12 @@ module column_logic (
       code          <= '0;
       ramp_id       <= 2'd3;
       ovf           <= 1'b0;
-      path          <= 4'b1000;
+      sel           <= 4'b1000;
       dum           <= 4'b0111;
     end else if (preset) begin
-      path <= 4'b1111;
-      dum  <= 4'b1111;
-    end else if (line_start || path == 4'b1111) begin
+      sel <= 4'b1111;
+      dum <= 4'b1111;
+    end else if (line_start || sel == 4'b1111) begin
       in_sample     <= 1'b0;
       armed         <= 1'b0;
       stopped       <= 1'b0;
@@ -92,7 +88,7 @@ module column_logic (
       code          <= '0;
       ramp_id       <= ms_en ? 2'd3 : 2'd0;
       ovf           <= 1'b0;
-      path          <= ms_en ? 4'b1000 : 4'b0001;
+      sel           <= ms_en ? 4'b1000 : 4'b0001;
       dum           <= ms_en ? 4'b0111 : 4'b1110;
     end else begin
 
@@ -128,14 +124,14 @@ module column_logic (
       // An uncrossed column moves up one ramp; the new path connects and its dummy leaves together.
       if (decide && ms_en && first && in_sample && !stopped && !crossed && ramp_id != 0) begin
         ramp_id              <= ramp_id - 1'b1;
-        path                 <= 4'b0001 << (ramp_id - 1'b1);
+        sel                  <= 4'b0001 << (ramp_id - 1'b1);
         dum[ramp_id - 1'b1]  <= 1'b0;
       end
 
       // DUMMY RECONNECTION
       // A released dummy still holds the ramp level of its release, so it returns only while RST holds that ramp.
       for (int k = 0; k < 4; k++)
-        if (ramp_rst[k] && !path[k]) dum[k] <= 1'b1;
+        if (ramp_rst[k] && !sel[k]) dum[k] <= 1'b1;
     end
   end
 
