@@ -78,7 +78,7 @@ Each bench prints its figures as `name = number`. CPU times are for one corner a
 | logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with a comparator held high across each reset gap | 2 s |
 | logic_reset | Icarus | outputs still unknown after reset | 1.5 s |
 
-A whole `signoff run` (three corners, 30 seeds for the mismatch rows) takes about 25 minutes on 8 cores, most of it the channel bench.
+`.ci/run` on a clean clone took 17 minutes on 8 cores (73 CPU minutes), most of it the channel bench at three corners.
 
 ## Documents
 
