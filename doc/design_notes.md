@@ -37,7 +37,7 @@ Failures met while designing, each with its cause and fix. Figures come from the
   - First we suspected the dummy-gate reset, which is decoded from SELk and DUMk both high and could conduct while one rises and the other falls. Moving SEL half a clock after DUM did not remove the step. It also moved the end of the line preset to a falling edge half a clock before the pedestal, where the switching of 320 selectors stepped ramp 4 by 24 mV that RST could not absorb in time, so c0 rose from 7.2 to 11.1 clocks. Both changes were reverted, and the preset now ends 7 clocks before the pedestal.
   - A bench of the lumped bank alone, with current-source ramps of 22 pF, showed the cause. A transmission gate that turns off returns most of its channel charge to the ramp, and the pfet (W=1 L=0.35) holds about 2.3 times the channel charge of the nfet (W=1 L=0.15), so every dummy leaving a ramp adds holes to it (+1.8 mV for 310 columns). The swap step was +2.1 mV at 0.99 V.
   - The nfet of every selector switch is now W=2.4, which balances the two channel charges near 0.95 V. The same bench gives +0.35, -0.04 and -0.52 mV at 0.99, 0.95 and 0.90 V, the ramp levels of the three selection instants.
-  - In the whole signoff run after this change the code error is 2 LSB at tt, slow and fast, and one column of ten is on the wrong ramp at fast. The first signal sample still crosses 0.6 to 2.6 clocks later than the ideal channel predicts. The constant part is close to the systematic +0.6 mV offset of the column bench, which points at charge lost from FD or from the comparator's stored nodes between the reset and signal samples. This is not resolved yet.
+  - In the whole signoff run after this change the code error is 2 LSB at tt, slow and fast, and one column of ten is on the wrong ramp at fast. The first signal sample still crosses 0.6 to 2.6 clocks later than the ideal channel predicts. The constant part is close to the systematic +0.6 mV offset of the column bench, which points at charge lost from FD or from the comparator's stored nodes between the reset and signal samples. A copy of the column deck run outside CI at tt, with the signal sample 1.5 us later, gave +0.774 mV instead of +0.578 mV. So the offset drifts by about 0.13 mV/us between the samples, on top of about 0.35 mV that does not depend on the interval. This is not resolved yet.
 - The wider selector switches made the trimmed ramps fall at 0.93 mV per clock in the channel, because the trim ran on the lumped 320-column load, which has no switch junctions. The channel bench now trims IREF on its own load (the lumped bank and a MIM for the ten test columns).
 - The channel bench measured ramp 4's slope over its whole first signal fall, which includes the part after 310 columns leave at the first selection instant and the ramp speeds up by 30%. The first fall of ramps 4, 3 and 2 is now measured only up to its selection instant.
 
