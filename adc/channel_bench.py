@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from adc import predict
-from adc.trim import ROOT, TrimError, run_ngspice, trim_iref
+from adc.trim import ROOT, TrimError, parse_measures as measures, run_ngspice, trim_iref
 
 CLOCK = 10e-9
 FIRST_EDGE = 1.02e-6          # first clock edge after reset, cycle 0 of the line
@@ -70,19 +70,6 @@ meas tran col_signal find v(col) at=780n
 .endc
 .end
 """
-
-
-def measures(log, names):
-    values = {}
-    for name in names:
-        found = re.findall(r"^\s*%s\s*=\s*([-+0-9.eE]+)" % re.escape(name), log, re.MULTILINE)
-        if not found:
-            raise TrimError("measure %s is missing" % name)
-        value = float(found[-1])
-        if not math.isfinite(value):
-            raise TrimError("measure %s is not finite" % name)
-        values[name] = value
-    return values
 
 
 def follower_gain(header, netlist, workdir):

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -77,15 +78,19 @@ class TrimError(RuntimeError):
 
 
 def parse_measures(log, names):
+    """Last value printed under each name; a missing, garbled or non-finite one fails."""
     values = {}
     for name in names:
-        match = re.search(r"^\s*%s\s*=\s*(\S+)" % re.escape(name), log, re.MULTILINE)
-        if match is None:
+        found = re.findall(r"^\s*%s\s*=\s*(\S+)" % re.escape(name), log, re.MULTILINE)
+        if not found:
             raise TrimError("measure %s missing from the log" % name)
         try:
-            values[name] = float(match.group(1))
+            value = float(found[-1])
         except ValueError:
-            raise TrimError("measure %s is not a number: %r" % (name, match.group(1)))
+            raise TrimError("measure %s is not a number: %r" % (name, found[-1]))
+        if not math.isfinite(value):
+            raise TrimError("measure %s is not finite: %r" % (name, found[-1]))
+        values[name] = value
     return values
 
 

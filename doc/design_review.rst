@@ -55,5 +55,5 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R2
      - A tripped comparator's ramp-side input capacitance changes, and the fixed bank does not, so a column set by 310 neighbours could move by 1.3 LSB while ten real columns show 0.04 LSB.
      - serious
-     - Not fixed yet. The bank still holds fixed capacitors. Kickback measured on the comparator is about 2 aC per toggle, under the 15 aC budget.
+     - Not fixed yet. The bank still holds fixed capacitors. Kickback into RIN is about 2 aC per toggle, under the 15 aC budget (direct ngspice run of the comparator schematic at tt, outside CI).
      - open, listed as pending

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while designing, each with its cause and fix. Figures come from the schematic at the corner named.
+Failures met while designing, each with its cause and fix. Figures come from the schematic at the corner named. Unless a line names `signoff run` or a signoff bench, a figure comes from a direct ngspice run outside CI.
 
 ## Ramp generator
 
@@ -39,6 +39,8 @@ Failures met while designing, each with its cause and fix. Figures come from the
   - The nfet of every selector switch is now W=2.4, which balances the two channel charges near 0.95 V. The same bench gives +0.35, -0.04 and -0.52 mV at 0.99, 0.95 and 0.90 V, the ramp levels of the three selection instants.
   - In the whole signoff run after this change the code error is 2 LSB at tt, slow and fast, and one column of ten is on the wrong ramp at fast. The first signal sample still crosses 0.6 to 2.6 clocks later than the ideal channel predicts. The constant part is close to the systematic +0.6 mV offset of the column bench, which points at charge lost from FD or from the comparator's stored nodes between the reset and signal samples. A copy of the column deck run outside CI at tt, with the signal sample 1.5 us later, gave +0.774 mV instead of +0.578 mV. So the offset drifts by about 0.13 mV/us between the samples, on top of about 0.35 mV that does not depend on the interval. This is not resolved yet.
 - The wider selector switches made the trimmed ramps fall at 0.93 mV per clock in the channel, because the trim ran on the lumped 320-column load, which has no switch junctions. The channel bench now trims IREF on its own load (the lumped bank and a MIM for the ten test columns).
+- The follower-gain run first transferred 100 fC, which pulls a 5 fF FD far below ground, so the column signals came out wrong. It now transfers 1 fC (about 140 mV at FD).
+- The channel measures first gave times as `5.2000e+02n`, which ngspice reads as 520 s, so every measure fell outside the run. Times are written in seconds now.
 - The channel bench measured ramp 4's slope over its whole first signal fall, which includes the part after 310 columns leave at the first selection instant and the ramp speeds up by 30%. The first fall of ramps 4, 3 and 2 is now measured only up to its selection instant.
 
 ## Logic and co-simulation
