@@ -7,25 +7,55 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 all: channel
 
-build: netlists cosim
+build: netlists lumped cosim layout
 
 netlists: $(NETLISTS)
 
 # CHANNEL AT TYPICAL
 channel: build
-	signoff sim signoff/channel.toml channel --corner tt
+	signoff sim signoff/channel.toml channel --corner tt | tee build/channel_tt.txt
+	python3 -m adc.channel_table build/channel_tt.txt build/signoff/channel.sim.channel/spec/table.md
 
 # CI
-# signoff run exits 0 on PASS and on OPEN, where every failure is on signoff/pending.
+# signoff run exits 0 on PASS and on OPEN, where every failure is on signoff/pending. The drawn
+# generator's configuration runs beside the channel's on two of the eight cores.
 test: build
 	python3 -m pytest -q tests
-	signoff run signoff/channel.toml
+	@mkdir -p build
+	signoff run -j 2 signoff/ramp_generator.toml > build/ramp_generator.signoff.log 2>&1 & generator=$$!; \
+	signoff run -j 6 signoff/channel.toml; channel=$$?; \
+	wait $$generator; drawn=$$?; \
+	cat build/ramp_generator.signoff.log; \
+	test $$channel -eq 0 && test $$drawn -eq 0
 
 # XSCHEM NETLISTS
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@
+
+# LAYOUT
+# The generator core, drawn by one klayout.db script. $(PYTHON_EXE) is the Python that carries klayout.
+PYTHON_EXE ?= python3
+.PHONY: layout layout-png
+layout: build/gds/ramp_generator.gds
+
+build/gds/ramp_generator.gds: layout/ramp_generator.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/ramp_generator.py $@
+
+layout-png: build/gds/ramp_generator.gds
+	$(PYTHON_EXE) layout/render.py $< doc/ramp_generator_layout.png
+
+# LUMPED COLUMNS
+# The other 310 columns of the channel as one column and one pixel with every device 310-fold, and the
+# ten test columns as one tenfold column for the slope trim.
+STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.PHONY: lumped
+lumped: build/lumped/column_x310.spice build/lumped/column_x10.spice
+
+build/lumped/column_x%.spice: adc/lump.py spice/column.spice spice/pixel.spice $(NETLISTS)
+	python3 -m adc.lump -n $* --top column --top pixel -o $@ spice/column.spice spice/pixel.spice $(NETLISTS) $(STDCELLS)
 
 # D_COSIM MODELS
 # vlnggen names the library after the first .v file, so each wrapper is built in its own folder.

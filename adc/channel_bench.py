@@ -1,4 +1,5 @@
-"""Channel bench: trims IREF, then ten columns, the generator and the logic convert one line."""
+"""Channel bench: trims IREF, places the ten inputs, then the whole channel converts one line."""
+import bisect
 import math
 import os
 import re
@@ -6,18 +7,24 @@ import shutil
 import sys
 from pathlib import Path
 
-from adc import predict
+from adc import predict, rawfile
 from adc.trim import ROOT, TrimError, parse_measures as measures, run_ngspice, trim_iref
 
 CLOCK = 10e-9
-FIRST_EDGE = 1.02e-6          # first clock edge after reset, cycle 0 of the line
+SETTLE = 3e-6                 # logic held in reset with the clock stopped
+FIRST_EDGE = SETTLE + 20e-9   # first clock edge after reset, cycle 0 of the line
 LINE = 484
 RESET_CONVERSION = 50
+TRANSFER = (180, 190)         # TX, as the sequencer drives it
 SIGNAL = 228
-TARGETS = [12, 22, 26, 36, 46, 50, 72, 94, 98, 168]    # crossings in clocks from the ramp's release
-C0_GUESS = 7.0                # pedestal, release step and comparator delay, clocks
-FD_PROBE = 1e-15              # transfer charge of the follower-gain run, about 140 mV at FD
-END = FIRST_EDGE + (LINE + 1) * CLOCK
+TARGETS = [12, 22, 26, 36, 46, 50, 72, 94, 98, 168]    # counts of the first signal sample
+BRIGHT_TARGET = 200           # the lumped column crosses late on ramp 1
+INJECTION = (41, 43)          # small FD charge that places the reset crossings, after AZ opens at 40
+EDGE_MARGIN = 0.25            # clocks between any crossing and a clock edge
+SETTLE_MV = 0.05
+GAIN_CHARGES = [k * 0.2e-15 for k in range(16)]     # COL steps of 0 to about 250 mV
+COMPARATOR_INPUTS = ("xcomparator.gr", "xcomparator.gc")
+RESET_RELEASES = [RESET_CONVERSION + 32 * k for k in range(predict.RESET_SAMPLES)]
 
 
 def edge(cycle):
@@ -30,133 +37,167 @@ def releases(ramp):
     return [SIGNAL + k * duration for k in range(256 // duration)]
 
 
-RESET_RELEASES = [RESET_CONVERSION + 32 * k for k in range(predict.RESET_SAMPLES)]
+def target_ramp(target):
+    counts = math.ceil(target)
+    if counts <= 24:
+        return 4
+    if counts <= 48:
+        return 3
+    if counts <= 96:
+        return 2
+    return 1
 
 
 # TRIM LOAD
-# The channel's own ramp load: the lumped bank on ramp 4 with its other dummies connected, and a kit
-# MIM a ramp for the ten test columns.
-CHANNEL_LOAD = "\n".join(
-    ["vbank_on bank_on 0 {vdd}", "vbank_off bank_off 0 0",
-     "xbank vdd 0 far1 far2 far3 far4 bank_off bank_off bank_off bank_on bank_on bank_on bank_on bank_off"
-     " column_bank"]
-    + ["xcolumns%d far%d 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1" % (k, k) for k in range(1, 5)])
+# The channel's own ramp load: the lumped column and the ten test columns, lumped tenfold, dark, their
+# paths on ramp 4 and their dummies on the other ramps after a preset as the logic makes it. AZ opens
+# before the release, because a closed AZ puts the coupling capacitors on a low-impedance node.
+
+def trim_load():
+    lines = ["vload_on load_on 0 {vdd}", "vload_off load_off 0 0", "vboost vboost 0 {vdd + 0.8}",
+             "vpreset preset 0 pwl(0 {vdd} 59.95n {vdd} 60.05n 0)",
+             "vaz az 0 pwl(0 {vdd} 79.95n {vdd} 80.05n 0)",
+             "xbias vdd 0 vbn vbp bias_bank"]
+    for name in ("x310", "x10"):
+        lines += ["xpixel_%s vdd 0 fd_%s load_on load_off vboost pixel_%s" % (name, name, name),
+                  "xcolumns_%s vdd vdd 0 fd_%s load_on az preset preset preset load_on"
+                  " load_on load_on load_on preset far1 far2 far3 far4 vbn vbp cmp_%s load_off column_%s"
+                  % (name, name, name, name)]
+    return "\n".join(lines)
 
 
-# FOLLOWER GAIN
+def lumped_files():
+    return [ROOT / "build/lumped/column_x310.spice", ROOT / "build/lumped/column_x10.spice",
+            ROOT / "spice/bias.spice"]
 
-GAIN_DECK = """Follower gain from transferred charge
+
+# BIAS OPERATING POINT
+# The column sinks and tails draw no DC gate current, so the bias lines settle where the bias bank
+# alone puts them. The channel's own operating point does not converge with the logic in it, and the
+# 300 pF of gates on each line would take microseconds to settle from a wrong start.
+
+BIAS_DECK = """Bias lines at their operating point
 
 .include {header}
-.include {netlist}
-.include {root}/spice/pixel.spice
 .include {root}/spice/bias.spice
 
 vdd vdd 0 {{vdd}}
-vboost vboost 0 {{vdd + 0.8}}
-vpixrst pixrst 0 pwl(0 {{vdd}} 100n {{vdd}} 100.1n 0)
-vtx tx 0 pwl(0 0 300n 0 300.1n {{vdd}} 500n {{vdd}} 500.1n 0)
-vrs rs 0 {{vdd}}
-xbias vdd 0 vbn vbp bias_gen
-xpixel vdd 0 fd pixrst tx vboost pixel qsig={charge} ttx=200n
-xfollower vdd 0 fd rs vbn col pixel_follower
-ccol col 0 1.5p
+xbias vdd 0 vbn vbp bias_bank
 
 .control
-save col fd
-tran 1n 800n
-meas tran col_reset find v(col) at=280n
-meas tran col_signal find v(col) at=780n
+op
+print v(vbn) v(vbp)
 .endc
 .end
 """
 
 
-def follower_gain(header, netlist, workdir):
-    """Column-line drop per coulomb transferred to FD."""
-    deck = GAIN_DECK.format(header=header, netlist=netlist, root=ROOT, charge=FD_PROBE)
-    values = measures(run_ngspice(deck, workdir, "gain"), ["col_reset", "col_signal"])
-    drop = values["col_reset"] - values["col_signal"]
-    if drop <= 0:
-        raise TrimError("the column line did not fall with the transferred charge")
-    return drop / FD_PROBE
+def bias_point(header, workdir):
+    log = run_ngspice(BIAS_DECK.format(header=header, root=ROOT), workdir, "bias")
+    values = measures(log, ["v(vbn)", "v(vbp)"])
+    return values["v(vbn)"], values["v(vbp)"]
+
+
+# COLUMN STEP AGAINST CHARGE
+
+GAIN_DECK = """Column-line step against transferred charge
+
+.include {header}
+.include {netlist}
+.include {root}/spice/pixel.spice
+.include {root}/spice/bias.spice
+.option gmin=1e-15
+
+vdd vdd 0 {{vdd}}
+vboost vboost 0 {{vdd + 0.8}}
+vpixrst pixrst 0 pwl(0 {{vdd}} 100n {{vdd}} 100.1n 0)
+vtx tx 0 pwl(0 0 300n 0 300.1n {{vdd}} 400n {{vdd}} 400.1n 0)
+vrs rs 0 {{vdd}}
+xbias vdd 0 vbn vbp bias_bank
+{pixels}
+
+.control
+save {nodes}
+tran 1n 700n
+{measures}
+.endc
+.end
+"""
+
+
+def gain_table(header, netlist, workdir):
+    """(charge, COL drop in volts) over the input range, from one short run."""
+    pixels, nodes, lines = [], [], []
+    for k, charge in enumerate(GAIN_CHARGES):
+        pixels += ["xpixel%d vdd 0 fd%d pixrst tx vboost pixel qsig=%.6e ttx=100n" % (k, k, charge),
+                   "xfollower%d vdd 0 fd%d rs vbn col%d pixel_follower" % (k, k, k),
+                   "ccol%d col%d 0 1.5p" % (k, k)]
+        nodes.append("col%d" % k)
+        lines += ["meas tran col_reset%d find v(col%d) at=290n" % (k, k),
+                  "meas tran col_signal%d find v(col%d) at=690n" % (k, k)]
+    deck = GAIN_DECK.format(header=header, netlist=netlist, root=ROOT, pixels="\n".join(pixels),
+                            nodes=" ".join(nodes), measures="\n".join(lines))
+    names = ["col_%s%d" % (kind, k) for k in range(len(GAIN_CHARGES)) for kind in ("reset", "signal")]
+    values = measures(run_ngspice(deck, workdir, "gain"), names)
+    drops = [values["col_reset%d" % k] - values["col_signal%d" % k] for k in range(len(GAIN_CHARGES))]
+
+    # Each step is taken against the column without charge, which drifts with the bias.
+    return [(charge, drop - drops[0]) for charge, drop in zip(GAIN_CHARGES, drops)]
+
+
+def charge_for(drop, table):
+    """Charge that lowers COL by a drop, interpolated in the table."""
+    charges = [c for c, _ in table]
+    drops = [d for _, d in table]
+    if any(b <= a for a, b in zip(drops, drops[1:])):
+        raise TrimError("COL does not fall steadily with charge: %s" % drops)
+    if not drops[0] <= drop <= drops[-1]:
+        raise TrimError("a COL step of %.4g V is outside the table (%.4g to %.4g V)" % (drop, drops[0], drops[-1]))
+    k = min(max(bisect.bisect_left(drops, drop), 1), len(drops) - 1)
+    share = (drop - drops[k - 1]) / (drops[k] - drops[k - 1])
+    return charges[k - 1] + share * (charges[k] - charges[k - 1])
+
+
+# PLACEMENT
+
+def reset_place(c0):
+    """Reset crossing half a clock before its count, reached by moving the crossing later."""
+    if not 0 < c0 < 30:
+        raise TrimError("dark crossing c0 = %r clocks is outside a reset sample" % c0)
+    return math.ceil(c0 - 0.5) + 0.5
+
+
+def placement(targets, c0, slopes, table):
+    """FD charges that put each first signal sample half a clock before its count.
+
+    slopes: mV per clock of ramps 1 to 4, from the trim. Returns, for each target, the reset shift
+    (mV of COL), the small reset charge, the signal charge and the ramp that the column must end on.
+    """
+    placed = reset_place(c0)
+    reset_drop = (placed - c0) * slopes[3] * 1e-3
+    reset_charge = charge_for(reset_drop, table) if reset_drop > 0 else 0.0
+    columns = []
+    for target in targets:
+        ramp = target_ramp(target)
+        signal_drop = ((target - 0.5) * slopes[ramp - 1] - placed * slopes[3]) * 1e-3
+        if signal_drop <= 0:
+            raise TrimError("target %g clocks lies before the placed reset crossing %.2f" % (target, placed))
+        total = charge_for(reset_drop + signal_drop, table)
+        columns.append(dict(target=target, ramp=ramp, reset_mv=reset_drop * 1e3, reset_charge=reset_charge,
+                            signal_charge=total - reset_charge))
+    return placed, columns
 
 
 # CHANNEL DECK
 
-def channel_deck(header, netlist, workdir, iref, charges, ms_en, ports):
-    lines = ["Channel, ten columns converting one line", ""]
-    lines += [".include %s" % header, ".include %s" % netlist]
-    for name in ("column", "pixel", "bias", "column_bank", "ramp_bus", "vstart", "iref"):
-        lines.append(".include %s/spice/%s.spice" % (ROOT, name))
-
-    lines += ["", "* SUPPLIES",
-              "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vboost vboost 0 {vdd + 0.8}",
-              "xbias vdda 0 vbn vbp bias_bank"]
-
-    lines += ["", "* CLOCK, RESET AND MODE",
-              "vclk clk_source 0 pulse(0 {vdd} %.6e 100p 100p 4.9n 10n)" % (FIRST_EDGE - 6 * CLOCK),
-              "rclk clk_source clk_pin 50",
-              "cclk clk_pin 0 20f",
-              "* The reset falls at 1 ns and holds for 1 us with the clock stopped, so the shared biases settle",
-              "* cheaply in the logic's reset state before the line.",
-              "vrst_n rst_n_pin 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 1.015u 0 1.0151u {vdd})",
-              "vms_en ms_en_pin 0 %s" % ("{vdd}" if ms_en else "0"),
-              "ainputs [clk_pin rst_n_pin ms_en_pin] [clk rst_n ms_en] to_logic",
-              ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
-              ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)"]
-
-    lines += ["", "* LOGIC",
-              "alogic [clk rst_n ms_en %s] [%s] channel_logic" % (
-                  " ".join("cmpd%d" % i for i in range(len(charges))), " ".join(output_nodes(ports))),
-              '.model channel_logic d_cosim(simulation="%s/channel_cosim.so" delay=100p)' % workdir,
-              "acontrols [rst1 rst2 rst3 rst4 run1 run2 run3 run4 az pixrst tx rs"
-              " bsel1 bsel2 bsel3 bsel4 bdum1 bdum2 bdum3 bdum4]"
-              " [rst1_a rst2_a rst3_a rst4_a run1_a run2_a run3_a run4_a az_a pixrst_a tx_a rs_a"
-              " bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a] to_analog"]
-
-    lines += ["", "* GENERATOR AND BUS"]
-    for signal in ("rst1", "rst2", "rst3", "rst4", "run1", "run2", "run3", "run4"):
-        lines.append("xbuf_%s %s_a 0 0 vdd vdd %s_g sky130_fd_sc_hd__buf_4" % (signal, signal, signal))
-    lines += ["xiref vdd iref 0 iref_src current=%.9e" % iref,
-              "xvstart vstart1 vstart2 vstart3 vstart4 0 vstart_ref",
-              "xgenerator vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1_g rst2_g rst3_g rst4_g"
-              " run1_g run2_g run3_g run4_g gen1 gen2 gen3 gen4 ramp_generator",
-              "xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus"]
-
-    lines += ["", "* LUMPED COLUMNS",
-              "xbank vdd 0 ramp1 ramp2 ramp3 ramp4 bsel1_a bsel2_a bsel3_a bsel4_a"
-              " bdum1_a bdum2_a bdum3_a bdum4_a column_bank"]
-
-    lines += ["", "* TEN COLUMNS"]
-    for i, charge in enumerate(charges):
-        lines += [
-            "xpixel%d vdd 0 fd%d pixrst_a tx_a vboost pixel qsig=%.6e ttx=200n" % (i, i, charge),
-            "xcolumn%d vdda vddd 0 fd%d rs_a az_a sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a"
-            " dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a ramp1 ramp2 ramp3 ramp4 vbn vbp cmp%d eq%d_a column"
-            % ((i, i) + (i,) * 8 + (i, i)),
-            "acmp%d [cmp%d] [cmpd%d] to_logic" % (i, i, i),
-            "aselect%d [sel1_%d sel2_%d sel3_%d sel4_%d dum1_%d dum2_%d dum3_%d dum4_%d eq%d]"
-            " [sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a eq%d_a] to_analog"
-            % ((i,) * 19),
-        ]
-
-    lines += ["", ".control", "save " + " ".join(
-        ["v(ramp%d)" % k for k in range(1, 5)] + ["v(cmp%d)" % i for i in range(len(charges))]
-        + ["v(xcolumn%d.col)" % i for i in range(len(charges))]),
-        "tran 1n %.6e 0 2n" % END, "write channel.raw", "rusage all"]
-    lines += measure_lines(len(charges))
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 PORT_NODES = {
     "controls": ["rst4", "rst3", "rst2", "rst1", "run4", "run3", "run2", "run1", "az", "pixrst", "tx", "rs",
-                 "bsel4", "bsel3", "bsel2", "bsel1", "bdum4", "bdum3", "bdum2", "bdum1"],
+                 "bsel4", "bsel3", "bsel2", "bsel1", "bdum4", "bdum3", "bdum2", "bdum1", "beq"],
 }
 for _word, _columns in (("columns_a", (0, 1, 2)), ("columns_b", (3, 4, 5)), ("columns_c", (6, 7, 8)), ("columns_d", (9,))):
     PORT_NODES[_word] = [name % i for i in _columns for name in
                          ("sel4_%d", "sel3_%d", "sel2_%d", "sel1_%d", "dum4_%d", "dum3_%d", "dum2_%d", "dum1_%d", "eq%d")]
+SLOTS = 10
 
 
 def output_ports(header_text):
@@ -174,19 +215,113 @@ def output_nodes(ports):
     return [node for port in ports for node in PORT_NODES[port]]
 
 
-def measure_lines(columns):
-    half = "{vdd/2}"
-    out = []
+def pulse(start, stop, level="{vdd}"):
+    return "pwl(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)" % (
+        edge(start), edge(start) + 100e-12, level, edge(stop), level, edge(stop) + 100e-12)
+
+
+def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias, ms_en=True):
+    """Deck of the channel with len(columns) test columns; each column is (signal charge, reset charge)."""
+    if not 1 <= len(columns) <= SLOTS:
+        raise TrimError("the logic serves 1 to %d test columns, not %d" % (SLOTS, len(columns)))
+    ttx = (TRANSFER[1] - TRANSFER[0]) * CLOCK
+    injection = (INJECTION[1] - INJECTION[0]) * CLOCK
+    lines = ["Channel, %d test columns converting one line" % len(columns), ""]
+    lines += [".include %s" % header, ".include %s" % netlist, ".include %s" % (ROOT / "build/lumped/column_x310.spice")]
+    for name in ("column", "pixel", "bias", "ramp_bus", "vstart", "iref"):
+        lines.append(".include %s/spice/%s.spice" % (ROOT, name))
+    lines += [".option gmin=1e-15 reltol=3e-4"]
+
+    lines += ["", "* SUPPLIES",
+              "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vboost vboost 0 {vdd + 0.8}",
+              "xbias vdda 0 vbn vbp bias_bank"]
+
+    lines += ["", "* BIAS START",
+              "* Each bias line carries about 300 pF of gates, which its reference would take microseconds to",
+              "* settle from the transient start. Kit switches hold the lines at their operating point and open",
+              "* 1 us before the line.",
+              "vbn_start vbn_start 0 %.6f" % bias[0], "vbp_start vbp_start 0 %.6f" % bias[1],
+              "vbias_hold bias_hold 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" % (SETTLE - 1e-6, SETTLE - 1e-6 + 1e-9),
+              "xbn_start vbn_start bias_hold vbn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1",
+              "xbp_start vbp_start bias_hold vbp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1"]
+
+    lines += ["", "* CLOCK, RESET AND MODE",
+              "vclk clk_source 0 pulse(0 {vdd} %.6e 100p 100p 4.9n 10n)" % (FIRST_EDGE - 6 * CLOCK),
+              "rclk clk_source clk_pin 50",
+              "cclk clk_pin 0 20f",
+              "* The reset falls at 1 ns and holds for %g us with the clock stopped, so the shared biases settle" % (SETTLE * 1e6),
+              "* cheaply in the logic's reset state before the line.",
+              "vrst_n rst_n_pin 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 %.6e 0 %.6e {vdd})" % (FIRST_EDGE - 5e-9, FIRST_EDGE - 4.9e-9),
+              "vms_en ms_en_pin 0 %s" % ("{vdd}" if ms_en else "0"),
+              "vidle idle_pin 0 0",
+              "ainputs [clk_pin rst_n_pin ms_en_pin idle_pin] [clk rst_n ms_en idle] to_logic",
+              ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
+              ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)"]
+
+    cmp_inputs = ["cmpd%d" % i if i < len(columns) else "idle" for i in range(SLOTS)] + ["bank_cmpd"]
+    lines += ["", "* LOGIC",
+              "alogic [clk rst_n ms_en %s] [%s] channel_logic" % (" ".join(cmp_inputs), " ".join(output_nodes(ports))),
+              '.model channel_logic d_cosim(simulation="%s/channel_cosim.so" delay=100p)' % workdir,
+              "acontrols [rst1 rst2 rst3 rst4 run1 run2 run3 run4 az pixrst tx rs"
+              " bsel1 bsel2 bsel3 bsel4 bdum1 bdum2 bdum3 bdum4 beq]"
+              " [rst1_a rst2_a rst3_a rst4_a run1_a run2_a run3_a run4_a az_a pixrst_a tx_a rs_a"
+              " bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a beq_a] to_analog"]
+
+    lines += ["", "* GENERATOR AND BUS"]
+    for signal in ("rst1", "rst2", "rst3", "rst4", "run1", "run2", "run3", "run4"):
+        lines.append("xbuf_%s %s_a 0 0 vdd vdd %s_g sky130_fd_sc_hd__buf_4" % (signal, signal, signal))
+    lines += ["xiref vdd iref 0 iref_src current=%.9e" % iref,
+              "xvstart vstart1 vstart2 vstart3 vstart4 0 vstart_ref",
+              "xgenerator vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1_g rst2_g rst3_g rst4_g"
+              " run1_g run2_g run3_g run4_g gen1 gen2 gen3 gen4 ramp_generator",
+              "xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus"]
+
+    lines += ["", "* OTHER 310 COLUMNS",
+              "xbank_pixel vdd 0 bank_fd pixrst_a tx_a vboost pixel_x310 qsig=%.6e ttx=%.6e" % (bright_charge, ttx),
+              "xbank vdda vddd 0 bank_fd rs_a az_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a"
+              " ramp1 ramp2 ramp3 ramp4 vbn vbp bank_cmp beq_a column_x310",
+              "abank [bank_cmp] [bank_cmpd] to_logic"]
+
+    lines += ["", "* TEST COLUMNS",
+              "* Each column's small reset charge leaves FD between clocks %d and %d." % INJECTION]
+    for i, (signal_charge, reset_charge) in enumerate(columns):
+        lines += [
+            "xpixel%d vdd 0 fd%d pixrst_a tx_a vboost pixel qsig=%.6e ttx=%.6e" % (i, i, signal_charge, ttx),
+            "iplace%d fd%d 0 %s" % (i, i, pulse(INJECTION[0], INJECTION[1], "%.6e" % (reset_charge / injection))),
+            "xcolumn%d vdda vddd 0 fd%d rs_a az_a sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a"
+            " dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a ramp1 ramp2 ramp3 ramp4 vbn vbp cmp%d eq%d_a column"
+            % ((i, i) + (i,) * 8 + (i, i)),
+            "acmp%d [cmp%d] [cmpd%d] to_logic" % (i, i, i),
+            "aselect%d [sel1_%d sel2_%d sel3_%d sel4_%d dum1_%d dum2_%d dum3_%d dum4_%d eq%d]"
+            " [sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a eq%d_a] to_analog"
+            % ((i,) * 19),
+        ]
+
+    lines += ["", ".control", "save " + " ".join(saved_vectors(len(columns))),
+              "tran 1n %.6e 0 2n" % edge(end_cycle), "write channel.raw", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def saved_vectors(columns):
+    names = ["v(ramp%d)" % k for k in range(1, 5)] + ["v(vbn)", "v(vbp)", "v(bank_cmp)"]
     for i in range(columns):
-        out.append("meas tran c0_time%d when v(cmp%d)=%s rise=1 from=%.6e" % (i, i, half, edge(RESET_CONVERSION)))
-        out.append("meas tran cross_time%d when v(cmp%d)=%s rise=1 from=%.6e" % (i, i, half, edge(SIGNAL)))
-        out.append("meas tran col_reset%d find v(xcolumn%d.col) at=%.6e" % (i, i, edge(RESET_CONVERSION + 10)))
-        out.append("meas tran col_signal%d find v(xcolumn%d.col) at=%.6e" % (i, i, edge(SIGNAL)))
-    for name, ramp, cycle, last in fall_list():
-        out.append("meas tran start_%s find v(ramp%d) at=%.6e" % (name, ramp, edge(cycle)))
-        out.append("meas tran early_%s find v(ramp%d) at=%.6e" % (name, ramp, edge(cycle + 2)))
-        out.append("meas tran late_%s find v(ramp%d) at=%.6e" % (name, ramp, edge(cycle + last)))
-    return [line.replace("{vdd/2}", "%.4f" % (vdd_value() / 2)) for line in out]
+        names += ["v(cmp%d)" % i, "v(xcolumn%d.col)" % i]
+        names += ["v(xcolumn%d.%s)" % (i, node) for node in COMPARATOR_INPUTS]
+    return names
+
+
+# RESULTS
+
+def logic_words(log, columns):
+    """Code, ramp and overflow of each column, as the logic printed them at the end of the line."""
+    words = []
+    for i in range(columns):
+        found = re.findall(r"^column %d code (-?\d+) ramp ([1-4]) ovf ([01])\s*$" % i, log, re.MULTILINE)
+        if len(found) != 1:
+            raise TrimError("expected one code line for column %d, found %d" % (i, len(found)))
+        code, ramp, overflow = found[0]
+        words.append((int(code), int(ramp), overflow == "1"))
+    return words
 
 
 def fall_list():
@@ -208,22 +343,13 @@ def fall_list():
     return falls
 
 
-def vdd_value():
-    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
-
-
-# RESULTS
-
-def logic_words(log, columns):
-    """Code, ramp and overflow of each column, as the logic printed them at the end of the line."""
-    words = []
-    for i in range(columns):
-        found = re.findall(r"^column %d code (-?\d+) ramp ([1-4]) ovf ([01])\s*$" % i, log, re.MULTILINE)
-        if len(found) != 1:
-            raise TrimError("expected one code line for column %d, found %d" % (i, len(found)))
-        code, ramp, overflow = found[0]
-        words.append((int(code), int(ramp), overflow == "1"))
-    return words
+def fall_values(waves):
+    values = {}
+    for name, ramp, cycle, last in fall_list():
+        values["start_" + name] = waves.at("v(ramp%d)" % ramp, edge(cycle))
+        values["early_" + name] = waves.at("v(ramp%d)" % ramp, edge(cycle + 2))
+        values["late_" + name] = waves.at("v(ramp%d)" % ramp, edge(cycle + last))
+    return values
 
 
 def fall_table(values):
@@ -236,37 +362,85 @@ def fall_table(values):
     return table
 
 
-def evaluate(values, words, ms_en=True):
-    falls = fall_table(values)
+def first_rise(waves, node, cycle, clocks, level):
+    """Clocks from a release to the first rise of a comparator within the given clocks, or None."""
+    found = waves.rises(node, level, edge(cycle), edge(cycle + clocks))
+    return (found[0] - edge(cycle)) / CLOCK if found else None
+
+
+def sample_crossings(waves, i, ramp, level, ms_en=True):
+    """Crossings in clocks of every sample of a column: the reset samples, then the signal samples."""
+    node = "v(cmp%d)" % i
+    resets = RESET_RELEASES if ms_en else RESET_RELEASES[:1]
+    reset = [first_rise(waves, node, cycle, 28, level) for cycle in resets]
+    signal = [first_rise(waves, node, cycle, predict.DURATION[ramp] - 4, level) for cycle in releases(ramp)]
+    return reset, signal
+
+
+def trip_level(waves, i, clocks, cycle):
+    """Comparator input difference in mV at a crossing."""
+    when = edge(cycle) + clocks * CLOCK
+    plus, minus = ("v(xcolumn%d.%s)" % (i, node) for node in COMPARATOR_INPUTS)
+    return 1e3 * (waves.at(plus, when) - waves.at(minus, when))
+
+
+def evaluate(waves, words, placed_columns, vdd, ms_en=True):
+    falls = fall_table(fall_values(waves))
     reset_ramp = 4 if ms_en else 1
     reset_falls = [falls["r%d_%d" % (reset_ramp, n)] for n in range(predict.RESET_SAMPLES)]
     signal_falls = {ramp: [falls["s%d_%d" % (ramp, n)] for n in range(len(releases(ramp)))] for ramp in (1, 2, 3, 4)}
 
     rows = []
-    for i, (code, ramp, overflow) in enumerate(words):
-        c0 = (values["c0_time%d" % i] - edge(RESET_CONVERSION)) / CLOCK
-        crossing = (values["cross_time%d" % i] - edge(SIGNAL)) / CLOCK
+    for i, ((code, ramp, overflow), place) in enumerate(zip(words, placed_columns)):
+        reset, signal = sample_crossings(waves, i, ramp, vdd / 2, ms_en)
+        if reset[0] is None or signal[0] is None:
+            raise TrimError("column %d has no first reset or first signal crossing" % i)
+        col = "v(xcolumn%d.col)" % i
+        col_reset = waves.at(col, edge(RESET_CONVERSION) - 0.5e-9)
+        col_signal = waves.at(col, edge(SIGNAL) - 0.5e-9)
         start, slope = reset_falls[0]
-        reset_threshold = start - slope * c0
-        signal_threshold = reset_threshold - (values["col_reset%d" % i] - values["col_signal%d" % i])
+        reset_threshold = start - slope * reset[0]
+        signal_threshold = reset_threshold - (col_reset - col_signal)
         expected = predict.ideal_code(reset_threshold, signal_threshold, reset_falls, signal_falls, ms_en)
-        rows.append(dict(c0=c0, crossing=crossing, code=code, ramp=ramp, overflow=overflow,
-                         predicted=expected[0], predicted_ramp=expected[1]))
+
+        crossings = [c for c in reset + signal if c is not None]
+        reset_trips = [trip_level(waves, i, c, cycle) for c, cycle in zip(reset, RESET_RELEASES) if c is not None]
+        signal_trip = trip_level(waves, i, signal[0], SIGNAL)
+        rows.append(dict(
+            target=place["target"], placed_ramp=place["ramp"], code=code, ramp=ramp, overflow=overflow,
+            predicted=expected[0], predicted_ramp=expected[1], c0=reset[0], crossing=signal[0],
+            fractions=[rawfile.fraction(c) for c in crossings],
+            edge_margin=min(rawfile.edge_distance(c) for c in crossings),
+            trip_reset=sum(reset_trips) / len(reset_trips), trip_signal=signal_trip,
+            reset_spread=max(reset_trips) - min(reset_trips),
+            settle_reset=1e3 * waves.span(col, edge(INJECTION[1] + 1), edge(RESET_CONVERSION) - 0.5e-9),
+            settle_signal=1e3 * waves.span(col, edge(SIGNAL - 20), edge(SIGNAL) - 0.5e-9)))
     return rows
 
 
-def target_ramp(target):
-    counts = math.ceil(target)
-    if counts <= 24:
-        return 4
-    if counts <= 48:
-        return 3
-    if counts <= 96:
-        return 2
-    return 1
+def wrong_ramp(row):
+    return row["ramp"] != row["placed_ramp"] or row["ramp"] != row["predicted_ramp"] or row["overflow"]
 
 
-def main():
+# RUNS
+
+def vdd_value():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def run_channel(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias, name):
+    deck = channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias)
+    log = run_ngspice(deck, workdir, name)
+    raw = workdir / "channel.raw"
+    target = workdir / (name + ".raw")
+    if not raw.exists():
+        raise TrimError("the %s run wrote no raw file" % name)
+    raw.replace(target)
+    return log, rawfile.read(target)
+
+
+def main(argv=None):
+    dark_only = "--dark" in (sys.argv[1:] if argv is None else argv)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/channel")).resolve()
@@ -279,47 +453,81 @@ def main():
 
     model = ROOT / "build/cosim/channel_cosim.so"
     outputs = ROOT / "build/cosim/channel_cosim.d/channel_cosim_obj_dir/outputs.h"
-    if not model.exists() or not outputs.exists():
-        print("channel bench: build/cosim/channel_cosim.so is missing (make cosim)", file=sys.stderr)
+    needed = [model, outputs] + lumped_files()
+    missing = [str(path) for path in needed if not path.exists()]
+    if missing:
+        print("channel bench: %s missing (make build)" % ", ".join(missing), file=sys.stderr)
         return 1
     shutil.copy(model, workdir / "channel_cosim.so")
+    vdd = vdd_value()
 
     try:
-        iref = trim_iref(header, netlist, workdir, load=CHANNEL_LOAD)
-        gain = follower_gain(header, netlist, workdir)
-        charges = [max(target - C0_GUESS, 0.0) * 1e-3 / gain for target in TARGETS]
         ports = output_ports(outputs.read_text())
-        deck = channel_deck(header, netlist, workdir, iref, charges, ms_en=True, ports=ports)
-        log = run_ngspice(deck, workdir, "channel")
-        names = []
-        for i in range(len(TARGETS)):
-            names += ["c0_time%d" % i, "cross_time%d" % i, "col_reset%d" % i, "col_signal%d" % i]
-        for name, *_ in fall_list():
-            names += ["start_" + name, "early_" + name, "late_" + name]
-        values = measures(log, names)
+        iref, slopes = trim_iref(header, netlist, workdir, load=trim_load(), includes=lumped_files())
+        table = gain_table(header, netlist, workdir)
+        bias = bias_point(header, workdir)
+        bright = charge_for((BRIGHT_TARGET - 7) * slopes[0] * 1e-3, table)
+
+        # DARK CROSSING
+        _, waves = run_channel(header, netlist, workdir, iref, [(0.0, 0.0)], bright, ports,
+                               RESET_CONVERSION + 30, bias, "dark")
+        c0 = first_rise(waves, "v(cmp0)", RESET_CONVERSION, 28, vdd / 2)
+        if c0 is None:
+            raise TrimError("the dark column did not cross in its first reset sample")
+        if dark_only:
+            bank = first_rise(waves, "v(bank_cmp)", RESET_CONVERSION, 28, vdd / 2)
+            print("iref_ua = %.4f" % (iref * 1e6))
+            print("c0_dark = %.3f" % c0)
+            print("c0_bank = %.3f" % (bank if bank is not None else float("nan")))
+            print("trip_dark_mv = %.4f" % trip_level(waves, 0, c0, RESET_CONVERSION))
+            return 0
+        placed, columns = placement(TARGETS, c0, slopes, table)
+
+        # LINE
+        log, waves = run_channel(header, netlist, workdir, iref,
+                                 [(c["signal_charge"], c["reset_charge"]) for c in columns], bright, ports,
+                                 LINE + 1, bias, "channel")
         words = logic_words(log, len(TARGETS))
-        rows = evaluate(values, words)
-    except (TrimError, ValueError) as error:
+        rows = evaluate(waves, words, columns, vdd)
+    except (TrimError, rawfile.RawError, ValueError) as error:
         print("channel bench failed: %s" % error, file=sys.stderr)
         return 1
 
     print("iref_ua = %.4f" % (iref * 1e6))
-    wrong = 0
-    for i, (target, row) in enumerate(zip(TARGETS, rows)):
-        # The ideal channel's ramp is the reference. The target only places the column near a
-        # boundary, because c0 of each corner is known only after the run.
-        if row["ramp"] != row["predicted_ramp"] or row["overflow"]:
-            wrong += 1
-        print("target_ramp_%d = %d" % (i, target_ramp(target)))
-        print("c0_%d = %.3f" % (i, row["c0"]))
-        print("crossing_%d = %.3f" % (i, row["crossing"]))
+    for ramp, slope in enumerate(slopes, 1):
+        print("trim_slope%d_mv_per_clk = %.5f" % (ramp, slope))
+    print("c0_dark = %.3f" % c0)
+    print("reset_placed = %.3f" % placed)
+    print("reset_shift_mv = %.4f" % columns[0]["reset_mv"])
+    for i, row in enumerate(rows):
+        print("target_%d = %d" % (i, row["target"]))
+        print("placed_ramp_%d = %d" % (i, row["placed_ramp"]))
         print("ramp_%d = %d" % (i, row["ramp"]))
         print("predicted_ramp_%d = %d" % (i, row["predicted_ramp"]))
         print("code_%d = %d" % (i, row["code"]))
         print("predicted_%d = %d" % (i, row["predicted"]))
+        print("c0_%d = %.3f" % (i, row["c0"]))
+        print("crossing_%d = %.3f" % (i, row["crossing"]))
+        for k, part in enumerate(row["fractions"]):
+            print("fraction_%d_%d = %.3f" % (i, k, part))
+        print("trip_reset_%d_mv = %.4f" % (i, row["trip_reset"]))
+        print("trip_signal_%d_mv = %.4f" % (i, row["trip_signal"]))
+        print("reset_trip_spread_%d_mv = %.4f" % (i, row["reset_spread"]))
+        print("col_settle_reset_%d_mv = %.4f" % (i, row["settle_reset"]))
+        print("col_settle_signal_%d_mv = %.4f" % (i, row["settle_signal"]))
+
+    wrong = sum(1 for row in rows if wrong_ramp(row))
+    margin = min(row["edge_margin"] for row in rows)
     print("wrong_ramps = %d" % wrong)
-    error = predict.worst_error_lsb([r["code"] for r in rows], [r["predicted"] for r in rows])
-    print("code_error_lsb = %.4f" % error)
+    print("code_error_lsb = %.4f" % predict.worst_error_lsb([r["code"] for r in rows], [r["predicted"] for r in rows]))
+    print("trip_difference_mv = %.4f" % max(abs(r["trip_signal"] - r["trip_reset"]) for r in rows))
+    print("reset_trip_spread_mv = %.4f" % max(r["reset_spread"] for r in rows))
+    print("col_settle_mv = %.4f" % max(max(r["settle_reset"], r["settle_signal"]) for r in rows))
+    print("edge_margin_clocks = %.3f" % margin)
+    if margin < EDGE_MARGIN:
+        print("channel bench failed: a crossing lies %.3f clocks from a clock edge, under %.2f"
+              % (margin, EDGE_MARGIN), file=sys.stderr)
+        return 1
     return 0
 
 

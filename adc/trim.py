@@ -31,8 +31,8 @@ DECK = """Ramp slope trim at IREF = {iref_ua:.6f} uA
 .include {root}/spice/iref.spice
 .include {root}/spice/ramp_bus.spice
 .include {root}/spice/ramp_load.spice
-.include {root}/spice/column_bank.spice
-.option reltol=1e-5
+{includes}
+.option reltol=1e-5 gmin=1e-15
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {{vdd}}
@@ -45,29 +45,31 @@ xbus gen1 gen2 gen3 gen4 far1 far2 far3 far4 0 ramp_bus
 {load}
 
 * CONTROLS
-* Ramp 1 is released at 100 ns. The others stay in reset.
-vrst1 rst1_in 0 pwl(0 {{vdd}} 99.95n {{vdd}} 100.05n 0)
-vrun1 run1_in 0 pwl(0 0 99.95n 0 100.05n {{vdd}})
-vrst rst_in 0 {{vdd}}
-vrun run_in 0 0
-rrst1 rst1_in rst1_src 100
-rrun1 run1_in run1_src 100
+* The four ramps are released together at 100 ns, as in every line.
+vrst rst_in 0 pwl(0 {{vdd}} 99.95n {{vdd}} 100.05n 0)
+vrun run_in 0 pwl(0 0 99.95n 0 100.05n {{vdd}})
 rrst rst_in rst_src 100
 rrun run_in run_src 100
-xbuf_rst1 rst1_src 0 0 vdd vdd rst1 sky130_fd_sc_hd__buf_4
-xbuf_run1 run1_src 0 0 vdd vdd run1 sky130_fd_sc_hd__buf_4
+xbuf_rst1 rst_src 0 0 vdd vdd rst1 sky130_fd_sc_hd__buf_4
 xbuf_rst2 rst_src 0 0 vdd vdd rst2 sky130_fd_sc_hd__buf_4
 xbuf_rst3 rst_src 0 0 vdd vdd rst3 sky130_fd_sc_hd__buf_4
 xbuf_rst4 rst_src 0 0 vdd vdd rst4 sky130_fd_sc_hd__buf_4
+xbuf_run1 run_src 0 0 vdd vdd run1 sky130_fd_sc_hd__buf_4
 xbuf_run2 run_src 0 0 vdd vdd run2 sky130_fd_sc_hd__buf_4
 xbuf_run3 run_src 0 0 vdd vdd run3 sky130_fd_sc_hd__buf_4
 xbuf_run4 run_src 0 0 vdd vdd run4 sky130_fd_sc_hd__buf_4
 
 .control
-save far1
+save far1 far2 far3 far4
 tran 0.5n 700n
-meas tran cross_high when v(far1)={high} fall=1
-meas tran cross_low when v(far1)={low} fall=1
+meas tran cross_high1 when v(far1)={high} fall=1 td=100n
+meas tran cross_low1 when v(far1)={low} fall=1 td=100n
+meas tran cross_high2 when v(far2)={high} fall=1 td=100n
+meas tran cross_low2 when v(far2)={low} fall=1 td=100n
+meas tran cross_high3 when v(far3)={high} fall=1 td=100n
+meas tran cross_low3 when v(far3)={low} fall=1 td=100n
+meas tran cross_high4 when v(far4)={high} fall=1 td=100n
+meas tran cross_low4 when v(far4)={low} fall=1 td=100n
 .endc
 .end
 """
@@ -143,19 +145,23 @@ def run_ngspice(deck, workdir, name):
 LUMPED_LOAD = "xload far1 far2 far3 far4 0 ramp_load"
 
 
-def trim_iref(header, netlist, workdir, iref_guess=2.85e-6, load=LUMPED_LOAD):
+def trim_iref(header, netlist, workdir, iref_guess=2.85e-6, load=LUMPED_LOAD, includes=()):
+    """IREF that sets ramp 1 to the target slope, and the four slopes in mV per clock there."""
     runs = []
 
     def slope_of(current):
         deck = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), root=ROOT, load=load,
+                           includes="\n".join(".include %s" % path for path in includes),
                            iref=current, iref_ua=current * 1e6, high=LEVEL_HIGH, low=LEVEL_LOW)
         log = run_ngspice(deck, workdir, "trim%d" % (len(runs) + 1))
-        values = parse_measures(log, ["cross_high", "cross_low"])
-        slope = slope_mv_per_clock(values["cross_high"], values["cross_low"])
-        runs.append((current, slope))
-        return slope
+        names = ["cross_%s%d" % (level, ramp) for ramp in (1, 2, 3, 4) for level in ("high", "low")]
+        values = parse_measures(log, names)
+        slopes = [slope_mv_per_clock(values["cross_high%d" % ramp], values["cross_low%d" % ramp]) for ramp in (1, 2, 3, 4)]
+        runs.append((current, slopes))
+        return slopes[0]
 
-    return secant_search(slope_of, iref_guess)
+    current = secant_search(slope_of, iref_guess)
+    return current, runs[-1][1]
 
 
 def main(argv=None):
@@ -169,7 +175,7 @@ def main(argv=None):
         parser.error("header and netlist are needed (or SIGNOFF_HEADER and SIGNOFF_NETLIST)")
 
     try:
-        current = trim_iref(args.header, args.netlist, args.workdir, args.guess)
+        current, _ = trim_iref(args.header, args.netlist, args.workdir, args.guess)
     except TrimError as error:
         print("trim failed: %s" % error, file=sys.stderr)
         return 1

@@ -2,11 +2,13 @@ Auto-zero loop gain of the comparator
 
 .include $ROOT/spice/bias.spice
 
+* The auto-zeroed gates float and would leak through the default gmin.
+.option gmin=1e-15
+
 * SUPPLIES AND BIASES
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp bias_gen
 xvbn_load 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=14 mult=319 m=319      $ sink and tail gates of the other 319 columns
-xvbp_load vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1.35 mult=319 m=319  $ CS load gates of the other 319 columns
 
 * COLUMN INPUT
 vfd fd 0 {vdd - 0.35}
@@ -62,12 +64,21 @@ let loop_gain = (y21 - y12) * (-y12 / (y11 * y22 - y12 * y12))
 let loop_mag = mag(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
 meas ac preamp_loop_gain find loop_mag at=10k
-meas ac preamp_unity_hz when loop_mag=1 fall=1
-meas ac preamp_phase_deg find loop_phase at=preamp_unity_hz
-let margin = 180 + preamp_phase_deg
-set preamp_margin = "$&margin"
 
-* CS STAGE LOOP
+* The resistor-loaded preamp's loop can stay under unity gain at every frequency. It then has
+* no crossover and is stable at any phase, so its margin is written as 180 degrees.
+let preamp_peak = vecmax(loop_mag)
+if preamp_peak < 1
+  set preamp_margin = "180"
+else
+  meas ac preamp_unity_hz when loop_mag=1 fall=1
+  meas ac preamp_phase_deg find loop_phase at=preamp_unity_hz
+  let margin = 180 + preamp_phase_deg
+  set preamp_margin = "$&margin"
+end
+echo "preamp_loop_peak = $&preamp_peak"
+
+* SECOND STAGE LOOP
 alter @ig2[acmag] = 1
 ac dec 50 10k 10g
 alter @ig2[acmag] = 0
@@ -85,18 +96,18 @@ let y22 = z11 / det
 let loop_gain = (y21 - y12) * (-y12 / (y11 * y22 - y12 * y12))
 let loop_mag = mag(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
-meas ac cs_loop_gain find loop_mag at=10k
-meas ac cs_unity_hz when loop_mag=1 fall=1
-meas ac cs_phase_deg find loop_phase at=cs_unity_hz
-let margin = 180 + cs_phase_deg
+meas ac second_loop_gain find loop_mag at=10k
+meas ac second_unity_hz when loop_mag=1 fall=1
+meas ac second_phase_deg find loop_phase at=second_unity_hz
+let margin = 180 + second_phase_deg
 
 * RESULTS
-let worst = ac2.margin
+let worst = $preamp_margin
 if margin < worst
   let worst = margin
 end
 echo "preamp_phase_margin_deg = $preamp_margin"
-echo "cs_phase_margin_deg = $&margin"
+echo "second_phase_margin_deg = $&margin"
 echo "phase_margin_deg = $&worst"
 .endc
 .end

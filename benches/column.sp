@@ -8,6 +8,9 @@ Column offset and power, one-sample dark conversion
 * within 0.005 mV of a run at half the step.
 .option reltol=1e-5
 
+* Floating FD and auto-zeroed gates would leak through the default gmin.
+.option gmin=1e-15
+
 * SUPPLIES AND BIASES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

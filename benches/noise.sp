@@ -2,11 +2,13 @@ Input-referred noise of follower and comparator at the trip point
 
 .include $ROOT/spice/bias.spice
 
+* The same gmin as the transient decks, so the operating point matches theirs.
+.option gmin=1e-15
+
 * SUPPLIES AND BIASES
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp bias_gen
 xvbn_load 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=14 mult=319 m=319      $ sink and tail gates of the other 319 columns
-xvbp_load vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1.35 mult=319 m=319  $ CS load gates of the other 319 columns
 
 * FD AT THE RESET LEVEL
 * The source holds FD and is the noise input, so the pixel's own reset noise is left out.
@@ -28,7 +30,8 @@ xcramp rin 0 sky130_fd_pr__cap_mim_m3_1 W=120 L=120 MF=1 m=1
 * noiseless, and leaves the loops open above 10 Hz.
 lhold_col xdut.gc xdut.x2 1t
 lhold_ramp xdut.gr xdut.x1 1t
-lhold_cs xdut.g2 xdut.out2 1t
+lhold_out xdut.g2 xdut.out2 1t
+lhold_diode xdut.g1 xdut.y1 1t
 vaz az_in 0 0
 xbuf_az az_in 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
 veq eq_in 0 0
@@ -38,13 +41,12 @@ xload cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 
 .control
 * SPECTRUM AND GAIN
-* The preamp output is observed. Referred through the preamp gain, the CS stage adds well
-* under 1% of the in-band noise.
-noise v(xdut.x2) vfd dec 40 100 1g
+* The second stage output is observed, so both stages count.
+noise v(xdut.out2) vfd dec 40 100 1g
 ac dec 40 100 1g
 let output_noise = noise1.onoise_spectrum
-let fd_gain = mag(v(xdut.x2))
-let col_gain = mag(v(xdut.x2) / v(col))
+let fd_gain = mag(v(xdut.out2))
+let col_gain = mag(v(xdut.out2) / v(col))
 wrdata noise_spectrum.txt output_noise fd_gain col_gain
 .endc
 .end

@@ -3,6 +3,9 @@ Comparator recovery after a tripped sample, dark input
 .include $ROOT/spice/bias.spice
 .param offset_mv=-2
 
+* The auto-zeroed gates float and would leak through the default gmin.
+.option gmin=1e-15
+
 * SUPPLIES AND BIASES
 * The bias lines carry this column alone, so each trip kicks them by the full amount that
 * a row of dark columns would, and they settle within a sample instead of over the line.

@@ -55,5 +55,85 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R2
      - A tripped comparator's ramp-side input capacitance changes, and the fixed bank does not, so a column set by 310 neighbours could move by 1.3 LSB while ten real columns show 0.04 LSB.
      - serious
-     - Not fixed yet. The bank still holds fixed capacitors. Kickback into RIN is about 2 aC per toggle, under the 15 aC budget (direct ngspice run of the comparator schematic at tt, outside CI).
-     - open, listed as pending
+     - The other 310 columns are now one real column lumped 310-fold (finding 9), so a tripped comparator's input and its kickback reach the ramps as 310 columns would.
+     - channel bench, whose lumped column crosses late on ramp 1
+
+Review of the first channel
+---------------------------
+
+The first channel at typical read 2 LSB high at every corner. A review of its netlists, benches and waveforms found the causes below, and a review of the fixes added findings 14 to 19. Each fix is in the design or the benches, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 8
+     - When 310 columns arrive on a ramp at a selection instant, the ramp steps up by 1.35 to 2.5 mV at tt and fast, and every first sample that crosses after the instant reads the step.
+     - serious
+     - The selector is designed for the swap as a whole: break-before-make drivers inside the cell, equal switch widths, a series gate pair in front of the comparator input and every dummy, and a single-device dummy-gate reset.
+     - swap bench, rows ``swap_step`` and ``dummy_match``; channel code error
+   * - 9
+     - The lumped bank's comparator inputs were copies of the dummy, so the dummy's mismatch to a real input never showed on the ramps.
+     - serious
+     - The other 310 columns are one real column lumped 310-fold, generated from the cell netlists by ``adc/lump.py``. Kit resistors are repeated, because ngspice drops ``m`` on the kit's resistor subcircuits.
+     - channel and swap benches
+   * - 10
+     - Reset and signal samples tripped at levels 0.27 mV apart, because the reset crossings of every column kick the shared biases together.
+     - serious
+     - See finding 14.
+     - channel bench prints each column's trip levels (``trip_difference_mv``, ``reset_trip_spread_mv``); kick bench
+   * - 11
+     - The inputs were placed for c0 = 7 clocks while c0 moved with the corner, so a column meant for 26 crossed 0.6 clock from the boundary at fast.
+     - serious
+     - The inputs are placed from each ramp's trimmed slope, c0 of a one-column dark conversion and a table of COL's step against charge, all from short runs at the same corner.
+     - channel bench, ``placed_ramp_N`` and ``fraction_N_K``; it fails when a crossing lies within a quarter clock of an edge
+   * - 12
+     - The ideal channel read COL at one instant, four clocks after the reset trips had kicked it.
+     - serious
+     - The ideal channel takes COL before clock 50 and before clock 228 (finding 17).
+     - channel bench, ``col_settle_*``
+   * - 13
+     - The schematics were grids of symbols joined by labels.
+     - minor
+     - The follower, comparator, selector and generator are drawn with wires, signal left to right, supplies at top and bottom, and the generator slice and its MIM units arrayed.
+     - reading each cell in xschem; the generator's LVS against its schematic
+   * - 14
+     - A local bias RC cannot hold 0.1 mV while 320 columns toggle together, and the CS stage put a VBN cascode and a VBP load on its rail-to-rail node.
+     - serious
+     - No device gated by a shared bias has its drain on a rail-to-rail node.
+     - kick bench; channel trip levels
+   * - 15
+     - Placing the inputs from c0 alone misses the count edges, because the trimmed slope and COL's step per charge move with the corner.
+     - serious
+     - As finding 11.
+     - channel bench
+   * - 16
+     - Counts are whole clocks, so a ramp-1 sample has only 0.5 mV of margin.
+     - serious
+     - Count margin: swap step 0.1 mV, dummy match 0.3%, reset crossings within 0.05 mV, and every crossing placed half a clock before its count, with the reset crossings placed by a small charge on FD between clocks 41 and 43.
+     - channel bench
+   * - 17
+     - Reading each sample's input just before its release hides the channel's own disturbance of COL.
+     - serious
+     - One input per phase, COL before clock 50 and before clock 228. The transfer pulse is clocks 180 to 189, so COL has settled over the 20 clocks before 228.
+     - channel bench, ``col_settle_*``
+   * - 18
+     - The dummy reconnection was written in the counter's frame, two clocks into a four-clock ramp reset.
+     - minor
+     - The sequencer marks the clock before RST closes on each ramp (``ramp_closing``), and a released dummy returns on the edge on which RST closes.
+     - logic bench checks every returning dummy against RST
+   * - 19
+     - The comparator runs late at the top of the range, because its input common mode falls with the signal.
+     - serious
+     - The comparator keeps its delay within 0.1 clock over 0 to 240 mV.
+     - transfer bench, row ``comparator_range``
+   * - 20
+     - With the real lumped column, 320 auto-zeroed inputs add about 32 pF to ramp 4 during the pedestal, and 320 AZ switches opening together kick the floating ramp up by about 2 mV. A four-clock pedestal then left the ramp below the stored trip level, and every comparator tripped at the release.
+     - serious
+     - The pedestal is fourteen clocks of fall (clocks 22 to 35), and the preset ends at clock 16.
+     - channel bench, ``c0_N`` and ``c0_dark`` at every corner

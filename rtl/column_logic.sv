@@ -4,7 +4,7 @@ module column_logic (
   input  logic              rst_n,
   input  logic              cmp,        // comparator, asynchronous
   input  logic              ms_en,
-  input  logic [3:0]        ramp_rst,   // from the sequencer, for dummy reconnection
+  input  logic [3:0]        ramp_closing, // RST closes on the next edge, for dummy reconnection
   input  logic [3:0]        window,
   input  logic [3:0]        equalise,
   input  logic              line_start,
@@ -72,8 +72,8 @@ module column_logic (
       code          <= '0;
       ramp_id       <= 2'd3;
       ovf           <= 1'b0;
-      sel           <= 4'b1000;
-      dum           <= 4'b0111;
+      sel           <= 4'b1111;   // as in the preset, so the dummy gates are set from power-up
+      dum           <= 4'b1111;
     end else if (preset) begin
       sel <= 4'b1111;
       dum <= 4'b1111;
@@ -129,9 +129,10 @@ module column_logic (
       end
 
       // DUMMY RECONNECTION
-      // A released dummy still holds the ramp level of its release, so it returns only while RST holds that ramp.
+      // A released dummy still holds the ramp level of its release, so it returns on the edge on which
+      // RST closes on that ramp, and RST has the whole reset window to absorb it.
       for (int k = 0; k < 4; k++)
-        if (ramp_rst[k] && !sel[k]) dum[k] <= 1'b1;
+        if (ramp_closing[k] && !sel[k]) dum[k] <= 1'b1;
     end
   end
 

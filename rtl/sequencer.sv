@@ -3,9 +3,10 @@ module sequencer (
   input  logic       clk,
   input  logic       rst_n,
   output logic [3:0] ramp_rst,   // RST1..RST4, ramp held at VSTART
+  output logic [3:0] ramp_closing, // RST closes on the next edge
   output logic [3:0] ramp_run,   // RUN1..RUN4, ramp falling
   output logic [3:0] window,     // counting window per ramp, synchronised frame
-  output logic [3:0] equalise,   // comparator equaliser, the fourth and third clocks before each release
+  output logic [3:0] equalise,   // comparator equaliser before each release
   output logic       az,
   output logic       pixrst,
   output logic       tx,
@@ -18,7 +19,7 @@ module sequencer (
 );
 
   localparam logic [8:0] LAST = 9'd483;
-  localparam int PEDESTAL   = 32;
+  localparam int PEDESTAL   = 23;   // thirteen clocks of fall, see the design notes on the pedestal
   localparam int HOLD       = 36;
   localparam int RAMP_RESET = 46;
   localparam int RESET_CONV = 50;
@@ -61,11 +62,25 @@ module sequencer (
     return !falling(n, ramp);
   endfunction
 
+  // EQUALISER
+  // EQ takes the fourth and third clocks before a release, inside the ramp reset. Before the first
+  // signal release it comes 14 clocks early instead, because the comparator's ramp input differs from
+  // its dummy while it recovers, and ramp 4 would then drift from ramps 1 to 3 before the first
+  // selection instant.
+  localparam int EQ_EARLY = 14;
+
+  function automatic logic equalising(input int n, input int ramp);
+    if (n == SIGNAL - EQ_EARLY || n == SIGNAL - EQ_EARLY + 1) return 1'b1;
+    if (n + 4 == SIGNAL || n + 3 == SIGNAL) return 1'b0;
+    return released(n + 4, ramp) || released(n + 3, ramp);
+  endfunction
+
   // REGISTERED OUTPUTS
   // Each output takes the value of the cycle that the counter enters, so it is free of glitches.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ramp_rst   <= '1;
+      ramp_closing <= '0;
       ramp_run   <= '0;
       window     <= '0;
       equalise   <= '0;
@@ -82,15 +97,16 @@ module sequencer (
       for (int k = 0; k < 4; k++) begin
         ramp_run[k] <= falling(int'(next), k);
         ramp_rst[k] <= held(int'(next), k);
+        ramp_closing[k] <= held(int'(next) + 1, k) && !held(int'(next), k);
         window[k]   <= ramp_run[k] && int'(count) >= RESET_CONV;
-        equalise[k] <= released(int'(next) + 4, k) || released(int'(next) + 3, k);
+        equalise[k] <= equalising(int'(next), k);
       end
       az         <= int'(next) < 40;
       pixrst     <= int'(next) < 16;
-      tx         <= int'(next) >= 188 && int'(next) < 208;
+      tx         <= int'(next) >= 180 && int'(next) < 190;
       rs         <= 1'b1;
       line_start <= next == '0;
-      preset     <= int'(next) >= 2 && int'(next) < 24;
+      preset     <= int'(next) >= 2 && int'(next) < 17;
       sig_phase  <= int'(next) >= SIGNAL;
       decide     <= int'(next) == SIGNAL + 25 || int'(next) == SIGNAL + 49 || int'(next) == SIGNAL + 97;
       line_end   <= next == LAST;

@@ -14,7 +14,9 @@ xvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 
 * shared biases of the channel bench
 * Ten reference diodes at the column's current density hold the same VBN and VBP as bias_gen with a
-* tenth of its settling time, and the kit MIMs stand for the decoupling of a 320-column bias line.
+* tenth of its settling time. The columns bring their own gate load. Each MIM is the decap that the
+* row would carry beside the gates, a 10 um strip of MIM under the line over 320 columns at a
+* 5 um pitch (1.6 mm, about 32 pF).
 .subckt bias_bank vdd vss vbn vbp
 ivbn vdd vbn 10u
 rvbn vdd vbn 10meg
@@ -40,6 +42,6 @@ xvbp6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 xvbp7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xvbp8 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xvbp9 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1    $ about 5 pF decoupling
-xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1    $ about 5 pF decoupling
+xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 W=126 L=126 MF=1 m=1    $ line decap
+xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 W=126 L=126 MF=1 m=1    $ line decap
 .ends

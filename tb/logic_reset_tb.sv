@@ -7,7 +7,7 @@ module logic_reset_tb;
   logic cmp = 1'bx;
   logic ms_en = 1'b1;
 
-  logic [3:0] ramp_rst, ramp_run, window, equalise;
+  logic [3:0] ramp_rst, ramp_closing, ramp_run, window, equalise;
   logic az, pixrst, tx, rs, line_start, preset, sig_phase, decide, line_end;
   logic [3:0] sel, dum;
   logic signed [12:0] code;
@@ -19,7 +19,7 @@ module logic_reset_tb;
   sequencer u_seq (.*);
 
   column_logic u_col (
-    .clk, .rst_n, .cmp, .ms_en, .ramp_rst, .window, .equalise, .line_start, .preset, .sig_phase, .decide,
+    .clk, .rst_n, .cmp, .ms_en, .ramp_closing, .window, .equalise, .line_start, .preset, .sig_phase, .decide,
     .sel, .dum, .code, .ramp_id, .ovf, .eq
   );
 
@@ -38,6 +38,7 @@ module logic_reset_tb;
     #2 rst_n = 1'b0;
     #20;
     count_unknown("ramp_rst", ramp_rst, 4);
+    count_unknown("ramp_closing", ramp_closing, 4);
     count_unknown("ramp_run", ramp_run, 4);
     count_unknown("window", window, 4);
     count_unknown("equalise", equalise, 4);

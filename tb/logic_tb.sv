@@ -8,7 +8,7 @@ module logic_tb;
   logic rst_n = 1'b1;
   logic ms_en;
 
-  logic [3:0] ramp_rst, ramp_run, window, equalise;
+  logic [3:0] ramp_rst, ramp_closing, ramp_run, window, equalise;
   logic az, pixrst, tx, rs, line_start, preset, sig_phase, decide, line_end;
 
   always #5 clk = ~clk;
@@ -30,7 +30,7 @@ module logic_tb;
 
   for (genvar i = 0; i < COLUMNS; i++) begin : g_col
     column_logic u_col (
-      .clk, .rst_n, .cmp(cmp[i]), .ms_en, .ramp_rst, .window, .equalise, .line_start, .preset, .sig_phase, .decide,
+      .clk, .rst_n, .cmp(cmp[i]), .ms_en, .ramp_closing, .window, .equalise, .line_start, .preset, .sig_phase, .decide,
       .sel(sel[i]), .dum(dum[i]), .code(code[i]), .ramp_id(ramp_id[i]), .ovf(ovf[i]), .eq(eq[i])
     );
   end
@@ -80,6 +80,7 @@ module logic_tb;
   endfunction
 
   int failures = 0;
+  int reconnections = 0;
 
   task automatic check(input int i, input int expect_code, input int expect_ramp, input logic expect_ovf);
     if (code[i] !== expect_code || ramp_id[i] !== expect_ramp || ovf[i] !== expect_ovf) begin
@@ -135,6 +136,10 @@ module logic_tb;
     run_line();
     for (int i = 0; i < 13; i++)
       check(i, 8 * (ceil_clk(c0[i] + signal[i]) - ceil_clk(c0[i])), 0, 1'b0);
+    if (reconnections == 0) begin
+      failures++;
+      $display("FAIL no dummy returned to a ramp");
+    end
 
     $display("failures = %0d", failures);
     $finish;
@@ -173,5 +178,30 @@ module logic_tb;
         failures++;
         $display("FAIL column %0d: path and dummy both on, sel %b dum %b", i, sel[i], dum[i]);
       end
+
+  // DUMMY RECONNECTION
+  // A dummy returns to its ramp only on the edge on which RST closes on that ramp, or at the line start
+  // and in the preset, while every ramp is held.
+  logic [3:0] dum_before [COLUMNS];
+  logic [3:0] rst_before;
+  logic       preset_before, start_before;
+
+  always @(posedge clk) begin
+    #1;
+    for (int i = 0; i < COLUMNS; i++)
+      for (int k = 0; k < 4; k++)
+        if (dum[i][k] === 1'b1 && dum_before[i][k] === 1'b0 && !preset_before && !start_before) begin
+          reconnections++;
+          if (!(ramp_rst[k] === 1'b1 && rst_before[k] === 1'b0)) begin
+            failures++;
+            $display("FAIL column %0d: dummy %0d returned at %0t, RST %b before and %b after",
+                     i, k + 1, $time, rst_before[k], ramp_rst[k]);
+          end
+        end
+    for (int i = 0; i < COLUMNS; i++) dum_before[i] = dum[i];
+    rst_before    = ramp_rst;
+    preset_before = preset;
+    start_before  = line_start;
+  end
 
 endmodule

@@ -1,11 +1,12 @@
+import numpy
 import pytest
 
-from adc import channel_bench as bench
+from adc import channel_bench as bench, rawfile
 from adc.trim import TrimError
 
 HEADER = """/* Generated code: do not edit. */
 VL_DATA(16,columns_d,8,0)
-VL_DATA(,controls,19,0)
+VL_DATA(,controls,20,0)
 VL_DATA(,columns_a,26,0)
 VL_DATA(,columns_b,26,0)
 VL_DATA(,columns_c,26,0)
@@ -18,12 +19,12 @@ def test_output_order_follows_the_header():
     nodes = bench.output_nodes(ports)
     assert nodes[:9] == ["sel4_9", "sel3_9", "sel2_9", "sel1_9", "dum4_9", "dum3_9", "dum2_9", "dum1_9", "eq9"]
     assert nodes[9] == "rst4"
-    assert len(nodes) == 20 + 90
+    assert len(nodes) == 21 + 90
 
 
 def test_wrong_width_fails():
     with pytest.raises(TrimError):
-        bench.output_ports(HEADER.replace("controls,19,0", "controls,18,0"))
+        bench.output_ports(HEADER.replace("controls,20,0", "controls,19,0"))
 
 
 def test_missing_port_fails():
@@ -76,3 +77,88 @@ def test_slope_is_volts_per_clock_and_positive_for_a_fall():
     table = bench.fall_table(values)
     assert table["s4_0"][1] == pytest.approx(1e-3)
     assert table["s1_0"][1] == pytest.approx(1e-3)
+
+
+# PLACEMENT
+
+LINEAR = [(k * 0.2e-15, k * 0.02) for k in range(13)]     # 100 mV a fC
+
+
+def test_charge_is_interpolated_in_the_table():
+    assert bench.charge_for(0.05, LINEAR) == pytest.approx(0.5e-15)
+    assert bench.charge_for(0.0, LINEAR) == pytest.approx(0.0)
+
+
+def test_charge_outside_the_table_fails():
+    with pytest.raises(TrimError):
+        bench.charge_for(0.3, LINEAR)
+    with pytest.raises(TrimError):
+        bench.charge_for(-0.001, LINEAR)
+
+
+def test_table_that_does_not_fall_steadily_fails():
+    table = list(LINEAR)
+    table[5], table[6] = table[6], table[5]
+    with pytest.raises(TrimError):
+        bench.charge_for(0.05, [(c, d) for c, d in table])
+
+
+@pytest.mark.parametrize("c0, placed", [(6.2, 6.5), (6.8, 7.5), (6.5, 6.5), (5.1, 5.5)])
+def test_reset_crossing_moves_later_to_the_middle_of_a_clock(c0, placed):
+    assert bench.reset_place(c0) == pytest.approx(placed)
+
+
+def test_reset_place_refuses_a_dark_crossing_outside_the_sample():
+    with pytest.raises(TrimError):
+        bench.reset_place(float("nan"))
+    with pytest.raises(TrimError):
+        bench.reset_place(-1.0)
+
+
+def test_placement_puts_each_crossing_half_a_clock_before_its_count():
+    placed, columns = bench.placement([12, 168], 6.2, [1.0, 1.0, 1.0, 1.0], LINEAR)
+    assert placed == pytest.approx(6.5)
+    assert columns[0]["reset_mv"] == pytest.approx(0.3)
+    assert columns[0]["reset_charge"] == pytest.approx(0.003e-15)
+    assert columns[0]["signal_charge"] == pytest.approx(0.05e-15)      # 11.5 - 6.5 clocks at 1 mV
+    assert columns[1]["signal_charge"] == pytest.approx(1.61e-15)      # 167.5 - 6.5
+    assert [c["ramp"] for c in columns] == [4, 1]
+
+
+def test_placement_takes_the_slope_of_the_final_ramp():
+    slopes = [1.02, 1.0, 1.0, 0.99]
+    _, columns = bench.placement([168], 6.2, slopes, LINEAR)
+    drop = 167.5 * 1.02 - 6.5 * 0.99
+    assert columns[0]["signal_charge"] == pytest.approx(drop * 1e-18 * 10, rel=1e-9)
+
+
+def test_wrong_ramp_against_placement_and_ideal_channel():
+    row = dict(ramp=2, placed_ramp=2, predicted_ramp=2, overflow=False)
+    assert not bench.wrong_ramp(row)
+    assert bench.wrong_ramp(dict(row, placed_ramp=3))
+    assert bench.wrong_ramp(dict(row, predicted_ramp=1))
+    assert bench.wrong_ramp(dict(row, overflow=True))
+
+
+# CROSSINGS FROM WAVEFORMS
+
+def waves_with_rises(rises_clocks, cycle):
+    time = numpy.linspace(0, bench.edge(cycle + 40), 20001)
+    cmp = numpy.zeros_like(time)
+    for clocks in rises_clocks:
+        start = bench.edge(cycle) + clocks * bench.CLOCK
+        cmp = numpy.where((time >= start) & (time < start + 3 * bench.CLOCK), 1.8, cmp)
+    grid = numpy.where(time >= bench.edge(cycle), 1e-3 * (time - bench.edge(cycle)) / bench.CLOCK, 0.0)
+    return rawfile.Waveforms(time, {"v(cmp0)": cmp, "v(xcolumn0.xcomparator.gr)": -grid,
+                                    "v(xcolumn0.xcomparator.gc)": numpy.zeros_like(time)})
+
+
+def test_first_rise_in_clocks_from_the_release():
+    waves = waves_with_rises([12.4, 30.0], 50)
+    assert bench.first_rise(waves, "v(cmp0)", 50, 28, 0.9) == pytest.approx(12.4, abs=0.01)
+    assert bench.first_rise(waves, "v(cmp0)", 50, 10, 0.9) is None
+
+
+def test_trip_level_in_millivolts_with_its_sign():
+    waves = waves_with_rises([12.4], 50)
+    assert bench.trip_level(waves, 0, 12.4, 50) == pytest.approx(-12.4, rel=1e-3)

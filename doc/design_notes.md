@@ -10,6 +10,17 @@ Failures met while designing, each with its cause and fix. Figures come from the
 - With the MIM high at slow, ramp 1 had not reached the lower trim level by 600 ns. The trim run now lasts 700 ns.
 - Ramp 1 restarts 0.10 LSB low at slow. About 0.085 mV of that is the board reference recovering through 10 ohm and 100 nF. Ramp 2, which the reset budget names, is within 0.015 LSB at every corner.
 
+## Ramp generator layout
+
+The core is drawn by `layout/ramp_generator.py` (`make layout`). The five sinks are 35 stripes of W=1 in one row, each carrying both L=18 gates, the mid node, the L=1 cascode and the drain, in an order that puts every sink's centroid on the middle stripe. The 80 unit MIMs sit in an 8 x 10 array inside a ring of dummies, paired through the centre. `signoff run signoff/ramp_generator.toml` passes: DRC clean in both decks, 144 devices and 19 ports matched, 8.4 pF of wiring, and a worst slope-mismatch sigma of 0.200% (ramps 1 and 2) on 30 seeds against 0.3%.
+
+- The first LVS of the redrawn schematic found 42 nets in the schematic against 50 in the layout. The old netlist named each driver output run1 and rst1 beside the ports RUN1 and RST1, and SPICE names are not case-sensitive, so each second inverter drove its own input. The inner nets are now run_n, run_d, rst_n and rst_d, and every device and size is unchanged. At tt the start moved from 2.761 to 2.785 mV and the slopes stayed at 0.99979 mV per clock (`signoff sim` ramps on the schematic).
+- Three of the four met5 trunks began at their own slice and missed the first columns of the array, so 17 units floated and LVS counted 11 groups of MIMs against 4. Every trunk now spans all channels.
+- Dummy sink stripes with source and drain on VSS and the gate on the gate net stayed in the match (45 nfet groups against 43). Every terminal of a dummy is on the gate net now, so it drops out, and no dummy sits under the cascode gate.
+- Magic flagged LU.2 and LU.3. The middle of each 18 um gate lay more than 15 um from a substrate tap, and the far end of each 15 um reset pfet finger more than 15 um from a well tap. Three substrate tap columns now split the stripes into groups of 13, placed symmetrically so the centroids stay put, and a second well tap row runs under the pmos.
+- Without shields the MIM tracks coupled adjacent ramps by 0.24 pF, and ramp 1 had 90 fF more to VSS than ramp 3 because its first track ran beside the dummy column. The extracted slopes at tt were 1.0021, 1.0052, 1.0052 and 1.0031 mV per clock, 0.31% apart (`signoff sim` ramps, no mismatch). VSS shields now run between the tracks, between the rows of units and around the four trunks. The coupling is 10 to 11 fF for every pair (about 0.045 mV on a ramp when a neighbour resets by 124 mV), the spread to VSS is 13 fF, and the slopes at tt are 0.99964, 0.99959, 0.99935 and 0.99906, 0.058% apart.
+- The shields and plates add 1.8 pF of wiring to each ramp, so the trimmed IREF rose from 2.78 to 2.98 uA at tt.
+
 ## Comparator
 
 - pfet_01v8 preamp loads needed about 1.34 V of source-gate voltage at 2 uA, which put the tail in triode and cut the gain to 1.5. The input pair and loads are lvt devices now.
@@ -20,6 +31,40 @@ Failures met while designing, each with its cause and fix. Figures come from the
 - In the noise bench, junction leakage moved the open-AZ gate 379 mV off its stored level, and a 100 Mohm hold made a 92 kHz high-pass through the Miller effect. The bench now holds each gate at its drain through a noiseless 1 TH inductor.
 - The closed-form CDS integral lost its digits at low frequency (6% error). The weighting now integrates by Gauss-Legendre on short segments.
 
+## Comparator, second pass
+
+The comparator is now two auto-zeroed differential stages and an output inverter. The preamp pair (M1, M2) has poly resistor loads (R1, R2, about 250 kohm) in place of the pfet mirror, so gr and gc are stored 0.4 to 0.55 V under VDD instead of one pfet Vsg under it. A second pair with a pfet mirror load and a poly resistor tail (M10 to M13, R3) turns the preamp's differential output into out2, and a skewed inverter (M19, M20) puts its threshold near the out2 auto-zero level. No device gated by VBN or VBP has its drain on a node that swings rail to rail, and VBP is no longer used inside the comparator. The bias bank now carries 32 pF of MIM on each line, our estimate of the decap that a 1.6 mm row of 320 columns would carry beside the column gates. Figures below come from `signoff sim` with a scratch configuration outside CI, unless a line names a direct ngspice run.
+
+- The confirming run (kick bench with the previous comparator, tt) put the test column's reset crossings 1.6 to 1.8 clocks after those of the 310 lumped columns. Its reset trip levels were -1.63 to -1.65 mV against -2.11 and -2.12 mV in the signal samples. With the test column crossing 0.4 clock before the others, its reset levels were -2.00 to -2.02 mV. VBN moved 1.78 mV and VBP 1.65 mV peak to peak over the reset samples. The kick of the CS stage's VBN cascode and VBP load is the cause.
+- At slow the previous comparator crossed 0.38, 0.89 and 2.49 clocks late at 58, 118 and 179 mV of signal (0.21 at 0 mV), and the 240 mV column did not cross within the ramp. A DC check (direct ngspice) put gr and gc at 0.84 V after auto-zero and the tail at 0.24 V against a Vdsat of 0.155 V. With both gates 240 mV lower the tail sat at 0.077 V, its current fell 31% and the preamp gain fell from 11.8 to 9.2.
+- Resistors between the pfet loads and the input drains did not help, because the stored gate level stays one pfet Vsg under VDD. Resistor loads lift it to 1.07 V at slow, where the tail keeps 0.24 V and 98.6% of its current with both gates 240 mV lower.
+- A single-ended CS stage (poly load, no cascode) after the resistor-loaded preamp removed the kick, but its trip level moved 0.59 mV between reset and signal samples at tt. The bright lumped columns pull VBN down 0.43 mV through their sinks, and the preamp output's common mode moves with the tail current. The second stage is now a differential pair with a mirror load, which rejects that common mode.
+- With VBN on the second pair's tail, VBN moved 1.49 mV at tt, because that tail follows the larger gate when the pair switches. The tail is now a poly resistor.
+- At fast the column bench read a 0.83 mV offset between its reset and signal samples. g1 and g2 drifted 2 mV apart over 1.8 us through the minimum-length AZ switches while out2 swung past them (direct ngspice). With L=0.5 switches the offset is 0.09 mV.
+- At fast and 85 C the transfer bench read the 240 mV column 3.9 clocks early (0.19 clock at 27 C). While the preamp is saturated before the signal ramp, x2 sits at VDD and the minimum-length pfet AZ switch leaks into gc with Vsg near zero. The preamp's AZ switches are now L=0.5 too, and the transfer bench gives 0.038 clock at fast.
+- The first transfer runs read COL over the 20 clocks before each release. At slow COL was still moving by 1.5 mV there, which read as about one clock of comparator delay at every signal. COL is now averaged over the 10 clocks before each crossing.
+- The transfer bench gives 0.155 clock at slow with the ramp selector drawn on this tree (+0.16 clock at 60 mV, -0.11 at 240 mV), against 0.073 clock with the selector netlist of the previous tree and the same comparator. The change follows the selector, not the comparator, and stays open until the selector's RIN path is checked against the ramp level.
+- The preamp's auto-zero loop now stays under unity gain at every frequency (peak 0.80 to 0.87), so its unity-gain measure failed. The az_loop bench writes 180 degrees for a loop with no crossover.
+- ngspice ignores m and mult on the kit's poly resistor (1 V across an L=100 resistor gives 9.95 uA with m=1, m=310 and mult=310), so the lumped comparator first carried 310 times its resistance, and the lumped buffer's name (sky130_fd_sc_hd__buf_2_x310) made signoff look for a kit cell. The figures above come from a scratch copy of the lumped column with widened resistors and a renamed buffer. The lumped column that the build makes now repeats each kit resistor 310 times and names its buffers hd_buf_2_x310.
+
+Results of the final comparator on the schematic (`signoff sim`, outside CI):
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Kick bench, trip difference (mV) | 0.034 | 0.040 | 0.041 | 0.1 |
+| Kick bench, reset trip spread (mV) | 0.021 | 0.020 | 0.033 | 0.05 |
+| VBN movement across the crossings (mV) | 0.004 | 0.007 | 0.005 | 0.1 |
+| VBN peak to peak over the reset samples (mV) | 0.079 | 0.098 | 0.094 | |
+| Lead of the lumped columns (clocks) | 2.2 | 2.1 | 2.6 | |
+| Transfer bench, delay change (clocks) | 0.055 | 0.155 (0.073 with the previous selector) | 0.038 | 0.1 |
+| Dark crossing c0 (clocks) | 5.2 | 5.6 | 4.4 | 3 to 10 |
+| Column power (uW) | 23.1 | 17.3 | 35.6 | 30 at tt |
+| Auto-zero phase margin (deg) | 107 | 83 | 105 | 60 |
+| Recovery error, worst of -2 and +2 mV (LSB) | 0.059 | 0.043 | 0.042 | 0.1 |
+| CMP seen low after release, worst (ns) | 9.5 | 1.2 | 5.1 | 20 |
+
+The input noise is 272 uV at slow and 85 C (.noise estimate, both stages). At the crossings of the ranges (ss at 1.62 V and -20 C, ff at 1.62 V and 85 C, ss with passives low, ff with passives high) c0 is 4.8 to 5.3 clocks and the column offset 0.015 to 0.076 mV.
+
 ## Follower, selector and column
 
 - A sink of W=8 L=8 copied from the W=2 L=8 reference gave 4.6 uA, because the narrow reference shifts its threshold. The sink is W=7 now (4.0 uA).
@@ -27,8 +72,31 @@ Failures met while designing, each with its cause and fix. Figures come from the
 - Resetting a dummy gate while the dummy was disconnected did nothing, because the MIM keeps its charge and the gate returns on reconnection. The dummy gate is reset while the dummy is connected and the ramps are held at VSTART (SELk and DUMk both high, in the preset at the start of each line).
 - Off copies of the path switches tied to VSS and VDD leaked about 5 nA per dummy from the ramp. Each copy is tied to another ramp, as the real off switches are.
 - With source and drain on VSS, the dummy device was 12% above the path once the comparator took an lvt input. Source and drain are on VDD now, with the gate near 0.59 V.
-- The dummy matches the selected path to -0.2% on average over the ramp span at tt, but to -11% at slow and -12% to +8% point by point, because the path's capacitance follows the preamp's state. The 0.6% budget is not met and stays listed.
+- The dummy matches the selected path to -0.2% on average over the ramp span at tt, but to -11% at slow and -12% to +8% point by point, because the path's capacitance follows the preamp's state. The 0.3% budget is not met and stays listed.
 - The kit's pfet W=0.42 L=20 stops with a model error (negative Pclm) at ss and -20 C. The dummy-gate reference uses W=1 L=20.
+
+## Ramp selector
+
+The selector is designed for the swap as a whole. Each ramp slice holds a path gate to RIN, a dummy gate into a copy of the comparator's ramp input, off copies of the path gate on the other three ramps, and a three-inverter driver for each of SEL and DUM. A driver opens its switch within a gate delay and closes it about 0.3 ns later. At a selection instant the old path and the new ramp's dummy therefore open together, with the same edges, as mirror images of each other, and the new path closes only after both are open. An always-on lvt gate pair (W=0.42, L=1) sits in series with the comparator input and with every dummy, so the fast charge split of an opening switch sees switch junctions only, which the dummy copies. All switches are lvt devices of W=0.42 (nfet L=0.5, pfet L=0.35), equal widths so that their gate overlaps cancel. The dummy gate is reset by one device from a NOR of the first driver stages. A column now loads each ramp with 17 to 21 fF.
+
+The swap bench holds the generator, the bus, the lumped bright column (overexposed, so it stays uncrossed over the whole span) and one overexposed test column on ramp 1. It trims IREF to 1 mV per clock first. The step is taken between straight-line fits before and after each instant. The dummy match is taken from the test column's own pins (path on ramp 1, dummies on ramps 2 to 4) in 15 mV segments from 0.995 to 0.740 V. The figures come from `signoff sim` with a scratch configuration that adds the bench and both rows to the channel's.
+
+| Corner | Step, ramp 3 (mV) | Step, ramp 2 (mV) | Step, ramp 1 (mV) | Dummy match (%) |
+|---|---|---|---|---|
+| tt | -0.151 | -0.031 | -0.029 | 3.53 |
+| slow | -0.245 | -0.068 | -0.053 | 11.52 |
+| fast | -0.105 | -0.023 | -0.043 | 4.23 |
+
+Neither row is met. The switches add under 0.06 mV at every corner. The rest of the step comes from the comparator's ramp input, which the dummy does not follow (see below).
+
+- In the first swap bench run (tt, previous selector with the real comparator on RIN) the receiving ramps stepped -6.1, -7.4 and -8.0 mV and the leaving ramps by about as much. The lumped buffers closed the new path before the old one opened, so both ramps shared RIN for about 100 ps while 310 paths moved their gate-overlap charge (nfet W=2.4 against pfet W=1, about -1.2 fC a column). The drivers now delay every closing edge.
+- With break-before-make from two slow inverters (L=8) the step was -2.6 to -3.0 mV at tt, because the new path closed slowly, over several nanoseconds by estimate. The second stage is sharp now, and the delay comes from the first stage's L=4 pull-down alone. The step did not change between L=2 and L=8 there.
+- The dummy-gate reset was two nfets in series, gated by SEL and DUM. Their middle node floated after DUM fell, and when SEL rose it shared charge with the released dummy's gate, which rose by 26 mV at tt. One reset device driven by a NOR has no such node.
+- Opening edges of about 1 ns made the step worse (-0.60 to -0.86 mV at tt without the series gate pair, against -0.16 to -0.24 mV with fast edges), so the opening edges are fast.
+- A 50 k poly resistor in series with RIN first gave 0.015 mV at tt and 0.05 mV at slow. That was false: ngspice ignores `m=` on the kit's poly resistor subcircuit, so the lumped copy kept 50 k for 310 columns, a time constant near 200 ns. A direct ngspice check outside CI showed `res_high_po_0p35 L=45` drawing the same current with `m=310` as with `m=1`. The series element is a MOS pair now. The lumped comparator's own resistors had the same fault, which gave steps of 0.8 to 1.9 mV, until the lumped column repeated them.
+- The step left is the ramps' divergence before the instant. At the release every column sits on ramp 4 and every dummy on ramps 1 to 3. In the first four clocks after the release the comparator's ramp input takes 14.7 fF against the dummy's 20.1 fF at tt (11.9 against 18.7 fF at slow), while the preamp recovers from EQ, so ramp 4 runs 0.8 mV (tt) to 1.5 mV (slow) below ramp 3 by clock 26. RIN brings that level to ramp 3 at the swap. In a scratch copy of the deck with EQ ending 12 clocks before the release instead of 2, the steps are 0.018, 0.001 and -0.023 mV at tt, -0.032, -0.032 and -0.048 mV at slow, and 0.036, 0.007 and -0.038 mV at fast (signoff sim). An earlier EQ before the first signal release, or a comparator that recovers from EQ before the ramp moves, would meet the row.
+- The comparator's ramp input is not a fixed capacitance. Over the span the test column's input goes from 20.8 to 18.2 fF at tt, from 18.6 down to 17.9 and back up to 19.3 fF at slow (probably its input pair leaving saturation at the low end), and from 29.4 to 20.7 fF at ff with res and cap high. A MIM in series with a depleted lvt device follows none of these shapes. W=3.3 gives the best worst case at tt (3.5%); MIM 12 with W=2.9 gave 6.5% and MIM 14 with W=2.6 gave 8.8%. The 0.3% row needs a comparator whose ramp input stays flat over common mode and corners.
+- With IREF fixed at 2.9 uA the ramps fell 1.18 mV per clock at tt, because the new selector loads each ramp less. The bench now trims IREF to 1 mV per clock before the run, as the ramps bench does.
 
 ## Channel
 
@@ -42,6 +110,15 @@ Failures met while designing, each with its cause and fix. Figures come from the
 - The follower-gain run first transferred 100 fC, which pulls a 5 fF FD far below ground, so the column signals came out wrong. It now transfers 1 fC (about 140 mV at FD).
 - The channel measures first gave times as `5.2000e+02n`, which ngspice reads as 520 s, so every measure fell outside the run. Times are written in seconds now.
 - The channel bench measured ramp 4's slope over its whole first signal fall, which includes the part after 310 columns leave at the first selection instant and the ramp speeds up by 30%. The first fall of ramps 4, 3 and 2 is now measured only up to its selection instant.
+
+## Channel, second pass
+
+The other 310 columns are now one real column lumped 310-fold (`adc/lump.py` copies the follower, comparator, selector, buffers and pixel with every kit device at mult=310), so their comparator input, kickback and bias load are those of 310 columns. Every figure below is from direct ngspice runs of the channel deck at tt outside CI, unless it names `signoff sim`.
+
+- The trim deck first read ramp 4 at 0.42 us where ramps 1 to 3 crossed at 0.23 us, and the channel's pedestal moved ramp 4 by only 0.3 to 0.5 mV. With AZ closed each comparator's coupling capacitor sits on the diode-connected preamp node, so 320 auto-zeroed inputs add about 32 pF to the ramp that carries the paths. The trim deck now opens AZ before the release, as the line does. The pedestal is now eight clocks of fall (clocks 28 to 35), which gives about 2.3 mV on the loaded ramp and 5 mV on the others, and c0 is 6.4 to 6.5 clocks at tt.
+- The first channel deck with the real lumped column pulled all four ramps 65 mV low at the first preset, and they took 30 clocks to recover. The operating point leaves every dummy gate far from its reference (0.94 V against 0.59 V), and the weak L=20 reference needs about 300 ns to pull 930 dummy gates back. The column logic now presets every path and dummy while it is held in reset, as it does at the start of every line, so the dummy gates are set before the first line.
+- VBN still drifts by 0.04 mV a clock 3 us after the start, because the bias line carries the gates of 321 column sinks and comparator tails (about 300 pF) from a 10 uA reference. The logic is held in reset for 3 us with the clock stopped before the line.
+- A reltol of 1e-3 moved c0 by 0.16 clock against 3e-4, which is larger than the count margin. The channel deck runs at reltol=3e-4.
 
 ## Logic and co-simulation
 
