@@ -28,6 +28,17 @@ test: build
 	cat build/ramp_generator.signoff.log; \
 	test $$channel -eq 0 && test $$drawn -eq 0
 
+# CROSSINGS
+# The shortest bench of each block at the crossings of the supply and temperature ranges, outside CI.
+CROSSINGS := slow_cold fast_hot_low ss_rc_low ff_rc_high
+.PHONY: crossings
+crossings: build
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml ramps column swap --corner $$corner --samples 0 -j 3 \
+	    --out build/crossings/$$corner | tee build/crossings/$$corner.txt || exit 1; \
+	done
+
 # XSCHEM NETLISTS
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

@@ -75,7 +75,7 @@ The first channel at typical read 2 LSB high at every corner. A review of its ne
    * - 8
      - When 310 columns arrive on a ramp at a selection instant, the ramp steps up by 1.35 to 2.5 mV at tt and fast, and every first sample that crosses after the instant reads the step.
      - serious
-     - The selector is designed for the swap as a whole: break-before-make drivers inside the cell, equal switch widths, a series gate pair in front of the comparator input and every dummy, and a single-device dummy-gate reset.
+     - The selector is designed for the swap as a whole: break-before-make drivers inside the cell, equal switch widths, a series gate pair in front of the comparator input and every dummy, and a single-device dummy-gate reset. EQ before the first signal release comes 14 clocks early, so the comparator's input has recovered before ramp 4 starts.
      - swap bench, rows ``swap_step`` and ``dummy_match``; channel code error
    * - 9
      - The lumped bank's comparator inputs were copies of the dummy, so the dummy's mismatch to a real input never showed on the ramps.
@@ -135,5 +135,5 @@ The first channel at typical read 2 LSB high at every corner. A review of its ne
    * - 20
      - With the real lumped column, 320 auto-zeroed inputs add about 32 pF to ramp 4 during the pedestal, and 320 AZ switches opening together kick the floating ramp up by about 2 mV. A four-clock pedestal then left the ramp below the stored trip level, and every comparator tripped at the release.
      - serious
-     - The pedestal is fourteen clocks of fall (clocks 22 to 35), and the preset ends at clock 16.
+     - The pedestal is thirteen clocks of fall (clocks 23 to 35), and the preset ends at clock 17.
      - channel bench, ``c0_N`` and ``c0_dark`` at every corner

@@ -20,67 +20,99 @@ Everything runs from one 1.8 V supply (1.62 to 1.98 V) over -20 to 85 C. The tec
 | pixel_follower | xschem | `cells/pixel_follower.sch` |
 | comparator | xschem | `cells/comparator.sch` |
 | ramp_selector | xschem | `cells/ramp_selector.sch` |
-| ramp_generator | xschem | `cells/ramp_generator.sch` |
+| ramp_generator | xschem, and a layout drawn by script | `cells/ramp_generator.sch`, `layout/ramp_generator.py` |
 | column (follower, comparator, selector, kit buffers) | SPICE | `spice/column.spice` |
 | sequencer, column_logic | SystemVerilog | `rtl/` |
-| bench-side models (pixel, biases, VSTART, IREF, ramp bus, lumped columns) | SPICE | `spice/` |
-| Python: IREF trim, predicted code, noise weighting | Python | `adc/` |
+| bench-side models (pixel, biases, VSTART, IREF, ramp bus) | SPICE | `spice/` |
+| the other 310 columns, one column lumped 310-fold | generated SPICE | `adc/lump.py` writes `build/lumped/` |
+| IREF trim, placement, ideal channel, noise weighting | Python | `adc/` |
 
-The comparator has one port more than the first plan: EQ equalises the preamp in the fourth and third clocks before each release of the column's ramp, so a comparator that tripped in one sample is low again before the next one starts.
+The comparator is two auto-zeroed differential stages with poly resistor loads and an output inverter, and only the preamp tail is gated by the shared VBN. Its EQ input clears the trip history before each release of the column's ramp. The selector switches every path and dummy through break-before-make drivers inside the cell.
+
+## Line timing
+
+The line takes 484 clocks. The sequencer differs from the first plan in three places, each recorded in `doc/design_review.rst`.
+
+| Clocks | What happens |
+|---|---|
+| 0 to 15 | PIXRST resets FD. AZ is closed. RST holds every ramp at VSTART. Paths and dummies are all on from clock 2 to 16 to set the dummy gates. |
+| 23 to 35 | pedestal: RST opens and every ramp falls for 13 clocks |
+| 36 to 45 | hold. AZ opens at 40. |
+| 46 to 49 | RST closes and the ramps return to VSTART |
+| 50 to 177 | reset conversion: four samples on the 32-clock ramp |
+| 180 to 189 | TX moves the charge to FD |
+| 214, 215 | EQ before the first signal release |
+| 228 to 483 | signal conversion |
+
+A released dummy returns on the edge on which RST closes on its ramp.
 
 ## Results
 
-Figures of `signoff run signoff/channel.toml` on 2026-12-22 (schematic, three corners, 30 fixed seeds where a row has samples). The channel row names each corner.
+Figures of `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml` on a clean clone on 2026-12-23. The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| Columns on the wrong ramp, ten columns converting at once | 0 | 0 / 0 / 1 | tt / slow / fast | met at tt, missed at fast |
-| Averaged-code error against the ideal channel | 1 LSB | 2 / 2 / 2 LSB | tt / slow / fast | missed |
-| Slope mismatch, worst pair | 0.3% sigma | 0.208% | tt, 30 seeds | met |
-| Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0085 mV | tt, 30 seeds | met, stretch met |
-| Single-sample input-referred noise (.noise estimate) | 800 uV | 377 uV | slow, 85 C | met |
-| Column analog power | 30 uW | 18.7 uW | tt | met |
-| Auto-zero loop phase margin | 60 deg | 69.7 deg | slow (94.5 at tt) | met |
-| Recovery after a tripped sample, offset at -2 and +2 mV | 0.1 LSB | 0.093 LSB | slow, -2 mV | met |
-| CMP low after each ramp release | 20 ns | 0 ns | every corner | met |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | met |
-| Dark noise ratio, model agreement, boundary steps, flow | | not built yet | | pending |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Columns on the wrong ramp, ten converting at once | 0 | not finished | 0 | 1 | missed |
+| Averaged-code error against the ideal channel | 1 LSB | not finished | 3 | 3 | missed |
+| Slope mismatch, worst of six pairs (extracted generator) | 0.3% sigma | 0.200% | | | met |
+| Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0021 mV | | | met, stretch met |
+| Single-sample input-referred noise (.noise estimate, slow at 85 C) | 800 uV | | 272 uV | | met |
+| Column analog power | 30 uW | 23.0 uW | | | met |
+| Auto-zero loop phase margin | 60 deg | 107 | 82.7 | 104.6 | met |
+| Recovery after a tripped sample, offset at -2 and +2 mV | 0.1 LSB | 0.059 | 0.043 | 0.042 | met |
+| CMP low after each ramp release | 20 ns | 9.5 | 1.2 | 5.1 | met |
+| Comparator delay over 0 to 240 mV | 0.1 clock | 0.055 | 0.155 | 0.038 | missed at slow |
+| Trip level, reset against signal (kick bench) | 0.1 mV | 0.034 | 0.044 | 0.042 | met |
+| Spread of the four reset trip levels (kick bench) | 0.05 mV | 0.021 | 0.019 | 0.034 | met |
+| VBN and VBP kick, 310 columns crossing | 0.1 mV | 0.004 | 0.008 | 0.004 | met |
+| Trip level, reset against signal (channel) | 0.1 mV | not finished | 1.69 | 0.59 | missed |
+| Spread of the four reset trip levels (channel) | 0.05 mV | not finished | 0.004 | 0.012 | within the limit, not signed because the bench fails its edge check |
+| Swap step on the receiving ramp, 310 columns arriving | 0.1 mV | 0.015 | 0.038 | 0.032 | met |
+| Dummy against a real comparator input | 0.3% | 3.5% | 11.5% | 4.2% | missed |
+| Generator DRC, LVS (extracted layout) | clean, match | clean, match | | | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
+| Dark noise ratio, model agreement, boundary steps, flow | | | | | not built yet |
 
-The channel's dark crossing c0 is 6.2, 6.8 and 5.1 clocks at tt, slow and fast, inside the 3 to 10 clock window. The open items and their reasons are listed in `signoff/pending`, which CI prints.
+The channel bench at tt did not finish within its 90 minutes. At slow and fast it ran to the end but exited with its edge check failed, because later samples landed within a quarter clock of an edge, so signoff records the channel rows as not measured there. The figures above are the ones the bench printed in that run (`build/signoff/channel/spec/channel/CORNER/command.log`). The dark crossing c0 of the one-column run is 4.70, 8.15 and 4.81 clocks at tt, slow and fast, inside the 3 to 10 clock window. The causes of the misses, and what was tried, are in `doc/design_notes.md` and `signoff/pending`.
 
-Every figure comes from the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Nothing is drawn or extracted yet. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring. `.ci/run` on a clean clone took 90 minutes on 8 cores, most of it the channel bench at three corners: 48 minutes at fast, 59 at slow, and tt stopped at the bench's 90-minute limit. That is three times the 30 minutes that CI aims at, and within its 120-minute limit.
 
 ## Use
 
-`signoff` is the sign-off tool that this project needs (it is on the machine image, not in this repository). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`.
+`signoff` is the sign-off tool that this project needs (it is on the machine image, not in this repository). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and the d_cosim model, then runs the channel bench at typical and prints its figures |
-| `make test` | what CI runs: the Python tests, then `signoff run signoff/channel.toml` |
+| `make` | builds the netlists, the layout, the lumped columns and the d_cosim model, runs the channel bench at typical (more than an hour), and prints the ten columns and the rows' table |
+| `make test` | what CI runs: the Python tests, then `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml` side by side |
 | `make logic` | the self-checking logic bench in Icarus |
+| `make crossings` | the generator's, comparator's and selector's shortest benches at the four crossings of `benches/crossings.toml`, outside CI |
+| `make layout-png` | redraws `doc/ramp_generator_layout.png` from the layout |
 | `signoff sim signoff/channel.toml BENCH --corner tt` | one bench at one corner |
 
-The tools come with the machine image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian and PyPI packages that the project uses.
+The tools come with the machine image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`), Magic, netgen and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian and PyPI packages that the project uses.
 
 ## Benches
 
-Each bench prints its figures as `name = number`. CPU times are for one corner and one sample on this machine (ngspice on one thread), measured with `signoff sim ... --samples 0`.
+Each bench prints its figures as `name = number`. Times are the wall time of one corner and one sample in the clean-clone CI run above, with every core busy (ngspice on one thread).
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`) | trims IREF on the channel's ramp load, then ten columns, the generator, the lumped bank and the logic (d_cosim) convert one line in MS mode: each column's c0, crossing, ramp and code, `wrong_ramps`, `code_error_lsb` | about 20 min |
-| ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 24 s |
-| column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply current | 23 s |
-| noise | deck and `adc/noise.py` | `.noise` of follower and comparator at the trip point, CDS-weighted and referred to FD | 2 s |
-| az_loop | deck | phase margin of the auto-zero loop, from the return ratio of the gate-to-drain transconductance | 1.5 s |
-| recovery | deck | a sample after a tripped one against one after a settled one, with the residual offset at -2 and +2 mV | 10 s |
-| logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with a comparator held high across each reset gap | 2 s |
-| logic_reset | Icarus | outputs still unknown after reset | 1.5 s |
-
-`.ci/run` on a clean clone took 17 minutes on 8 cores (73 CPU minutes), most of it the channel bench at three corners.
+| channel | command (`adc/channel_bench.py`) | trims IREF on the channel's own load, tabulates COL's step against charge, finds c0 in a one-column dark run, places the ten inputs, then ten columns, the generator, the lumped 310 and the logic (d_cosim) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions and trip levels, `wrong_ramps`, `code_error_lsb` | 48 to 75 min |
+| ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
+| column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply current | 31 s |
+| transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 10.5 min |
+| kick | deck | one column and the lumped 310, reset and signal samples: trip levels, bias movement | 73 s |
+| swap | deck and `adc/swap.py` | generator, bus, lumped bright column and one column: step on each receiving ramp, dummy match over the span | 4 min |
+| noise | deck and `adc/noise.py` | `.noise` of follower and comparator at the trip point, CDS-weighted and referred to FD | under 1 s |
+| az_loop | deck | phase margin of the auto-zero loop | under 1 s |
+| recovery | deck | a sample after a tripped one against one after a settled one, at -2 and +2 mV of offset | 4 s |
+| logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with CMP held high across each reset gap and every returning dummy checked against RST | 2 s (outside CI) |
+| logic_reset | Icarus | outputs still unknown after reset | 1.5 s (outside CI) |
 
 ## Documents
 
-- `doc/design_review.rst`: faults found in the plan, their fixes and the runs that cover them.
+- `doc/design_review.rst`: faults found in the plan and in the first channel, their fixes and the runs that cover them.
 - `doc/design_notes.md`: design failures met so far, with cause and fix.
+- `doc/crossings.md`: the blocks' shortest benches at the crossings of the ranges.
+- `doc/ramp_generator_layout.png`: the generator core as drawn.

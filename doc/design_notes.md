@@ -113,12 +113,26 @@ Neither row is met. The switches add under 0.06 mV at every corner. The rest of 
 
 ## Channel, second pass
 
-The other 310 columns are now one real column lumped 310-fold (`adc/lump.py` copies the follower, comparator, selector, buffers and pixel with every kit device at mult=310), so their comparator input, kickback and bias load are those of 310 columns. Every figure below is from direct ngspice runs of the channel deck at tt outside CI, unless it names `signoff sim`.
+The other 310 columns are now one real column lumped 310-fold (`adc/lump.py` copies the follower, comparator, selector, buffers and pixel with every kit device at mult=310 and every kit resistor repeated), so their comparator input, kickback and bias load are those of 310 columns. Figures below are from direct ngspice runs of the channel decks at tt outside CI, unless a line names `signoff sim`.
 
-- The trim deck first read ramp 4 at 0.42 us where ramps 1 to 3 crossed at 0.23 us, and the channel's pedestal moved ramp 4 by only 0.3 to 0.5 mV. With AZ closed each comparator's coupling capacitor sits on the diode-connected preamp node, so 320 auto-zeroed inputs add about 32 pF to the ramp that carries the paths. The trim deck now opens AZ before the release, as the line does. The pedestal is now eight clocks of fall (clocks 28 to 35), which gives about 2.3 mV on the loaded ramp and 5 mV on the others, and c0 is 6.4 to 6.5 clocks at tt.
+- The trim deck first read ramp 4 at 0.42 us where ramps 1 to 3 crossed at 0.23 us. With AZ closed each comparator's coupling capacitor sits on a low-impedance preamp node, so 320 auto-zeroed inputs add about 32 pF to the ramp that carries the paths. The trim deck now opens AZ before the release, as the line does.
 - The first channel deck with the real lumped column pulled all four ramps 65 mV low at the first preset, and they took 30 clocks to recover. The operating point leaves every dummy gate far from its reference (0.94 V against 0.59 V), and the weak L=20 reference needs about 300 ns to pull 930 dummy gates back. The column logic now presets every path and dummy while it is held in reset, as it does at the start of every line, so the dummy gates are set before the first line.
-- VBN still drifts by 0.04 mV a clock 3 us after the start, because the bias line carries the gates of 321 column sinks and comparator tails (about 300 pF) from a 10 uA reference. The logic is held in reset for 3 us with the clock stopped before the line.
-- A reltol of 1e-3 moved c0 by 0.16 clock against 3e-4, which is larger than the count margin. The channel deck runs at reltol=3e-4.
+- With the four-clock pedestal every comparator tripped at the release of the first reset sample. The auto-zeroed inputs on ramp 4 cut its pedestal to about 0.5 mV, the AZ loops pulled the floating ramp back up by 0.9 mV during the hold, and 310 AZ switches opening together kicked it up by another 1.9 mV (the previous comparator, reltol 1e-3). An eight-clock pedestal still tripped at once. The pedestal is now thirteen clocks (clocks 23 to 35), and the preset ends at clock 17. The dark crossing of the one-column run (`signoff sim` of the channel bench's dark run, extracted generator) is 3.9, 7.3 and 4.4 clocks at tt, slow and fast with twelve clocks, and 5.5, 9.1 and 5.3 clocks with fourteen. With thirteen the clean-clone `signoff run` gives 4.70, 8.15 and 4.81 clocks.
+- A test column and the lumped column crossed 1.1 clocks apart in the same dark run. ngspice dropped `m` on the kit's poly resistors, so the lumped comparator carried 310 times its preamp resistance. The lump script now repeats each kit resistor, and both cross at 5.451 clocks at tt.
+- VBN drifted by 25 mV over the first 2.5 us and still by 0.04 mV a clock 3 us after the start. The bias lines carry the gates of 321 column sinks and comparator tails (about 300 pF each) from a 10 uA reference, and the channel's operating point does not converge with the logic in it, so the lines start far off. An operating point of the bias bank alone gives the lines' levels, kit switches hold the lines there until 1 us before the line, and the logic is held in reset for 3 us with the clock stopped. VBN then moves by under 0.05 mV over the reset samples.
+- A reltol of 1e-3 moved c0 by 0.16 clock against 3e-4, and 1e-4 moved it by another 0.04 clock at twice the CPU time. The channel deck runs at reltol=3e-4.
+- The swap step on ramp 3 was 0.15 mV at tt and 0.25 mV at slow (swap bench), because for about four clocks after EQ the comparator's ramp input is 14.7 fF against the dummy's 20.1 fF, and every column sits on ramp 4 after the first signal release. EQ before that release now comes in the 14th and 13th clocks before it, inside the transfer phase, and the step is 0.015 mV at tt (`signoff sim` swap bench, extracted generator). The other releases keep EQ inside their four-clock resets.
+- A 20-clock transfer pulse left COL slewing until after clock 208, so it could not be settled over the 20 clocks before the signal release. TX now runs from clock 180 to 189.
+
+## Channel, whole line on the extracted generator
+
+The first whole line with the real lumped column, the two-stage comparator, the new selector and the extracted generator (`signoff run signoff/channel.toml` on a clean clone) reads 3 LSB off at slow and fast, and the bench fails its own edge check. Two causes show in the figures that the bench prints.
+
+- The columns that cross just after a selection instant (targets 50 and 98 at slow, 26, 50 and 98 at fast) trip 0.3 to 1.7 mV away from their reset trip level, while every other column agrees within 0.14 mV. The column's own path opens and closes on its comparator input at the instant, about half a clock before the crossing, and the comparator has not recovered from that kick when the ramp reaches it. The swap bench measures the step on the shared ramp, which stays under 0.04 mV, and does not see the column's own input.
+- The columns on ramp 1 cross later than the ideal channel's straight ramp predicts (target 168 at 171.7 clocks at slow, code 3 LSB low), and ramp 4 falls 10% slower than ramps 1 to 3 in the trim run. The comparator's ramp input differs from its dummy by 3.5 to 11.5% (swap bench), so ramp 1 changes its slope when the 310 bright columns arrive on it at clock 96, and ramp 4 carries a different load from the other three in every reset sample. The placement also takes ramp 4's trimmed slope, which is not the slope that ramp 4 has with the columns' inputs settled, and the columns placed at 12 and 22 cross 0.6 to 1.8 clocks early at fast.
+- The ten columns' later samples drift by up to 0.4 clock within a phase at fast, and some land within 0.01 clock of an edge, so the bench exits with its edge check failed. COL moves by 0.3 to 0.9 mV in the clocks before each release, because EQ and the ramp reset kick the comparator's input nodes and, through the COL-side coupling capacitor, the column line.
+
+These need a comparator whose ramp-side input is fixed whatever its state and common mode, and a column input that is shielded from its own path switching. Both are open, and the rows are listed in `signoff/pending` with their figures.
 
 ## Logic and co-simulation
 
