@@ -478,7 +478,8 @@ def main(argv=None):
             bank = first_rise(waves, "v(bank_cmp)", RESET_CONVERSION, 28, vdd / 2)
             print("iref_ua = %.4f" % (iref * 1e6))
             print("c0_dark = %.3f" % c0)
-            print("c0_bank = %.3f" % (bank if bank is not None else float("nan")))
+            if bank is not None:
+                print("c0_bank = %.3f" % bank)
             print("trip_dark_mv = %.4f" % trip_level(waves, 0, c0, RESET_CONVERSION))
             return 0
         placed, columns = placement(TARGETS, c0, slopes, table)

@@ -55,35 +55,27 @@ def cuts(layer, size, space, x0, y0, x1, y1):
 
 # VIAS
 
-def via1(x, y):
-    box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+# cut layer, cut half size, lower metal and its half size, upper metal and its half size
+VIAS = {
+    "via1": (0.075, "met1", 0.16, "met2", 0.16),
+    "via2": (0.1, "met2", 0.19, "met3", 0.19),
+    "via3": (0.1, "met3", 0.2, "met4", 0.2),
+    "via4": (0.4, "met4", 0.6, "met5", 0.8),
+}
 
 
-def via2(x, y):
-    box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    box("met2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-    box("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-
-
-def via3(x, y):
-    box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def via4(x, y):
-    box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    box("met4", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
-    box("met5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+def via(name, x, y):
+    cut, lower, lower_half, upper, upper_half = VIAS[name]
+    box(name, x - cut, y - cut, x + cut, y + cut)
+    box(lower, x - lower_half, y - lower_half, x + lower_half, y + lower_half)
+    box(upper, x - upper_half, y - upper_half, x + upper_half, y + upper_half)
 
 
 def stack(x, y, upto):
     """Vias from met1 up to the named metal."""
-    steps = {"met2": [via1], "met3": [via1, via2], "met4": [via1, via2, via3]}[upto]
+    steps = {"met2": ["via1"], "met3": ["via1", "via2"], "met4": ["via1", "via2", "via3"]}[upto]
     for step in steps:
-        step(x, y)
+        via(step, x, y)
 
 
 def diff_contacts(x0, y0, x1, y1):
@@ -216,12 +208,12 @@ for i, (name, x) in enumerate(zip(stripes, stripe_x)):
     if name == "D":
         # dummy: every terminal on the gate net, so that it drops out of the match
         box("met1", x - 0.145, 0.03, x + 0.145, drain_gate_y + 0.16)
-        via1(x, drain_gate_y)
+        via("via1", x, drain_gate_y)
         continue
     box("met1", x - 0.145, -0.8, x + 0.145, 0.8)
     slot = devices.index(name)
     for region in (Y_MID, Y_CASCODE) + ((Y_DRAIN,) if full else ()):
-        via1(x, track_y(region, slot))
+        via("via1", x, track_y(region, slot))
 for g in range(3):
     box("nsdm", stripe_x[GROUP * g] - 0.625, -0.125, stripe_x[GROUP * g + GROUP - 1] + 0.625,
         Y_DRAIN[1] + 0.125)
@@ -259,7 +251,7 @@ tap_strip("p", sink_left - 2.0, Y_DRAIN[1] + 1.0, sink_right + 2.5, Y_DRAIN[1] +
 # gate net: poly pads, the input's drain track and the resistor's lower end
 box("met1", GATE_SPINE - 0.16, RES_Y - 36.15, GATE_SPINE + 0.16, drain_gate_y + 0.16)
 box("met2", GATE_SPINE - 0.16, drain_gate_y - 0.13, sink_left, drain_gate_y + 0.13)
-via1(GATE_SPINE, drain_gate_y)
+via("via1", GATE_SPINE, drain_gate_y)
 
 # RESISTOR
 # res_high_po_0p35 of L=70, drawn as the kit's generator draws it: rpm and psdm over the
@@ -306,7 +298,7 @@ slices = []
 
 def stub(x, y_from, net_y):
     box("met2", x - 0.13, min(y_from, net_y) - 0.13, x + 0.13, max(y_from, net_y) + 0.13)
-    via2(x, net_y)
+    via("via2", x, net_y)
 
 
 for k in range(4):
@@ -318,12 +310,12 @@ for k in range(4):
         p = mos("p", x, PROW, wp, 0.15, 1, flip=True)
         gate_x = n["gate"][0]
         box("met2", gate_x - 0.13, n["gate"][1] - 0.13, gate_x + 0.13, p["gate"][1] + 0.13)
-        via1(*n["gate"]), via1(*p["gate"])
-        via2(gate_x, CHANNEL_Y[net_in])
+        via("via1", *n["gate"]), via("via1", *p["gate"])
+        via("via2", gate_x, CHANNEL_Y[net_in])
         out_x = n["drains"][0]
         box("met2", out_x - 0.13, n["drain_y"] - 0.13, out_x + 0.13, p["drain_y"] + 0.13)
-        via1(out_x, n["drain_y"]), via1(out_x, p["drain_y"])
-        via2(out_x, CHANNEL_Y[net_out])
+        via("via1", out_x, n["drain_y"]), via("via1", out_x, p["drain_y"])
+        via("via2", out_x, CHANNEL_Y[net_out])
         source_x = n["sources"][0]
         box("met1", source_x - 0.13, NROW - 2.0, source_x + 0.13, n["source_y"])
         box("met1", source_x - 0.13, p["source_y"], source_x + 0.13, PROW + 2.0)
@@ -340,11 +332,11 @@ for k in range(4):
     for device, gate_net, drain_net, source_net in (
             (steer_ramp, "run_d", "RAMP", "drain"), (steer_start, "run_n", "VSTART", "drain"),
             (reset_n, "rst_d", "RAMP", "VSTART"), (reset_p, "rst_n", "RAMP", "VSTART")):
-        via1(*device["gate"])
+        via("via1", *device["gate"])
         stub(device["gate"][0], device["gate"][1], CHANNEL_Y[gate_net])
-        via1(device["drains"][0], device["drain_y"])
+        via("via1", device["drains"][0], device["drain_y"])
         stub(device["drains"][0], device["drain_y"], CHANNEL_Y[drain_net])
-        via1(device["sources"][0], device["source_y"])
+        via("via1", device["sources"][0], device["source_y"])
         stub(device["sources"][0], device["source_y"], CHANNEL_Y[source_net])
 
     left = SLICE_X + k * SLICE_WIDTH
@@ -382,7 +374,7 @@ for k in range(4):
     slot = devices.index(str(k + 1))
     tap_x = sink_left + 4.0 + PITCH * k
     band_y = Y_DRAIN[1] + 9.0 - 1.2 * k
-    via2(tap_x, track_y(Y_DRAIN, slot))
+    via("via2", tap_x, track_y(Y_DRAIN, slot))
     box("met3", tap_x - 0.2, track_y(Y_DRAIN, slot), tap_x + 0.2, band_y + 0.2)
     end_x = slices[k]["left"] + 0.9 if k else tap_x
     box("met3", min(tap_x, end_x) - 0.2, band_y - 0.2, max(tap_x, end_x) + 0.2, band_y + 0.2)
@@ -456,7 +448,7 @@ for row in range(CAP_ROWS):
         track = channel_x(column, ramp)
         box("met5", track - 0.8, hop_y - 0.8, x + 2.0, hop_y + 0.8)
         box("via4", x + 0.8, hop_y - 0.4, x + 1.6, hop_y + 0.4)
-        via4(track, hop_y)
+        via("via4", track, hop_y)
 
 # ramp risers sit where no channel track runs
 track_spans = [(min(shield_x(column)) - 1.2, max(shield_x(column)) + 1.2)
@@ -475,7 +467,7 @@ for column in range(1, CAP_COLUMNS - 1):
     for ramp in range(1, 5):
         track = channel_x(column, ramp)
         box("met4", track - TRACK_WIDTH / 2, TRUNK_Y[ramp - 1] - 0.6, track + TRACK_WIDTH / 2, top_y)
-        via4(track, TRUNK_Y[ramp - 1])
+        via("via4", track, TRUNK_Y[ramp - 1])
 trunk_x0 = min(entry["ramp_x"] for entry in slices) - 0.8
 for ramp in range(1, 5):
     y = TRUNK_Y[ramp - 1]
@@ -498,9 +490,9 @@ for row in range(CAP_ROWS - 1):
 for ramp in range(1, 5):
     x = slices[ramp - 1]["ramp_x"]
     y = CHANNEL_Y["RAMP"]
-    via3(x, y)
+    via("via3", x, y)
     box("met4", x - 0.6, y - 0.2, x + 0.6, TRUNK_Y[ramp - 1])
-    via4(x, TRUNK_Y[ramp - 1])
+    via("via4", x, TRUNK_Y[ramp - 1])
 
 # VSS: the plane down the left edge to the sink array's bar
 spine_left = plane_x0 + 0.5
@@ -518,7 +510,7 @@ box("met3", spine_left - 0.3, -2.6, spine_left + 1.3, -1.4)
 for ramp in range(0, 5):
     y = TRUNK_Y[0] + 3.2 - 6.4 * ramp
     box("met5", spine_left - 0.3, y - 0.8, trunk_x1, y + 0.8)
-    via4(spine_left + 0.5, y)
+    via("via4", spine_left + 0.5, y)
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ramp_generator.gds"
 layout.write(out)

@@ -106,7 +106,7 @@ module sequencer (
       tx         <= int'(next) >= 180 && int'(next) < 190;
       rs         <= 1'b1;
       line_start <= next == '0;
-      preset     <= int'(next) >= 2 && int'(next) < 17;
+      preset     <= int'(next) >= 2 && int'(next) < PEDESTAL - 6;   // ends while RST still holds the ramps
       sig_phase  <= int'(next) >= SIGNAL;
       decide     <= int'(next) == SIGNAL + 25 || int'(next) == SIGNAL + 49 || int'(next) == SIGNAL + 97;
       line_end   <= next == LAST;
