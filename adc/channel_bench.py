@@ -20,6 +20,10 @@ SIGNAL = 228
 TARGETS = [12, 22, 26, 36, 46, 50, 72, 94, 98, 168]    # counts of the first signal sample
 BRIGHT_TARGET = 200           # the lumped column crosses late on ramp 1
 INJECTION = (41, 43)          # small FD charge that places the reset crossings, after AZ opens at 40
+PIXRST_END = 16
+GAIN_START = 20e-9
+TRIM_TX = 90e-9               # bright charge onto the trim load's FD after AZ opens
+TRIM_RELEASE = 500e-9
 EDGE_MARGIN = 0.25            # clocks between any crossing and a clock edge
 SETTLE_MV = 0.05
 GAIN_CHARGES = [k * 0.2e-15 for k in range(16)]     # COL steps of 0 to about 250 mV
@@ -53,13 +57,21 @@ def target_ramp(target):
 # paths on ramp 4 and their dummies on the other ramps after a preset as the logic makes it. AZ opens
 # before the release, because a closed AZ puts the coupling capacitors on a low-impedance node.
 
-def trim_load():
+def trim_load(bright_charge):
+    """Every column on ramp 4 and far above its trip level, as at the first signal release.
+
+    A column's ramp input depends on its comparator's state, so a dark load would give ramp 4 the
+    slope of the reset samples instead.
+    """
     lines = ["vload_on load_on 0 {vdd}", "vload_off load_off 0 0", "vboost vboost 0 {vdd + 0.8}",
              "vpreset preset 0 pwl(0 {vdd} 59.95n {vdd} 60.05n 0)",
+             "vpixrst_load pixrst_load 0 pwl(0 {vdd} 59.95n {vdd} 60.05n 0)",
              "vaz az 0 pwl(0 {vdd} 79.95n {vdd} 80.05n 0)",
+             "vtx_load tx_load 0 %s" % pulse_at(100e-9, 100e-9 + TRIM_TX, "{vdd}"),
              "xbias vdd 0 vbn vbp bias_bank"]
     for name in ("x310", "x10"):
-        lines += ["xpixel_%s vdd 0 fd_%s load_on load_off vboost pixel_%s" % (name, name, name),
+        lines += ["xpixel_%s vdd 0 fd_%s pixrst_load tx_load vboost pixel_%s qsig=%.6e ttx=%.6e"
+                  % (name, name, name, bright_charge, TRIM_TX),
                   "xcolumns_%s vdd vdd 0 fd_%s load_on az preset preset preset load_on"
                   " load_on load_on load_on preset far1 far2 far3 far4 vbn vbp cmp_%s load_off column_%s"
                   % (name, name, name, name)]
@@ -110,15 +122,15 @@ GAIN_DECK = """Column-line step against transferred charge
 
 vdd vdd 0 {{vdd}}
 vboost vboost 0 {{vdd + 0.8}}
-vpixrst pixrst 0 pwl(0 {{vdd}} 100n {{vdd}} 100.1n 0)
-vtx tx 0 pwl(0 0 300n 0 300.1n {{vdd}} 400n {{vdd}} 400.1n 0)
+vpixrst pixrst 0 pwl(0 {{vdd}} {pixrst_end} {{vdd}} {pixrst_fall} 0)
+vtx tx 0 {tx}
 vrs rs 0 {{vdd}}
 xbias vdd 0 vbn vbp bias_bank
 {pixels}
 
 .control
 save {nodes}
-tran 1n 700n
+tran 1n {end}
 {measures}
 .endc
 .end
@@ -126,23 +138,35 @@ tran 1n 700n
 
 
 def gain_table(header, netlist, workdir):
-    """(charge, COL drop in volts) over the input range, from one short run."""
+    """(charge, COL drop in volts) over the input range, from one short run.
+
+    The run keeps the line's timing from the pixel reset to the signal read, so each drop holds
+    the same drift of COL as the ideal channel's input. The column without charge gives that drift.
+    """
     pixels, nodes, lines = [], [], []
+    ttx = (TRANSFER[1] - TRANSFER[0]) * CLOCK
     for k, charge in enumerate(GAIN_CHARGES):
-        pixels += ["xpixel%d vdd 0 fd%d pixrst tx vboost pixel qsig=%.6e ttx=100n" % (k, k, charge),
+        pixels += ["xpixel%d vdd 0 fd%d pixrst tx vboost pixel qsig=%.6e ttx=%.6e" % (k, k, charge, ttx),
                    "xfollower%d vdd 0 fd%d rs vbn col%d pixel_follower" % (k, k, k),
                    "ccol%d col%d 0 1.5p" % (k, k)]
         nodes.append("col%d" % k)
-        lines += ["meas tran col_reset%d find v(col%d) at=290n" % (k, k),
-                  "meas tran col_signal%d find v(col%d) at=690n" % (k, k)]
+        lines += ["meas tran col_reset%d find v(col%d) at=%.6e" % (k, k, GAIN_START + RESET_CONVERSION * CLOCK - 0.5e-9),
+                  "meas tran col_signal%d find v(col%d) at=%.6e" % (k, k, GAIN_START + SIGNAL * CLOCK - 0.5e-9)]
     deck = GAIN_DECK.format(header=header, netlist=netlist, root=ROOT, pixels="\n".join(pixels),
-                            nodes=" ".join(nodes), measures="\n".join(lines))
+                            nodes=" ".join(nodes), measures="\n".join(lines),
+                            pixrst_end="%.6e" % (GAIN_START + PIXRST_END * CLOCK - 50e-12),
+                            pixrst_fall="%.6e" % (GAIN_START + PIXRST_END * CLOCK + 50e-12),
+                            tx=pulse_at(GAIN_START + TRANSFER[0] * CLOCK, GAIN_START + TRANSFER[1] * CLOCK, "{vdd}"),
+                            end="%.6e" % (GAIN_START + (SIGNAL + 1) * CLOCK))
     names = ["col_%s%d" % (kind, k) for k in range(len(GAIN_CHARGES)) for kind in ("reset", "signal")]
     values = measures(run_ngspice(deck, workdir, "gain"), names)
     drops = [values["col_reset%d" % k] - values["col_signal%d" % k] for k in range(len(GAIN_CHARGES))]
+    return list(zip(GAIN_CHARGES, drops))
 
-    # Each step is taken against the column without charge, which drifts with the bias.
-    return [(charge, drop - drops[0]) for charge, drop in zip(GAIN_CHARGES, drops)]
+
+def pulse_at(start, end, level):
+    return "pwl(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)" % (start - 50e-12, start + 50e-12, level,
+                                                     end - 50e-12, level, end + 50e-12)
 
 
 def charge_for(drop, table):
@@ -175,7 +199,11 @@ def placement(targets, c0, slopes, table):
     """
     placed = reset_place(c0)
     reset_drop = (placed - c0) * slopes[3] * 1e-3
-    reset_charge = charge_for(reset_drop, table) if reset_drop > 0 else 0.0
+
+    # The reset charge leaves FD inside the reset phase, so it sees none of the drift between the
+    # two reads that the table's column without charge shows.
+    drift = table[0][1]
+    reset_charge = charge_for(reset_drop, [(c, d - drift) for c, d in table]) if reset_drop > 0 else 0.0
     columns = []
     for target in targets:
         ramp = target_ramp(target)
@@ -463,10 +491,11 @@ def main(argv=None):
 
     try:
         ports = output_ports(outputs.read_text())
-        iref, slopes = trim_iref(header, netlist, workdir, load=trim_load(), includes=lumped_files())
         table = gain_table(header, netlist, workdir)
+        bright = charge_for((BRIGHT_TARGET - 7) * 1e-3, table)
+        iref, slopes = trim_iref(header, netlist, workdir, load=trim_load(bright), includes=lumped_files(),
+                                 release=TRIM_RELEASE)
         bias = bias_point(header, workdir)
-        bright = charge_for((BRIGHT_TARGET - 7) * slopes[0] * 1e-3, table)
 
         # DARK CROSSING
         _, waves = run_channel(header, netlist, workdir, iref, [(0.0, 0.0)], bright, ports,
@@ -477,6 +506,8 @@ def main(argv=None):
         if dark_only:
             bank = first_rise(waves, "v(bank_cmp)", RESET_CONVERSION, 28, vdd / 2)
             print("iref_ua = %.4f" % (iref * 1e6))
+            for ramp, slope in enumerate(slopes, 1):
+                print("trim_slope%d_mv_per_clk = %.5f" % (ramp, slope))
             print("c0_dark = %.3f" % c0)
             if bank is not None:
                 print("c0_bank = %.3f" % bank)

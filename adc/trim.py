@@ -45,9 +45,9 @@ xbus gen1 gen2 gen3 gen4 far1 far2 far3 far4 0 ramp_bus
 {load}
 
 * CONTROLS
-* The four ramps are released together at 100 ns, as in every line.
-vrst rst_in 0 pwl(0 {{vdd}} 99.95n {{vdd}} 100.05n 0)
-vrun run_in 0 pwl(0 0 99.95n 0 100.05n {{vdd}})
+* The four ramps are released together, as in every line.
+vrst rst_in 0 pwl(0 {{vdd}} {release_a} {{vdd}} {release_b} 0)
+vrun run_in 0 pwl(0 0 {release_a} 0 {release_b} {{vdd}})
 rrst rst_in rst_src 100
 rrun run_in run_src 100
 xbuf_rst1 rst_src 0 0 vdd vdd rst1 sky130_fd_sc_hd__buf_4
@@ -61,15 +61,15 @@ xbuf_run4 run_src 0 0 vdd vdd run4 sky130_fd_sc_hd__buf_4
 
 .control
 save far1 far2 far3 far4
-tran 0.5n 700n
-meas tran cross_high1 when v(far1)={high} fall=1 td=100n
-meas tran cross_low1 when v(far1)={low} fall=1 td=100n
-meas tran cross_high2 when v(far2)={high} fall=1 td=100n
-meas tran cross_low2 when v(far2)={low} fall=1 td=100n
-meas tran cross_high3 when v(far3)={high} fall=1 td=100n
-meas tran cross_low3 when v(far3)={low} fall=1 td=100n
-meas tran cross_high4 when v(far4)={high} fall=1 td=100n
-meas tran cross_low4 when v(far4)={low} fall=1 td=100n
+tran 0.5n {end}
+meas tran cross_high1 when v(far1)={high} fall=1 td={release}
+meas tran cross_low1 when v(far1)={low} fall=1 td={release}
+meas tran cross_high2 when v(far2)={high} fall=1 td={release}
+meas tran cross_low2 when v(far2)={low} fall=1 td={release}
+meas tran cross_high3 when v(far3)={high} fall=1 td={release}
+meas tran cross_low3 when v(far3)={low} fall=1 td={release}
+meas tran cross_high4 when v(far4)={high} fall=1 td={release}
+meas tran cross_low4 when v(far4)={low} fall=1 td={release}
 .endc
 .end
 """
@@ -145,14 +145,16 @@ def run_ngspice(deck, workdir, name):
 LUMPED_LOAD = "xload far1 far2 far3 far4 0 ramp_load"
 
 
-def trim_iref(header, netlist, workdir, iref_guess=2.85e-6, load=LUMPED_LOAD, includes=()):
+def trim_iref(header, netlist, workdir, iref_guess=2.85e-6, load=LUMPED_LOAD, includes=(), release=100e-9):
     """IREF that sets ramp 1 to the target slope, and the four slopes in mV per clock there."""
     runs = []
 
     def slope_of(current):
         deck = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), root=ROOT, load=load,
                            includes="\n".join(".include %s" % path for path in includes),
-                           iref=current, iref_ua=current * 1e6, high=LEVEL_HIGH, low=LEVEL_LOW)
+                           iref=current, iref_ua=current * 1e6, high=LEVEL_HIGH, low=LEVEL_LOW,
+                           release="%.6e" % release, release_a="%.6e" % (release - 50e-12),
+                           release_b="%.6e" % (release + 50e-12), end="%.6e" % (release + 600e-9))
         log = run_ngspice(deck, workdir, "trim%d" % (len(runs) + 1))
         names = ["cross_%s%d" % (level, ramp) for ramp in (1, 2, 3, 4) for level in ("high", "low")]
         values = parse_measures(log, names)

@@ -154,8 +154,9 @@ save ramp1 ramp2 ramp3 ramp4 vsense1#branch vsense2#branch vsense3#branch vsense
 
 * TRIM
 * One proportional step sets IREF for 1 mV per clock on ramp 1 between 0.99 and 0.975 V,
-* close enough for the levels of the selection instants.
-tran 0.5n 1200n
+* close enough for the levels of the selection instants. The run is long enough for a ramp at
+* 0.5 mV per clock, because at ff with passives high 300 ns was too short.
+tran 0.5n 1500n
 meas tran trim_a when v(ramp1)=0.99 fall=1 td=900n
 meas tran trim_b when v(ramp1)=0.975 fall=1 td=900n
 let slope_first = 15 / ((trim_b - trim_a) / 10n)

@@ -199,8 +199,8 @@ T {C3 2x2  sets 10 MHz at typical with C4, C5} 150 -380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 -400 0 0 {name=l6 lab=x1}
 C {devices/lab_pin.sym} 300 -400 0 1 {name=l7 lab=x2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -300 0 0 {name=M1
-L=1
-W=4
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -211,10 +211,11 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 100 -300 0 1 {name=l8 lab=VSS}
-T {M1 W=4 L=1  ramp input, lvt for headroom. The ramp-side dummy copies C1 and M1} 120 -290 0 0 0.2 0.2 {}
+T {M1 W=1 L=0.5  ramp input, lvt for headroom. Its channel charge follows the preamp's state
+and loads the ramp, so the gate is kept small} 120 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -300 0 1 {name=M2
-L=1
-W=4
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

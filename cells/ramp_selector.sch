@@ -472,9 +472,9 @@ C {devices/lab_pin.sym} 1140 -40 3 0 {name=l94 sig_type=std_logic lab=dummy_top[
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -10 0 0 {name=C[4:1] model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {C W=10 L=10  the comparator's ramp coupling capacitor} 1230 -30 0 0 0.15 0.15 {}
 N 1200 20 1200 80 {lab=dummy_gate[4:1]}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 80 0 0 {name=MDIN[4:1]
-W=3.3
-L=1
+C {sky130_fd_pr/pfet_01v8.sym} 1220 80 0 0 {name=MDIN[4:1]
+W=0.42
+L=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -484,13 +484,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 50 2 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 110 2 0 {name=l54 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1240 80 2 0 {name=l55 sig_type=std_logic lab=VSS}
-T {MDIN W=3.3 L=1  lvt, depleted with S and D on VDD; of the widths tried,
-W=3.3 comes closest to an overexposed column's ramp input at typical (3.5%)} 1270 70 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1240 80 2 0 {name=l55 sig_type=std_logic lab=VDD}
+T {MDIN W=0.42 L=0.6  pfet inverted to the rail, flat over the span and corners. Sits between
+a column 200 mV above its trip level and an overexposed one} 1270 70 0 0 0.15 0.15 {}
 N 1200 80 1200 130 {lab=dummy_gate[4:1]}
 N 1200 130 1140 130 {lab=dummy_gate[4:1]}
 C {devices/lab_pin.sym} 1200 130 2 0 {name=l95 sig_type=std_logic lab=dummy_gate[4:1]}

@@ -137,3 +137,8 @@ The first channel at typical read 2 LSB high at every corner. A review of its ne
      - serious
      - The pedestal is thirteen clocks of fall (clocks 23 to 35), and the preset ends at clock 17.
      - channel bench, ``c0_N`` and ``c0_dark`` at every corner
+   * - 21
+     - A column's ramp input follows its comparator's state while the dummy is fixed. With the W=4 L=1 input pair in triode at the stored level, a path took 21 to 30 fF against 17 to 20 fF for its dummy at tt, so ramp 1 fell 5% slower once 310 bright columns arrived at clock 96 (slow), and its samples read 3 LSB low against the straight-line ideal channel.
+     - serious
+     - Input pair W=1 L=0.5, with an eighth of the old channel charge, and a pfet dummy device inverted to the rail. The dummy is within -10 to +6% of a path over the span, the states and the corners, so the dummy-match row stays open.
+     - swap bench, rows ``swap_step`` and ``dummy_match``; channel bench

@@ -84,6 +84,16 @@ def test_slope_is_volts_per_clock_and_positive_for_a_fall():
 LINEAR = [(k * 0.2e-15, k * 0.02) for k in range(13)]     # 100 mV a fC
 
 
+def test_pulse_rises_at_its_start_and_falls_at_its_end():
+    points = bench.pulse_at(1e-6, 2e-6, "{vdd}")[4:-1].split()
+    times = [float(t) for t in points[0::2]]
+    levels = points[1::2]
+    assert times == sorted(times)
+    assert levels == ["0", "0", "{vdd}", "{vdd}", "0"]
+    assert times[2] == pytest.approx(1e-6, abs=1e-10)
+    assert times[4] == pytest.approx(2e-6, abs=1e-10)
+
+
 def test_charge_is_interpolated_in_the_table():
     assert bench.charge_for(0.05, LINEAR) == pytest.approx(0.5e-15)
     assert bench.charge_for(0.0, LINEAR) == pytest.approx(0.0)
@@ -123,6 +133,13 @@ def test_placement_puts_each_crossing_half_a_clock_before_its_count():
     assert columns[0]["signal_charge"] == pytest.approx(0.05e-15)      # 11.5 - 6.5 clocks at 1 mV
     assert columns[1]["signal_charge"] == pytest.approx(1.61e-15)      # 167.5 - 6.5
     assert [c["ramp"] for c in columns] == [4, 1]
+
+
+def test_placement_keeps_the_drift_out_of_the_reset_charge():
+    drifting = [(c, d + 0.5e-3) for c, d in LINEAR]       # COL falls 0.5 mV between the reads without charge
+    _, columns = bench.placement([12], 6.2, [1.0, 1.0, 1.0, 1.0], drifting)
+    assert columns[0]["reset_charge"] == pytest.approx(0.003e-15)
+    assert columns[0]["signal_charge"] == pytest.approx(0.045e-15)      # 5 mV less the 0.5 mV drift
 
 
 def test_placement_takes_the_slope_of_the_final_ramp():

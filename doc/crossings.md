@@ -26,26 +26,28 @@ The generator works at every crossing. The slopes differ by at most 0.06% withou
 
 ## Comparator and follower (schematic)
 
-Command: the column bench (one column, MS_EN low, dark) through `signoff sim` at each crossing, on a scratch configuration with the same four corners as `benches/crossings.toml`.
+Command: `signoff sim benches/crossings.toml swap column --corner CROSSING --samples 0 -j 1`, with the comparator's input pair at W=1 L=0.5 and the pfet dummy device (see the design notes, "Ramp-side load of a column").
 
 | Crossing | c0 (clocks) | Offset (mV) | Column power (uW) |
 |---|---|---|---|
-| slow and cold | 5.32 | 0.017 | 17.4 |
-| fast and hot, low supply | 4.84 | 0.076 | 21.2 |
-| ss, passives low | 5.12 | 0.015 | 17.6 |
-| ff, passives high | 5.15 | 0.066 | 34.2 |
+| slow and cold | 5.00 | 0.009 | 17.4 |
+| fast and hot, low supply | 4.69 | 0.071 | 21.2 |
+| ss, passives low | 4.82 | 0.009 | 17.6 |
+| ff, passives high | 5.03 | 0.063 | 34.2 |
 
 The comparator works at every crossing. The power row is judged at typical only. The 34 uW at ff with 1.98 V and 85 C is above the 30 uW of that row and is recorded here.
 
 ## Ramp selector (schematic, extracted generator)
 
-Command: `signoff sim benches/crossings.toml swap --corner CROSSING --samples 0 -j 1`, with the swap bench as committed (EQ 14 clocks before the first signal release).
+Same command and run as above. The swap bench's trim run now lasts 600 ns after the release, because at ff with passives high the first 300 ns ended before ramp 1 reached 0.975 V.
 
 | Crossing | Step, ramp 3 / 2 / 1 (mV) | Worst step (mV) | Dummy match (%) |
 |---|---|---|---|
-| slow and cold | -0.058 / -0.065 / -0.105 | 0.105 | 4.84 |
-| fast and hot, low supply | 0.020 / -0.012 / -0.043 | 0.043 | 5.71 |
-| ss, passives low | -0.086 / -0.102 / -0.171 | 0.171 | 7.24 |
-| ff, passives high | no figure | | |
+| slow and cold | -0.015 / -0.020 / -0.041 | 0.041 | 5.08 |
+| fast and hot, low supply | -0.021 / -0.029 / -0.061 | 0.061 | 5.18 |
+| ss, passives low | -0.019 / -0.025 / -0.053 | 0.053 | 6.08 |
+| ff, passives high | -0.004 / -0.008 / -0.033 | 0.033 | 5.16 |
 
-The swap step misses its 0.1 mV at the two slow crossings, and the dummy match misses its 0.3% at every crossing as it does at the three corners. At ff with passives high the swap bench's first trim run ends before ramp 1 reaches 0.975 V, so the bench gives no figure. These three cases are listed in `signoff/pending`.
+The swap step is within its 0.1 mV at every crossing. The dummy match misses its 0.3% at every crossing as it does at the three corners, and stays listed in `signoff/pending`.
+
+With the previous comparator (input pair W=4 L=1) and the nfet dummy, the same bench gave 0.105 mV at slow and cold and 0.171 mV at ss with passives low, and no figure at ff with passives high.
