@@ -27,7 +27,7 @@ Everything runs from one 1.8 V supply (1.62 to 1.98 V) over -20 to 85 C. The tec
 | the other 310 columns, one column lumped 310-fold | generated SPICE | `adc/lump.py` writes `build/lumped/` |
 | IREF trim, placement, ideal channel, noise weighting | Python | `adc/` |
 
-The comparator is two auto-zeroed differential stages with poly resistor loads and an output inverter, and only the preamp tail is gated by the shared VBN. Its EQ input clears the trip history before each release of the column's ramp. The selector switches every path and dummy through break-before-make drivers inside the cell.
+The comparator is two auto-zeroed differential stages with poly resistor loads and an output inverter, and only the preamp tail is gated by the shared VBN. Its input pair is small (W=1 L=0.5), because the pair's channel charge loads the ramp and follows the comparator's state. Its EQ input clears the trip history before each release of the column's ramp. The selector switches every path and dummy through break-before-make drivers inside the cell.
 
 ## Line timing
 
@@ -48,34 +48,34 @@ A released dummy returns on the edge on which RST closes on its ramp.
 
 ## Results
 
-Figures of `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml` on a clean clone on 2026-12-23. The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Figures of `signoff sim` runs of this tree outside CI on 2026-12-23, one bench at one corner (`signoff sim signoff/channel.toml BENCH --corner CORNER`), except the slope mismatch and the generator's DRC and LVS, which come from `signoff run signoff/ramp_generator.toml` on a clean clone of the previous tree (the generator has not changed since). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Columns on the wrong ramp, ten converting at once | 0 | not finished | 0 | 1 | missed |
-| Averaged-code error against the ideal channel | 1 LSB | not finished | 3 | 3 | missed |
+| Columns on the wrong ramp, ten converting at once | 0 | no figure | 1 | 0 | missed |
+| Averaged-code error against the ideal channel | 1 LSB | no figure | 2 | 0.25 | missed |
 | Slope mismatch, worst of six pairs (extracted generator) | 0.3% sigma | 0.200% | | | met |
-| Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0021 mV | | | met, stretch met |
-| Single-sample input-referred noise (.noise estimate, slow at 85 C) | 800 uV | | 272 uV | | met |
+| Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0052 mV | | | met, stretch met |
+| Single-sample input-referred noise (.noise estimate, slow at 85 C) | 800 uV | | 291 uV | | met |
 | Column analog power | 30 uW | 23.0 uW | | | met |
-| Auto-zero loop phase margin | 60 deg | 107 | 82.7 | 104.6 | met |
-| Recovery after a tripped sample, offset at -2 and +2 mV | 0.1 LSB | 0.059 | 0.043 | 0.042 | met |
-| CMP low after each ramp release | 20 ns | 9.5 | 1.2 | 5.1 | met |
-| Comparator delay over 0 to 240 mV | 0.1 clock | 0.055 | 0.155 | 0.038 | missed at slow |
-| Trip level, reset against signal (kick bench) | 0.1 mV | 0.034 | 0.044 | 0.042 | met |
-| Spread of the four reset trip levels (kick bench) | 0.05 mV | 0.021 | 0.019 | 0.034 | met |
-| VBN and VBP kick, 310 columns crossing | 0.1 mV | 0.004 | 0.008 | 0.004 | met |
-| Trip level, reset against signal (channel) | 0.1 mV | not finished | 1.69 | 0.59 | missed |
-| Spread of the four reset trip levels (channel) | 0.05 mV | not finished | 0.004 | 0.012 | within the limit, not signed because the bench fails its edge check |
-| Swap step on the receiving ramp, 310 columns arriving | 0.1 mV | 0.015 | 0.038 | 0.032 | met |
-| Dummy against a real comparator input | 0.3% | 3.5% | 11.5% | 4.2% | missed |
+| Auto-zero loop phase margin | 60 deg | 107.6 | 84.4 | 104.8 | met |
+| Recovery after a tripped sample, offset at -2 and +2 mV | 0.1 LSB | 0.032 | 0.026 | 0.018 | met |
+| CMP low after each ramp release | 20 ns | 10.3 | 1.9 | 4.6 | met |
+| Comparator delay over 0 to 240 mV | 0.1 clock | 0.033 | 0.22 | 0.022 | missed at slow |
+| Trip level, reset against signal (kick bench) | 0.1 mV | 0.037 | 0.058 | 0.047 | met |
+| Spread of the four reset trip levels (kick bench) | 0.05 mV | 0.028 | 0.030 | 0.042 | met |
+| VBN and VBP kick, 310 columns crossing | 0.1 mV | 0.005 | 0.014 | 0.005 | met |
+| Trip level, reset against signal (channel) | 0.1 mV | no figure | 0.045 | 0.062 | within the limit, not signed because the bench fails its edge check |
+| Spread of the four reset trip levels (channel) | 0.05 mV | no figure | 0.010 | 0.019 | within the limit, not signed, as above |
+| Swap step on the receiving ramp, 310 columns arriving | 0.1 mV | 0.058 | 0.026 | 0.081 | met |
+| Dummy against a real comparator input | 0.3% | 6.1% | 3.6% | 6.4% | missed |
 | Generator DRC, LVS (extracted layout) | clean, match | clean, match | | | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Dark noise ratio, model agreement, boundary steps, flow | | | | | not built yet |
 
-The channel bench at tt did not finish within its 90 minutes. At slow and fast it ran to the end but exited with its edge check failed, because later samples landed within a quarter clock of an edge, so signoff records the channel rows as not measured there. The figures above are the ones the bench printed in that run (`build/signoff/channel/spec/channel/CORNER/command.log`). The dark crossing c0 of the one-column run is 4.70, 8.15 and 4.81 clocks at tt, slow and fast, inside the 3 to 10 clock window. The causes of the misses, and what was tried, are in `doc/design_notes.md` and `signoff/pending`.
+The channel figures at slow and fast come from runs of this comparator made before the gain run took the line's timing and the trim took the columns above their trip level, and both runs failed the bench's quarter-clock edge check. The tt run did not finish within the time of this work. At slow the bright columns pull VBN down over the signal conversion and every column reads 1 to 2 LSB low. The causes, and what was tried, are in `doc/design_notes.md` and `signoff/pending`.
 
-The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring. `.ci/run` on a clean clone took 90 minutes on 8 cores, most of it the channel bench at three corners: 48 minutes at fast, 59 at slow, and tt stopped at the bench's 90-minute limit. That is three times the 30 minutes that CI aims at, and within its 120-minute limit.
+The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring. The last `.ci/run` on a clean clone that finished (previous tree) took 90 minutes on 8 cores, most of it the channel bench at three corners (48 and 59 minutes at fast and slow, and tt stopped at the bench's 90-minute limit). That is three times the 30 minutes that CI aims at.
 
 ## Use
 

@@ -134,6 +134,24 @@ The first whole line with the real lumped column, the two-stage comparator, the 
 
 These need a comparator whose ramp-side input is fixed whatever its state and common mode, and a column input that is shielded from its own path switching. Both are open, and the rows are listed in `signoff/pending` with their figures.
 
+## Ramp-side load of a column
+
+The whole line on the extracted generator showed each ramp falling slower while it carried the columns' paths than while it carried their dummies. At slow, ramp 4 was 1.1 mV above ramp 1 by clock 26 of the signal phase, ramp 2 was 2.4 mV above ramp 1 by clock 96, and ramp 1 fell at 0.981 mV per clock before clock 96 and at 0.929 after it, when the 310 bright columns arrived. The ideal channel takes each fall as a straight line, so the ramp-1 samples read up to 3 LSB low, and a column that crossed just after a selection instant met the whole divergence of the two ramps as a step on its input (figures read from the raw file of the clean-clone run).
+
+We measured the load with a scratch deck outside CI: one comparator and one selector, their four ramp pins driven by one ideal ramp (1.0 to 0.74 V at 1 mV per clock) through zero-volt sensors, COL from an ideal source that steps down by the signal S after auto-zero, and the charge into the path pin and into a dummy pin over 15 mV segments. The path and a dummy share the switches and the series pair, so the difference is the comparator's input against the dummy's MIM and device.
+
+- With the input pair at W=4 L=1 the path took 21 to 30 fF at tt against 17 to 20 fF for the dummy (26 to 39% apart at S of 0 to 0.3 V). While M1 carries the whole tail with its gate at the stored level, its drain sits 0.1 to 0.2 V above its source and the device is in triode. Its channel of about 34 fF then follows the preamp's state, crossed, near its trip or far from it.
+- The variable part scales with the gate area. Over S of 0 to 0.6 V at tt the path took 14.5 to 20.3 fF with W=2 L=0.5, 13.7 to 17.5 fF with W=1 L=0.5 and 14.0 to 16.8 fF with W=1 L=0.25. A 50 fF MIM from each gate to VSS flattened the path to 57.4 to 60.2 fF, but tripled the column's share of the ramp and cut the coupling to 0.8. The input pair is now W=1 L=0.5.
+- The depleted nfet dummy (S and D on VDD, gate near 0.59 V) loses capacitance as the ramp falls, which the comparator's input does not. The dummy device is now a pfet_01v8 of W=0.42 L=0.6 with source, drain and body on VDD, so it stays inverted over the whole span at every corner. L=0.5 matched an overexposed column best and L=0.8 a column at S=0.2 V. L=0.6 sits between them, within -10 to +6% of the path over the span, for S of 0 to 0.6 V, at the three corners. The swap bench gives a dummy match of 6.1, 3.6 and 6.4% at tt, slow and fast and a swap step of 0.058, 0.026 and 0.081 mV (`signoff sim`).
+- The dummy-match row was tried three times: nfet dummies of W=2 to 4 with MIMs of 10 to 14 um (best 3.5% at tt but 11.5% at slow, Ramp selector above), the W=2 L=0.5 pair with pfet dummies of W=0.6 to 1.2, and the W=1 L=0.5 pair with pfet dummies of L=0.5 to 1.2. A column's own input moves by about 10% with its comparator's state, so no fixed dummy comes within 0.3%, and the row stays listed with its best figure.
+- The comparator's other rows hold at the three corners with the new pair (`signoff sim`): noise 291 uV at slow and 85 C, offset 0.005 mV sigma, recovery 0.032 LSB worst, phase margin 84 to 108 deg, kick-bench trip difference 0.058 mV worst. The comparator range is 0.033 and 0.022 clock at tt and fast, but 0.22 clock at slow (0.155 before).
+
+The first whole line with the W=1 L=0.5 pair (`signoff sim` of the channel bench at the three corners, extracted generator) read 0.25 LSB at fast with every column on its ramp, and 2 LSB with one column on the wrong ramp at slow. The tt run did not finish within the time of this work. Both finished runs failed the bench's edge check, and three faults showed in their figures.
+
+- At slow every column read about 1.2 mV low. The bright lumped column's tail falls with its ramp-side gate, and with the smaller pair's higher Vgs the tail device leaves saturation in the signal phase. VBN fell by 3.9 mV over the signal conversion, the column sinks lost current, and every COL rose by 2.2 mV by clock 480, after the ideal channel had read it. Preamp loads of L=160 (about 150 kohm) store gr and gc 0.18 V higher at slow and keep 0.29 V on the tail at the bottom of the span (scratch deck above). They cut the preamp gain, though, and at slow the recovery bench lost a crossing at -2 mV offset, the comparator range went to 0.78 clock and the kick bench's trip difference to 0.14 mV, and the line read 2.5 LSB. The loads are back at L=240, and this fault is open.
+- The gain table took its reads 190 ns after the pixel reset and 290 ns after the transfer, and subtracted the drift of the column without charge. In the line the reads are 340 ns after the reset and 390 ns after the transfer, and COL at slow was still 1.1 mV from its final level 190 ns after the reset. The signals came out 0.3 to 1.1 mV small. The gain run now keeps the line's timing from the pixel reset to the signal read, and only the reset charge, which leaves FD inside the reset phase, is placed from the drift-free table.
+- The trim ran with every column dark, so they crossed at once, and ramp 4 took the slope of the reset samples (0.989 mV per clock at fast) where the first signal fall with 310 bright columns ran at 1.005. The trim load's pixels now take the bright column's charge after auto-zero, and the release waits until COL has settled (500 ns), so every column is far above its trip level, as at the first signal release. Ramp 4's trimmed slope is now 1.007, 1.002 and 1.008 mV per clock at tt, slow and fast (`signoff sim` of the channel bench's dark run, with the L=160 loads in place).
+
 ## Logic and co-simulation
 
 - Two d_cosim instances in one ngspice run crash with a segmentation fault, whether they load one library, two copies of it or two different designs. The channel logic is therefore one wrapper, with the sequencer, the ten test columns and the bright column of the bank inside.
