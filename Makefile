@@ -59,11 +59,12 @@ layout-png: build/gds/ramp_generator.gds
 	$(PYTHON_EXE) layout/render.py $< doc/ramp_generator_layout.png
 
 # LUMPED COLUMNS
-# The other 310 columns of the channel as one column and one pixel with every device 310-fold, and the
-# ten test columns as one tenfold column for the slope trim.
+# The other 310 columns of the channel as one column and one pixel with every device 310-fold, the
+# ten test columns as one tenfold column for the slope trim, and nine of them as one ninefold column
+# beside the dark line's one.
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .PHONY: lumped
-lumped: build/lumped/column_x310.spice build/lumped/column_x10.spice
+lumped: build/lumped/column_x310.spice build/lumped/column_x10.spice build/lumped/column_x9.spice
 
 build/lumped/column_x%.spice: adc/lump.py spice/column.spice spice/pixel.spice $(NETLISTS)
 	python3 -m adc.lump -n $* --top column --top pixel -o $@ spice/column.spice spice/pixel.spice $(NETLISTS) $(STDCELLS)

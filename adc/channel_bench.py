@@ -80,6 +80,7 @@ def trim_load(bright_charge):
 
 def lumped_files():
     return [ROOT / "build/lumped/column_x310.spice", ROOT / "build/lumped/column_x10.spice",
+            ROOT / "build/lumped/column_x9.spice",
             ROOT / "spice/bias.spice"]
 
 
@@ -165,6 +166,7 @@ def gain_table(header, netlist, workdir):
 
 
 def pulse_at(start, end, level):
+    """Pulse between two times, each 100 ps ramp centred on its time."""
     return "pwl(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)" % (start - 50e-12, start + 50e-12, level,
                                                      end - 50e-12, level, end + 50e-12)
 
@@ -191,26 +193,33 @@ def reset_place(c0):
     return math.ceil(c0 - 0.5) + 0.5
 
 
-def placement(targets, c0, slopes, table):
+def placement(targets, c0, falls, table, drift):
     """FD charges that put each first signal sample half a clock before its count.
 
-    slopes: mV per clock of ramps 1 to 4, from the trim. Returns, for each target, the reset shift
-    (mV of COL), the small reset charge, the signal charge and the ramp that the column must end on.
+    falls: (start, slope) in volts and volts per clock of the first reset fall of ramp 4 ("r4_0") and
+    the first signal fall of each ramp ("s1_0" to "s4_0"), from the dark line. drift: the dark
+    column's COL fall from the reset read to the signal read in that line, volts. Returns, for each
+    target, the reset shift (mV of COL), the small reset charge, the signal charge and the ramp that
+    the column must end on.
     """
     placed = reset_place(c0)
-    reset_drop = (placed - c0) * slopes[3] * 1e-3
+    start4, slope4 = falls["r4_0"]
+    reset_drop = (placed - c0) * slope4
+    reset_level = start4 - slope4 * placed
 
-    # The reset charge leaves FD inside the reset phase, so it sees none of the drift between the
-    # two reads that the table's column without charge shows.
-    drift = table[0][1]
-    reset_charge = charge_for(reset_drop, [(c, d - drift) for c, d in table]) if reset_drop > 0 else 0.0
+    # The table's column without charge holds the gain run's own drift. The reset charge leaves FD
+    # inside the reset phase and sees no drift; the signal sees the dark line's.
+    still = [(c, d - table[0][1]) for c, d in table]
+    line = [(c, d + drift) for c, d in still]
+    reset_charge = charge_for(reset_drop, still) if reset_drop > 0 else 0.0
     columns = []
     for target in targets:
         ramp = target_ramp(target)
-        signal_drop = ((target - 0.5) * slopes[ramp - 1] - placed * slopes[3]) * 1e-3
+        start, slope = falls["s%d_0" % ramp]
+        signal_drop = reset_level - (start - slope * (target - 0.5))
         if signal_drop <= 0:
             raise TrimError("target %g clocks lies before the placed reset crossing %.2f" % (target, placed))
-        total = charge_for(reset_drop + signal_drop, table)
+        total = charge_for(reset_drop + signal_drop, line)
         columns.append(dict(target=target, ramp=ramp, reset_mv=reset_drop * 1e3, reset_charge=reset_charge,
                             signal_charge=total - reset_charge))
     return placed, columns
@@ -244,18 +253,27 @@ def output_nodes(ports):
 
 
 def pulse(start, stop, level="{vdd}"):
-    return "pwl(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)" % (
-        edge(start), edge(start) + 100e-12, level, edge(stop), level, edge(stop) + 100e-12)
+    """Pulse between two clock edges, each ramp 100 ps long from its edge."""
+    return pulse_at(edge(start) + 50e-12, edge(stop) + 50e-12, level)
 
 
-def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias, ms_en=True):
-    """Deck of the channel with len(columns) test columns; each column is (signal charge, reset charge)."""
+def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias, ms_en=True,
+                 others=False):
+    """Deck of the channel with len(columns) test columns; each column is (signal charge, reset charge).
+
+    others: the rest of the ten test columns as one dark ninefold column in the next slot, so the
+    ramps carry the line's load.
+    """
     if not 1 <= len(columns) <= SLOTS:
         raise TrimError("the logic serves 1 to %d test columns, not %d" % (SLOTS, len(columns)))
+    if others and len(columns) != 1:
+        raise TrimError("the ninefold dark column stands in for nine test columns beside one, not %d" % len(columns))
     ttx = (TRANSFER[1] - TRANSFER[0]) * CLOCK
     injection = (INJECTION[1] - INJECTION[0]) * CLOCK
     lines = ["Channel, %d test columns converting one line" % len(columns), ""]
     lines += [".include %s" % header, ".include %s" % netlist, ".include %s" % (ROOT / "build/lumped/column_x310.spice")]
+    if others:
+        lines.append(".include %s" % (ROOT / "build/lumped/column_x9.spice"))
     for name in ("column", "pixel", "bias", "ramp_bus", "vstart", "iref"):
         lines.append(".include %s/spice/%s.spice" % (ROOT, name))
     lines += [".option gmin=1e-15 reltol=3e-4"]
@@ -286,7 +304,8 @@ def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, 
               ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
               ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)"]
 
-    cmp_inputs = ["cmpd%d" % i if i < len(columns) else "idle" for i in range(SLOTS)] + ["bank_cmpd"]
+    used = len(columns) + (1 if others else 0)
+    cmp_inputs = ["cmpd%d" % i if i < used else "idle" for i in range(SLOTS)] + ["bank_cmpd"]
     lines += ["", "* LOGIC",
               "alogic [clk rst_n ms_en %s] [%s] channel_logic" % (" ".join(cmp_inputs), " ".join(output_nodes(ports))),
               '.model channel_logic d_cosim(simulation="%s/channel_cosim.so" delay=100p)' % workdir,
@@ -320,6 +339,20 @@ def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, 
             " dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a ramp1 ramp2 ramp3 ramp4 vbn vbp cmp%d eq%d_a column"
             % ((i, i) + (i,) * 8 + (i, i)),
             "acmp%d [cmp%d] [cmpd%d] to_logic" % (i, i, i),
+            "aselect%d [sel1_%d sel2_%d sel3_%d sel4_%d dum1_%d dum2_%d dum3_%d dum4_%d eq%d]"
+            " [sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a eq%d_a] to_analog"
+            % ((i,) * 19),
+        ]
+
+    if others:
+        i = len(columns)
+        lines += [
+            "", "* OTHER NINE TEST COLUMNS, DARK",
+            "xothers_pixel vdd 0 fd_others pixrst_a tx_a vboost pixel_x9 qsig=0 ttx=%.6e" % ttx,
+            "xothers vdda vddd 0 fd_others rs_a az_a sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a"
+            " dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a ramp1 ramp2 ramp3 ramp4 vbn vbp cmp_others eq%d_a column_x9"
+            % ((i,) * 9),
+            "acmp_others [cmp_others] [cmpd%d] to_logic" % i,
             "aselect%d [sel1_%d sel2_%d sel3_%d sel4_%d dum1_%d dum2_%d dum3_%d dum4_%d eq%d]"
             " [sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a eq%d_a] to_analog"
             % ((i,) * 19),
@@ -412,6 +445,12 @@ def trip_level(waves, i, clocks, cycle):
     return 1e3 * (waves.at(plus, when) - waves.at(minus, when))
 
 
+def col_drift(waves, i):
+    """Fall of a column's COL in volts from the reset read to the signal read."""
+    col = "v(xcolumn%d.col)" % i
+    return waves.at(col, edge(RESET_CONVERSION) - 0.5e-9) - waves.at(col, edge(SIGNAL) - 0.5e-9)
+
+
 def evaluate(waves, words, placed_columns, vdd, ms_en=True):
     falls = fall_table(fall_values(waves))
     reset_ramp = 4 if ms_en else 1
@@ -424,11 +463,9 @@ def evaluate(waves, words, placed_columns, vdd, ms_en=True):
         if reset[0] is None or signal[0] is None:
             raise TrimError("column %d has no first reset or first signal crossing" % i)
         col = "v(xcolumn%d.col)" % i
-        col_reset = waves.at(col, edge(RESET_CONVERSION) - 0.5e-9)
-        col_signal = waves.at(col, edge(SIGNAL) - 0.5e-9)
         start, slope = reset_falls[0]
         reset_threshold = start - slope * reset[0]
-        signal_threshold = reset_threshold - (col_reset - col_signal)
+        signal_threshold = reset_threshold - col_drift(waves, i)
         expected = predict.ideal_code(reset_threshold, signal_threshold, reset_falls, signal_falls, ms_en)
 
         crossings = [c for c in reset + signal if c is not None]
@@ -456,8 +493,8 @@ def vdd_value():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
-def run_channel(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias, name):
-    deck = channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias)
+def run_channel(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias, name, others=False):
+    deck = channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias, others=others)
     log = run_ngspice(deck, workdir, name)
     raw = workdir / "channel.raw"
     target = workdir / (name + ".raw")
@@ -497,12 +534,16 @@ def main(argv=None):
                                  release=TRIM_RELEASE)
         bias = bias_point(header, workdir)
 
-        # DARK CROSSING
+        # DARK LINE
+        # One dark column, the other nine dark and lumped, and the bright lumped column: the reset
+        # crossing, the ramps' falls and the drift of COL as the line will see them.
         _, waves = run_channel(header, netlist, workdir, iref, [(0.0, 0.0)], bright, ports,
-                               RESET_CONVERSION + 30, bias, "dark")
+                               LINE + 1, bias, "dark", others=True)
         c0 = first_rise(waves, "v(cmp0)", RESET_CONVERSION, 28, vdd / 2)
         if c0 is None:
             raise TrimError("the dark column did not cross in its first reset sample")
+        falls = fall_table(fall_values(waves))
+        drift = col_drift(waves, 0)
         if dark_only:
             bank = first_rise(waves, "v(bank_cmp)", RESET_CONVERSION, 28, vdd / 2)
             print("iref_ua = %.4f" % (iref * 1e6))
@@ -512,8 +553,9 @@ def main(argv=None):
             if bank is not None:
                 print("c0_bank = %.3f" % bank)
             print("trip_dark_mv = %.4f" % trip_level(waves, 0, c0, RESET_CONVERSION))
+            print("dark_drift_mv = %.4f" % (drift * 1e3))
             return 0
-        placed, columns = placement(TARGETS, c0, slopes, table)
+        placed, columns = placement(TARGETS, c0, falls, table, drift)
 
         # LINE
         log, waves = run_channel(header, netlist, workdir, iref,
@@ -531,6 +573,8 @@ def main(argv=None):
     print("c0_dark = %.3f" % c0)
     print("reset_placed = %.3f" % placed)
     print("reset_shift_mv = %.4f" % columns[0]["reset_mv"])
+    print("gain_drift_mv = %.4f" % (table[0][1] * 1e3))
+    print("dark_drift_mv = %.4f" % (drift * 1e3))
     for i, row in enumerate(rows):
         print("target_%d = %d" % (i, row["target"]))
         print("placed_ramp_%d = %d" % (i, row["placed_ramp"]))

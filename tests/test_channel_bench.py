@@ -1,8 +1,10 @@
+import re
+
 import numpy
 import pytest
 
 from adc import channel_bench as bench, rawfile
-from adc.trim import TrimError
+from adc.trim import ROOT, TrimError
 
 HEADER = """/* Generated code: do not edit. */
 VL_DATA(16,columns_d,8,0)
@@ -30,6 +32,26 @@ def test_wrong_width_fails():
 def test_missing_port_fails():
     with pytest.raises(TrimError):
         bench.output_ports(HEADER.replace("VL_DATA(,columns_c,26,0)\n", ""))
+
+
+def dark_deck(columns, others):
+    return bench.channel_deck("h.spice", "n.spice", "/tmp", 2e-6, columns, 1e-15, bench.output_ports(HEADER),
+                              100, (0.7, 0.7), others=others)
+
+
+def test_dark_line_carries_nine_lumped_columns_in_the_next_slot():
+    deck = dark_deck([(0.0, 0.0)], True)
+    assert "column_x9.spice" in deck
+    logic = [line for line in deck.splitlines() if line.startswith("alogic")][0]
+    assert "cmpd0 cmpd1 idle" in logic
+    assert "ramp1 ramp2 ramp3 ramp4 vbn vbp cmp_others eq1_a column_x9" in deck
+    plain = dark_deck([(0.0, 0.0)], False)
+    assert "column_x9" not in plain and "cmpd0 idle" in plain
+
+
+def test_nine_lumped_columns_only_beside_one():
+    with pytest.raises(TrimError):
+        dark_deck([(0.0, 0.0), (0.0, 0.0)], True)
 
 
 def test_codes_read_back():
@@ -125,8 +147,16 @@ def test_reset_place_refuses_a_dark_crossing_outside_the_sample():
         bench.reset_place(-1.0)
 
 
+def flat_falls(slopes=(1.0, 1.0, 1.0, 1.0), reset_slope=1.0, start=1.0, starts=None):
+    """Falls in volts from slopes in mV per clock."""
+    starts = starts or [start] * 4
+    falls = {"r4_0": (start, reset_slope * 1e-3)}
+    falls.update({"s%d_0" % (k + 1): (starts[k], slopes[k] * 1e-3) for k in range(4)})
+    return falls
+
+
 def test_placement_puts_each_crossing_half_a_clock_before_its_count():
-    placed, columns = bench.placement([12, 168], 6.2, [1.0, 1.0, 1.0, 1.0], LINEAR)
+    placed, columns = bench.placement([12, 168], 6.2, flat_falls(), LINEAR, 0.0)
     assert placed == pytest.approx(6.5)
     assert columns[0]["reset_mv"] == pytest.approx(0.3)
     assert columns[0]["reset_charge"] == pytest.approx(0.003e-15)
@@ -135,18 +165,38 @@ def test_placement_puts_each_crossing_half_a_clock_before_its_count():
     assert [c["ramp"] for c in columns] == [4, 1]
 
 
-def test_placement_keeps_the_drift_out_of_the_reset_charge():
-    drifting = [(c, d + 0.5e-3) for c, d in LINEAR]       # COL falls 0.5 mV between the reads without charge
-    _, columns = bench.placement([12], 6.2, [1.0, 1.0, 1.0, 1.0], drifting)
+def test_placement_keeps_the_gain_run_drift_out():
+    drifting = [(c, d + 0.5e-3) for c, d in LINEAR]       # the gain run's COL falls 0.5 mV without charge
+    _, columns = bench.placement([12], 6.2, flat_falls(), drifting, 0.0)
     assert columns[0]["reset_charge"] == pytest.approx(0.003e-15)
-    assert columns[0]["signal_charge"] == pytest.approx(0.045e-15)      # 5 mV less the 0.5 mV drift
+    assert columns[0]["signal_charge"] == pytest.approx(0.05e-15)
+
+
+@pytest.mark.parametrize("drift, charge", [(0.3e-3, 0.047e-15), (-0.3e-3, 0.053e-15)])
+def test_placement_takes_the_dark_line_drift_off_the_signal(drift, charge):
+    _, columns = bench.placement([12], 6.2, flat_falls(), LINEAR, drift)
+    assert columns[0]["reset_charge"] == pytest.approx(0.003e-15)
+    assert columns[0]["signal_charge"] == pytest.approx(charge)          # 5 mV less the line's drift
 
 
 def test_placement_takes_the_slope_of_the_final_ramp():
-    slopes = [1.02, 1.0, 1.0, 0.99]
-    _, columns = bench.placement([168], 6.2, slopes, LINEAR)
+    _, columns = bench.placement([168], 6.2, flat_falls(slopes=(1.02, 1.0, 1.0, 1.0), reset_slope=0.99),
+                                 LINEAR, 0.0)
     drop = 167.5 * 1.02 - 6.5 * 0.99
     assert columns[0]["signal_charge"] == pytest.approx(drop * 1e-18 * 10, rel=1e-9)
+
+
+def test_placement_takes_the_start_of_the_final_ramp():
+    # Ramp 3 starts 0.4 mV lower than ramp 4, so its crossing needs 0.4 mV less signal.
+    _, columns = bench.placement([36], 6.2, flat_falls(starts=[1.0, 1.0, 0.9996, 1.0]), LINEAR, 0.0)
+    assert columns[0]["signal_charge"] == pytest.approx((35.5 - 6.5 - 0.4) * 1e-17, rel=1e-9)
+
+
+def test_placement_refuses_missing_falls():
+    falls = flat_falls()
+    del falls["s2_0"]
+    with pytest.raises(KeyError):
+        bench.placement([72], 6.2, falls, LINEAR, 0.0)
 
 
 def test_wrong_ramp_against_placement_and_ideal_channel():
@@ -179,3 +229,37 @@ def test_first_rise_in_clocks_from_the_release():
 def test_trip_level_in_millivolts_with_its_sign():
     waves = waves_with_rises([12.4], 50)
     assert bench.trip_level(waves, 0, 12.4, 50) == pytest.approx(-12.4, rel=1e-3)
+
+
+# TIMING AGAINST THE SEQUENCER
+
+def sequencer_timing(text):
+    """Line timing read from the sequencer's source."""
+    found = {
+        "pixrst_end": re.search(r"pixrst\s*<=\s*int'\(next\)\s*<\s*(\d+);", text),
+        "tx": re.search(r"tx\s*<=\s*int'\(next\)\s*>=\s*(\d+)\s*&&\s*int'\(next\)\s*<\s*(\d+);", text),
+        "reset_conv": re.search(r"localparam int RESET_CONV\s*=\s*(\d+);", text),
+        "signal": re.search(r"localparam int SIGNAL\s*=\s*(\d+);", text),
+        "last": re.search(r"localparam logic \[8:0\] LAST = 9'd(\d+);", text),
+    }
+    missing = [name for name, match in found.items() if match is None]
+    if missing:
+        raise ValueError("sequencer timing not found: %s" % ", ".join(missing))
+    return {name: tuple(int(g) for g in match.groups()) for name, match in found.items()}
+
+
+def test_bench_timing_matches_the_sequencer():
+    timing = sequencer_timing((ROOT / "rtl/sequencer.sv").read_text())
+    assert timing["pixrst_end"] == (bench.PIXRST_END,)
+    assert timing["tx"] == bench.TRANSFER
+    assert timing["reset_conv"] == (bench.RESET_CONVERSION,)
+    assert timing["signal"] == (bench.SIGNAL,)
+    assert timing["last"] == (bench.LINE - 1,)
+
+
+def test_sequencer_timing_refuses_a_changed_source():
+    text = (ROOT / "rtl/sequencer.sv").read_text()
+    with pytest.raises(ValueError):
+        sequencer_timing(text.replace("pixrst     <=", "pixrst_q   <="))
+    moved = sequencer_timing(text.replace("int'(next) < 16;", "int'(next) < 18;"))
+    assert moved["pixrst_end"] == (18,)

@@ -52,8 +52,8 @@ Figures of `signoff sim` runs of this tree outside CI on 2026-12-23, one bench a
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Columns on the wrong ramp, ten converting at once | 0 | no figure | 1 | 0 | missed |
-| Averaged-code error against the ideal channel | 1 LSB | no figure | 2 | 0.25 | missed |
+| Columns on the wrong ramp, ten converting at once | 0 | no figure | 0 | 0 | not signed, the bench fails its edge check |
+| Averaged-code error against the ideal channel | 1 LSB | no figure | 1.5 | 0 | missed |
 | Slope mismatch, worst of six pairs (extracted generator) | 0.3% sigma | 0.200% | | | met |
 | Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0052 mV | | | met, stretch met |
 | Single-sample input-referred noise (.noise estimate, slow at 85 C) | 800 uV | | 291 uV | | met |
@@ -65,15 +65,15 @@ Figures of `signoff sim` runs of this tree outside CI on 2026-12-23, one bench a
 | Trip level, reset against signal (kick bench) | 0.1 mV | 0.037 | 0.058 | 0.047 | met |
 | Spread of the four reset trip levels (kick bench) | 0.05 mV | 0.028 | 0.030 | 0.042 | met |
 | VBN and VBP kick, 310 columns crossing | 0.1 mV | 0.005 | 0.014 | 0.005 | met |
-| Trip level, reset against signal (channel) | 0.1 mV | no figure | 0.045 | 0.062 | within the limit, not signed because the bench fails its edge check |
-| Spread of the four reset trip levels (channel) | 0.05 mV | no figure | 0.010 | 0.019 | within the limit, not signed, as above |
+| Trip level, reset against signal (channel) | 0.1 mV | no figure | 0.074 | 0.061 | within the limit, not signed because the bench fails its edge check |
+| Spread of the four reset trip levels (channel) | 0.05 mV | no figure | 0.013 | 0.018 | within the limit, not signed, as above |
 | Swap step on the receiving ramp, 310 columns arriving | 0.1 mV | 0.058 | 0.026 | 0.081 | met |
 | Dummy against a real comparator input | 0.3% | 6.1% | 3.6% | 6.4% | missed |
 | Generator DRC, LVS (extracted layout) | clean, match | clean, match | | | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Dark noise ratio, model agreement, boundary steps, flow | | | | | not built yet |
 
-The channel figures at slow and fast come from runs of this comparator made before the gain run took the line's timing and the trim took the columns above their trip level, and both runs failed the bench's quarter-clock edge check. The tt run did not finish within the time of this work. At slow the bright columns pull VBN down over the signal conversion and every column reads 1 to 2 LSB low. The causes, and what was tried, are in `doc/design_notes.md` and `signoff/pending`.
+The channel figures at slow and fast come from runs of this tree in which the placement takes each ramp's first fall and COL's drift from a whole dark line. Both runs failed the bench's quarter-clock edge check, because the samples of one phase drift later one after another, and the tt run did not finish within the bench's 90 minutes. At slow the bright columns pull VBN down over the signal conversion and every column reads 1 to 1.5 LSB low. The causes, and what was tried, are in `doc/design_notes.md` and `signoff/pending`.
 
 The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring. The last `.ci/run` on a clean clone that finished (previous tree) took 90 minutes on 8 cores, most of it the channel bench at three corners (48 and 59 minutes at fast and slow, and tt stopped at the bench's 90-minute limit). That is three times the 30 minutes that CI aims at.
 
@@ -98,7 +98,7 @@ Each bench prints its figures as `name = number`. Times are the wall time of one
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`) | trims IREF on the channel's own load, tabulates COL's step against charge, finds c0 in a one-column dark run, places the ten inputs, then ten columns, the generator, the lumped 310 and the logic (d_cosim) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions and trip levels, `wrong_ramps`, `code_error_lsb` | 48 to 75 min |
+| channel | command (`adc/channel_bench.py`) | trims IREF on the channel's own load, tabulates COL's step against charge, runs a whole dark line (one dark column, the other nine as one ninefold dark column) for c0, each ramp's first fall and COL's drift, places the ten inputs, then ten columns, the generator, the lumped 310 and the logic (d_cosim) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions and trip levels, `wrong_ramps`, `code_error_lsb` | 69 and 81 min at fast and slow, over 90 at tt (other runs sharing the 8 cores) |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply current | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 10.5 min |

@@ -97,6 +97,7 @@ Neither row is met. The switches add under 0.06 mV at every corner. The rest of 
 - The step left is the ramps' divergence before the instant. At the release every column sits on ramp 4 and every dummy on ramps 1 to 3. In the first four clocks after the release the comparator's ramp input takes 14.7 fF against the dummy's 20.1 fF at tt (11.9 against 18.7 fF at slow), while the preamp recovers from EQ, so ramp 4 runs 0.8 mV (tt) to 1.5 mV (slow) below ramp 3 by clock 26. RIN brings that level to ramp 3 at the swap. In a scratch copy of the deck with EQ ending 12 clocks before the release instead of 2, the steps are 0.018, 0.001 and -0.023 mV at tt, -0.032, -0.032 and -0.048 mV at slow, and 0.036, 0.007 and -0.038 mV at fast (signoff sim). An earlier EQ before the first signal release, or a comparator that recovers from EQ before the ramp moves, would meet the row.
 - The comparator's ramp input is not a fixed capacitance. Over the span the test column's input goes from 20.8 to 18.2 fF at tt, from 18.6 down to 17.9 and back up to 19.3 fF at slow (probably its input pair leaving saturation at the low end), and from 29.4 to 20.7 fF at ff with res and cap high. A MIM in series with a depleted lvt device follows none of these shapes. W=3.3 gives the best worst case at tt (3.5%); MIM 12 with W=2.9 gave 6.5% and MIM 14 with W=2.6 gave 8.8%. The 0.3% row needs a comparator whose ramp input stays flat over common mode and corners.
 - With IREF fixed at 2.9 uA the ramps fell 1.18 mV per clock at tt, because the new selector loads each ramp less. The bench now trims IREF to 1 mV per clock before the run, as the ramps bench does.
+- At ff with passives high the swap bench's trim run ended 300 ns after the release, before ramp 1 reached its second measure point at 0.975 V, so that crossing gave no figure. The trim run now lasts 600 ns after the release.
 
 ## Channel
 
@@ -151,6 +152,68 @@ The first whole line with the W=1 L=0.5 pair (`signoff sim` of the channel bench
 - At slow every column read about 1.2 mV low. The bright lumped column's tail falls with its ramp-side gate, and with the smaller pair's higher Vgs the tail device leaves saturation in the signal phase. VBN fell by 3.9 mV over the signal conversion, the column sinks lost current, and every COL rose by 2.2 mV by clock 480, after the ideal channel had read it. Preamp loads of L=160 (about 150 kohm) store gr and gc 0.18 V higher at slow and keep 0.29 V on the tail at the bottom of the span (scratch deck above). They cut the preamp gain, though, and at slow the recovery bench lost a crossing at -2 mV offset, the comparator range went to 0.78 clock and the kick bench's trip difference to 0.14 mV, and the line read 2.5 LSB. The loads are back at L=240, and this fault is open.
 - The gain table took its reads 190 ns after the pixel reset and 290 ns after the transfer, and subtracted the drift of the column without charge. In the line the reads are 340 ns after the reset and 390 ns after the transfer, and COL at slow was still 1.1 mV from its final level 190 ns after the reset. The signals came out 0.3 to 1.1 mV small. The gain run now keeps the line's timing from the pixel reset to the signal read, and only the reset charge, which leaves FD inside the reset phase, is placed from the drift-free table.
 - The trim ran with every column dark, so they crossed at once, and ramp 4 took the slope of the reset samples (0.989 mV per clock at fast) where the first signal fall with 310 bright columns ran at 1.005. The trim load's pixels now take the bright column's charge after auto-zero, and the release waits until COL has settled (500 ns), so every column is far above its trip level, as at the first signal release. Ramp 4's trimmed slope is now 1.007, 1.002 and 1.008 mV per clock at tt, slow and fast (`signoff sim` of the channel bench's dark run, with the L=160 loads in place).
+
+## Placement from the dark line
+
+- The clean-clone `.ci/run` of the W=1 L=0.5 pair put every column on its ramp at fast with a code error of 0 LSB, but the bench failed its edge check (0.056 clock). The signal samples crossed 0.3 to 0.44 clock early, and the column placed at 168 crossed 0.15 clock late. Read from that run's raw file:
+  - Between the two reads every COL fell 0.31 to 0.33 mV less than the gain table predicted. At the transfer the bright lumped column pulled VBN down by 0.6 mV, and it stayed down to the end of the line, so each follower's COL sat about 0.3 mV higher at the signal read.
+  - The ramps' first signal falls ran 0.3 to 0.7% away from the trimmed slopes (ramp 1 at 0.997 mV per clock against 1.000), which is 0.5 clock by clock 168.
+- The dark run now runs the whole line, and the placement takes each ramp's first fall (start and slope) and the dark column's COL drift from it. In its first form the dark line carried one test column only, and its ramps' first signal falls ran 0.4 to 0.6% faster than with ten (`signoff sim` of the channel bench at the three corners). The other nine test columns now stand beside it as one dark ninefold lumped column in the next logic slot. At fast the dark line's four first falls then agree with those of the clean-clone line within 0.012%.
+- A dark line of one column costs about 12 minutes of CPU at fast (700 s, 37,500 accepted time points, 68% of it in device evaluation), and about 14 minutes with the ninefold column.
+- Runs with the ninefold column (`signoff sim` of the channel bench, extracted generator):
+
+| Corner | Wrong ramps | Code error (LSB) | First signal samples (fraction of a clock) | Edge margin (clock) |
+|---|---|---|---|---|
+| fast | 0 | 0 | 0.63 to 0.74, and 0.44 and 0.66 on ramp 1 | 0.103 |
+| slow | 0 | 1.5 | 0.35 to 0.58, and 0.05 and 0.22 on ramp 1 | 0.018 |
+| tt | - | - | - | did not finish in 90 minutes |
+
+- At fast the first samples now land within 0.25 clock of the middle, but the samples of one phase drift later one after another: the reset samples by 0.14 clock over four, and a ramp-4 column's signal samples by 0.2 clock over eight. Seven columns have a later sample past 0.75. At slow the VBN fault (Ramp-side load of a column) moves COL through the signal phase, and the later samples scatter over a whole clock.
+- The placement should aim the middle of each column's samples, not its first one, at the middle of a clock. At tt the line no longer fits the bench's 90 minutes, since the dark line adds about 15 minutes of CPU.
+
+## Preamp bleed
+
+An attempt at the slow tail fault (Ramp-side load of a column, above), outside CI.
+
+- **Bleed devices.** A pfet_01v8 W=1 L=8 from VBP into each preamp drain carried 0.58 uA of each side's 2.1 uA. R1 and R2 carried the rest, so gr and gc were stored 0.15 V higher at slow.
+- **Scratch deck** (both gates falling together after AZ):
+  - The tail current fell by 1.2% over a 260 mV fall, against 7% without the bleed.
+  - The tail left saturation only past 0.33 V, against 0.245 V without it.
+- **Preamp gain.** 7.2, 8.7 and 5.5 at tt, slow and fast, against 7.5, 8.8 and 6.2. At fast the bleed sits in triode (0.31 V across it against a saturation voltage of 0.38 V).
+- **Recovery bench at fast, -2 mV offset** (`signoff sim`). It lost its crossings, and it did so again with a W=0.5 bleed (gain 5.9).
+  - The cause is the output stage. The inverter M19/M20 switches 0.25, 0.18 and 0.27 V below out2's AZ level at tt, slow and fast (scratch DC deck), so the comparator reads crossed about 1.5 mV before its stored balance.
+  - At -2 mV offset the input at the release is only 1.9 mV from the trip, so any loss of gain makes the comparator trip at the release.
+- **Comparator range at slow** (transfer bench, scratch copy): 0.33 clock with the bleed, 0.22 without.
+  - The four signal columns crossed 0.23 to 0.32 clock later than the dark one with the bleed, and 0.09 to 0.23 clock later without it. Without the bleed the error falls as the tail loses current.
+  - So the range error is a step between a dark column and any column with signal, not the tail.
+- **Status.** The bleed was reverted. The output stage needs a switching level that is stored at AZ (an AC-coupled, auto-zeroed inverter) before the bleed can come back. EQ pulls out2 to VSS, which would take such an inverter's input about 0.9 V below VSS, and that has to be solved first.
+
+## Output stage with a stored threshold
+
+An attempt outside this tree, on the comparator range and the recovery margin.
+
+- **Fault.** The output inverter M19/M20 switches 0.25, 0.18 and 0.27 V below out2's AZ level at tt, slow and fast (Preamp bleed, above).
+  - The comparator reads crossed about 1.5 mV before its stored balance, which cancels only where the reset and signal crossings see the same gain and history.
+  - A column whose preamp was steered hard for hundreds of clocks crossed 0.09 to 0.23 clock later than a dark one at slow (transfer bench), which is the comparator-range row.
+- **Design.** out2 reaches the inverter through a 4x4 MIM.
+  - AZ shorts the inverter's input to its output through a transmission gate (W=0.42 L=0.5), so the inverter stores its own switching level.
+  - The inverter is weak, a pfet W=0.42 L=1 and an nfet W=0.42 L=2, to limit its current at the threshold.
+  - CMP is a NOR of the inverter's output and AZ, so it stays low during AZ. The footer M21 and the pull-up M22 go.
+  - During EQ out2 sits at VSS and the inverter's input goes below VSS, by about 0.3 V at fast. The switch's nfet junction then leaks about 0.2 fC, which moves the stored level by under 10 uV at the input.
+- **Figures** (`signoff sim`, schematic, extracted generator):
+
+| Row | tt | slow | fast |
+|---|---|---|---|
+| Comparator range (clock) | 0.0069 | 0.0776 | 0.0081 |
+| Recovery error (LSB) | 0.054 | 0.050 | 0.019 |
+| Trip difference, kick bench (mV) | 0.058 | 0.038 | 0.051 |
+| Reset trip spread, kick bench (mV) | 0.043 | 0.020 | 0.041 |
+| Input noise, 85 C (uV) | 317 | 282 | 365 |
+| Column power (uW) | 22.3 | 17.2 | 31.0 |
+| AZ loop phase margin (deg) | 99.5 | 59.6 | 100.3 |
+| Swap step (mV) | 0.058 | 0.025 | 0.080 |
+
+- **Open points.** At slow the phase margin misses the 60 deg row (84.4 deg before), probably because out2 now carries the MIM as well. A smaller MIM is the first thing to try. The stage is not in the tree, and the whole line has not run with it.
 
 ## Logic and co-simulation
 
