@@ -213,7 +213,21 @@ An attempt outside this tree, on the comparator range and the recovery margin.
 | AZ loop phase margin (deg) | 99.5 | 59.6 | 100.3 |
 | Swap step (mV) | 0.058 | 0.025 | 0.080 |
 
-- **Open points.** At slow the phase margin misses the 60 deg row (84.4 deg before), probably because out2 now carries the MIM as well. A smaller MIM is the first thing to try. The stage is not in the tree, and the whole line has not run with it.
+- **Open points.** At slow the phase margin misses the 60 deg row (84.4 deg before). The stage is not in the tree, and the whole line has not run with it.
+- **Coupling MIM against phase margin** (az_loop deck of the `signoff sim` run at slow, rerun with ngspice outside CI): 64.2, 59.1, 59.6, 62.8, 67.0, 75.8 and 83.5 deg for MIMs of 2, 3, 4, 5, 6, 8 and 10 um. In AZ the inverter's input is a low impedance (the inverter shorted to itself), so the MIM loads out2 through it.
+- **8x8 MIM** (`signoff sim`):
+  - Phase margin 110.4, 75.6 and 107.7 deg at tt, slow and fast.
+  - Recovery error 0.067 LSB at tt and 0.056 at slow, but 0.165 LSB at fast with -2 mV offset, against 0.019 with 4x4.
+  - The likely cause is that a larger MIM takes the inverter's input further below VSS during EQ, so the switch junction leaks more at 85 C. This was not checked.
+- **A second MIM from the inverter's input to VSS** (8x8 coupling, rerun with ngspice outside CI):
+
+| MIM to VSS | Recovery error, fast, -2 mV (LSB) | Phase margin, slow (deg) |
+|---|---|---|
+| 4x4 | 0.005 | 66.0 |
+| 6x6 | 0.082 | 56.0 |
+| 8x8 | 0.006 | 47.6 |
+
+  The figures are not monotonic, so the recovery at fast sits near some edge of the measure. No size is chosen yet.
 
 ## Logic and co-simulation
 
