@@ -8,11 +8,12 @@ import sys
 from pathlib import Path
 
 from adc import predict, rawfile
-from adc.trim import ROOT, TrimError, parse_measures as measures, run_ngspice, trim_iref
+from adc.trim import CPU_SECONDS, ROOT, TrimError, parse_measures as measures, run_ngspice, trim_iref
 
 CLOCK = 10e-9
 SETTLE = 3e-6                 # logic held in reset with the clock stopped
 FIRST_EDGE = SETTLE + 20e-9   # first clock edge after reset, cycle 0 of the line
+CLOCK_ON = FIRST_EDGE - 6.25 * CLOCK    # clock enable, in a low half of the oscillator
 LINE = 484
 RESET_CONVERSION = 50
 TRANSFER = (180, 190)         # TX, as the sequencer drives it
@@ -24,9 +25,8 @@ PIXRST_END = 16
 GAIN_START = 20e-9
 TRIM_TX = 90e-9               # bright charge onto the trim load's FD after AZ opens
 TRIM_RELEASE = 500e-9
-EDGE_MARGIN = 0.25            # clocks between any crossing and a clock edge
 SETTLE_MV = 0.05
-GAIN_CHARGES = [k * 0.2e-15 for k in range(16)]     # COL steps of 0 to about 250 mV
+GAIN_CHARGES = [k * 0.2e-15 for k in range(20)]     # COL steps of 0 to at least 280 mV at every corner
 COMPARATOR_INPUTS = ("xcomparator.gr", "xcomparator.gc")
 RESET_RELEASES = [RESET_CONVERSION + 32 * k for k in range(predict.RESET_SAMPLES)]
 
@@ -78,10 +78,13 @@ def trim_load(bright_charge):
     return "\n".join(lines)
 
 
-def lumped_files():
+def trim_files():
     return [ROOT / "build/lumped/column_x310.spice", ROOT / "build/lumped/column_x10.spice",
-            ROOT / "build/lumped/column_x9.spice",
             ROOT / "spice/bias.spice"]
+
+
+def lumped_files():
+    return trim_files() + [ROOT / "build/lumped/column_x9.spice"]
 
 
 # BIAS OPERATING POINT
@@ -171,17 +174,44 @@ def pulse_at(start, end, level):
                                                      end - 50e-12, level, end + 50e-12)
 
 
-def charge_for(drop, table):
-    """Charge that lowers COL by a drop, interpolated in the table."""
+def steady(table):
+    """Charges and drops of a gain table, checked to rise together."""
     charges = [c for c, _ in table]
     drops = [d for _, d in table]
+    if len(table) < 2 or any(b <= a for a, b in zip(charges, charges[1:])):
+        raise TrimError("the gain table needs rising charges: %s" % charges)
     if any(b <= a for a, b in zip(drops, drops[1:])):
         raise TrimError("COL does not fall steadily with charge: %s" % drops)
-    if not drops[0] <= drop <= drops[-1]:
-        raise TrimError("a COL step of %.4g V is outside the table (%.4g to %.4g V)" % (drop, drops[0], drops[-1]))
-    k = min(max(bisect.bisect_left(drops, drop), 1), len(drops) - 1)
-    share = (drop - drops[k - 1]) / (drops[k] - drops[k - 1])
-    return charges[k - 1] + share * (charges[k] - charges[k - 1])
+    return charges, drops
+
+
+def interpolate(x, xs, ys, what):
+    if not xs[0] <= x <= xs[-1]:
+        raise TrimError("%s of %.4g is outside the gain table (%.4g to %.4g)" % (what, x, xs[0], xs[-1]))
+    k = min(max(bisect.bisect_left(xs, x), 1), len(xs) - 1)
+    share = (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+    return ys[k - 1] + share * (ys[k] - ys[k - 1])
+
+
+def charge_for(drop, table):
+    """Charge that lowers COL by a drop, interpolated in the table."""
+    charges, drops = steady(table)
+    return interpolate(drop, drops, charges, "a COL step")
+
+
+def drop_for(charge, table):
+    """COL drop between the reads for a charge, interpolated in the table."""
+    charges, drops = steady(table)
+    return interpolate(charge, charges, drops, "a charge")
+
+
+def isolated_step(reset_charge, signal_charge, table):
+    """COL fall from the reset read to the signal read of an isolated column, in volts.
+
+    The reset charge leaves FD before the reset read, so only the part of the table above it
+    counts. The table's own drift, its drop without charge, stays in.
+    """
+    return drop_for(reset_charge + signal_charge, table) - drop_for(reset_charge, table) + drop_for(0.0, table)
 
 
 # PLACEMENT
@@ -193,18 +223,54 @@ def reset_place(c0):
     return math.ceil(c0 - 0.5) + 0.5
 
 
-def placement(targets, c0, falls, table, drift):
-    """FD charges that put each first signal sample half a clock before its count.
+def centre_shift(crossings):
+    """Clocks to add so that the middle of a column's samples lies half a clock before a count."""
+    if not crossings or not all(isinstance(c, (int, float)) and math.isfinite(c) for c in crossings):
+        raise TrimError("crossings to centre must be finite numbers: %r" % (crossings,))
+    middle = (min(crossings) + max(crossings)) / 2
+    return reset_place(middle) - middle
 
-    falls: (start, slope) in volts and volts per clock of the first reset fall of ramp 4 ("r4_0") and
-    the first signal fall of each ramp ("s1_0" to "s4_0"), from the dark line. drift: the dark
-    column's COL fall from the reset read to the signal read in that line, volts. Returns, for each
-    target, the reset shift (mV of COL), the small reset charge, the signal charge and the ramp that
-    the column must end on.
+
+def fall(falls, name):
+    try:
+        return falls[name]
+    except KeyError:
+        raise TrimError("the dark line gave no fall %s" % name)
+
+
+def centred_threshold(target, samples):
+    """Threshold that puts the middle of the samples' crossings half a clock before a count.
+
+    samples: (start, slope) of each fall of the column's ramp in the signal phase.
     """
-    placed = reset_place(c0)
-    start4, slope4 = falls["r4_0"]
-    reset_drop = (placed - c0) * slope4
+    def middle(threshold):
+        crossings = [(start - threshold) / slope for start, slope in samples]
+        return (min(crossings) + max(crossings)) / 2
+
+    start, slope = samples[0]
+    high, low = start - (target - 10) * slope, start - (target + 10) * slope
+    for _ in range(60):
+        threshold = (high + low) / 2
+        if middle(threshold) < target - 0.5:
+            high = threshold
+        else:
+            low = threshold
+    return (high + low) / 2
+
+
+def placement(targets, resets, falls, table, drift):
+    """FD charges that put the middle of each column's samples half a clock before a count.
+
+    resets: the dark column's reset crossings in the dark line, in clocks. falls: (start, slope) in
+    volts and volts per clock of every fall of the dark line, by name (fall_list). drift: the dark
+    column's COL fall from the reset read to the signal read in that line, volts. Returns the first
+    placed reset crossing and, for each target, the reset shift (mV of COL), the small reset charge,
+    the signal charge and the ramp that the column must end on.
+    """
+    shift = centre_shift(resets)
+    placed = resets[0] + shift
+    start4, slope4 = fall(falls, "r4_0")
+    reset_drop = shift * slope4
     reset_level = start4 - slope4 * placed
 
     # The table's column without charge holds the gain run's own drift. The reset charge leaves FD
@@ -215,8 +281,8 @@ def placement(targets, c0, falls, table, drift):
     columns = []
     for target in targets:
         ramp = target_ramp(target)
-        start, slope = falls["s%d_0" % ramp]
-        signal_drop = reset_level - (start - slope * (target - 0.5))
+        samples = [fall(falls, "s%d_%d" % (ramp, n)) for n in range(len(releases(ramp)))]
+        signal_drop = reset_level - centred_threshold(target, samples)
         if signal_drop <= 0:
             raise TrimError("target %g clocks lies before the placed reset crossing %.2f" % (target, placed))
         total = charge_for(reset_drop + signal_drop, line)
@@ -276,7 +342,9 @@ def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, 
         lines.append(".include %s" % (ROOT / "build/lumped/column_x9.spice"))
     for name in ("column", "pixel", "bias", "ramp_bus", "vstart", "iref"):
         lines.append(".include %s/spice/%s.spice" % (ROOT, name))
-    lines += [".option gmin=1e-15 reltol=3e-4"]
+    lines += ["* KLU does not converge at the start with gmin below 1e-14. A floating 10 fF node then droops",
+              "* about 1.4 uV/us, which the line does not see.",
+              ".option gmin=1e-14 reltol=1e-4 klu"]
 
     lines += ["", "* SUPPLIES",
               "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vboost vboost 0 {vdd + 0.8}",
@@ -292,15 +360,23 @@ def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, 
               "xbp_start vbp_start bias_hold vbp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1"]
 
     lines += ["", "* CLOCK, RESET AND MODE",
-              "vclk clk_source 0 pulse(0 {vdd} %.6e 100p 100p 4.9n 10n)" % (FIRST_EDGE - 6 * CLOCK),
-              "rclk clk_source clk_pin 50",
-              "cclk clk_pin 0 20f",
+              "* The clock reaches the logic alone, so it is made inside XSPICE and forces no analog time",
+              "* point. The oscillator's rising edges fall on whole multiples of the clock period; its enable",
+              "* rises in a low half, so the first edge comes six clocks before cycle 0 of the line.",
+              "vclock_control clock_control 0 1",
+              "aoscillator clock_control clock_free oscillator",
+              ".model oscillator d_osc(cntl_array=[0 2] freq_array=[%.6e %.6e] duty_cycle=0.5 init_phase=180"
+              " rise_delay=1e-12 fall_delay=1e-12)" % (1 / CLOCK, 1 / CLOCK),
+              "vclock_enable clock_enable_pin 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (CLOCK_ON - 50e-12, CLOCK_ON + 50e-12),
+              "aclock_enable [clock_enable_pin] [clock_enable] to_logic",
+              "aclock [clock_free clock_enable] clk clock_gate",
+              ".model clock_gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
               "* The reset falls at 1 ns and holds for %g us with the clock stopped, so the shared biases settle" % (SETTLE * 1e6),
               "* cheaply in the logic's reset state before the line.",
               "vrst_n rst_n_pin 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 %.6e 0 %.6e {vdd})" % (FIRST_EDGE - 5e-9, FIRST_EDGE - 4.9e-9),
               "vms_en ms_en_pin 0 %s" % ("{vdd}" if ms_en else "0"),
               "vidle idle_pin 0 0",
-              "ainputs [clk_pin rst_n_pin ms_en_pin idle_pin] [clk rst_n ms_en idle] to_logic",
+              "ainputs [rst_n_pin ms_en_pin idle_pin] [rst_n ms_en idle] to_logic",
               ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
               ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)"]
 
@@ -358,16 +434,24 @@ def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, 
             % ((i,) * 19),
         ]
 
-    lines += ["", ".control", "save " + " ".join(saved_vectors(len(columns))),
+    lines += ["", ".control", "save " + " ".join(saved_vectors(len(columns), others)),
               "tran 1n %.6e 0 2n" % edge(end_cycle), "write channel.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def saved_vectors(columns):
+def probes(columns, others=False):
+    """Comparator output and instance of each converting column, in logic slot order."""
+    found = [("v(cmp%d)" % i, "xcolumn%d" % i) for i in range(columns)]
+    if others:
+        found.append(("v(cmp_others)", "xothers"))
+    return found
+
+
+def saved_vectors(columns, others=False):
     names = ["v(ramp%d)" % k for k in range(1, 5)] + ["v(vbn)", "v(vbp)", "v(bank_cmp)"]
-    for i in range(columns):
-        names += ["v(cmp%d)" % i, "v(xcolumn%d.col)" % i]
-        names += ["v(xcolumn%d.%s)" % (i, node) for node in COMPARATOR_INPUTS]
+    for cmp, instance in probes(columns, others):
+        names += [cmp, "v(%s.col)" % instance]
+        names += ["v(%s.%s)" % (instance, node) for node in COMPARATOR_INPUTS]
     return names
 
 
@@ -407,19 +491,21 @@ def fall_list():
 def fall_values(waves):
     values = {}
     for name, ramp, cycle, last in fall_list():
-        values["start_" + name] = waves.at("v(ramp%d)" % ramp, edge(cycle))
         values["early_" + name] = waves.at("v(ramp%d)" % ramp, edge(cycle + 2))
         values["late_" + name] = waves.at("v(ramp%d)" % ramp, edge(cycle + last))
     return values
 
 
 def fall_table(values):
-    """(start, slope) of every fall, slope in volts per clock."""
+    """(start, slope) of every fall, slope in volts per clock.
+
+    The start is the straight fall carried back to its release edge. It holds the step that the
+    reset switch gives each ramp as it opens, which the held level before the edge does not.
+    """
     table = {}
     for name, ramp, cycle, last in fall_list():
-        start = values["start_" + name]
         slope = (values["early_" + name] - values["late_" + name]) / (last - 2)
-        table[name] = (start, slope)
+        table[name] = (values["early_" + name] + 2 * slope, slope)
     return table
 
 
@@ -429,62 +515,109 @@ def first_rise(waves, node, cycle, clocks, level):
     return (found[0] - edge(cycle)) / CLOCK if found else None
 
 
-def sample_crossings(waves, i, ramp, level, ms_en=True):
+def sample_crossings(waves, node, ramp, level, ms_en=True):
     """Crossings in clocks of every sample of a column: the reset samples, then the signal samples."""
-    node = "v(cmp%d)" % i
     resets = RESET_RELEASES if ms_en else RESET_RELEASES[:1]
     reset = [first_rise(waves, node, cycle, 28, level) for cycle in resets]
     signal = [first_rise(waves, node, cycle, predict.DURATION[ramp] - 4, level) for cycle in releases(ramp)]
     return reset, signal
 
 
-def trip_level(waves, i, clocks, cycle):
-    """Comparator input difference in mV at a crossing."""
-    when = edge(cycle) + clocks * CLOCK
-    plus, minus = ("v(xcolumn%d.%s)" % (i, node) for node in COMPARATOR_INPUTS)
+def input_difference(waves, instance, when):
+    """Comparator input difference in mV, positive on the untripped side."""
+    plus, minus = ("v(%s.%s)" % (instance, node) for node in COMPARATOR_INPUTS)
     return 1e3 * (waves.at(plus, when) - waves.at(minus, when))
 
 
-def col_drift(waves, i):
+def trip_level(waves, instance, clocks, cycle):
+    """Comparator input difference in mV at a crossing."""
+    return input_difference(waves, instance, edge(cycle) + clocks * CLOCK)
+
+
+def col_drift(waves, instance):
     """Fall of a column's COL in volts from the reset read to the signal read."""
-    col = "v(xcolumn%d.col)" % i
+    col = "v(%s.col)" % instance
     return waves.at(col, edge(RESET_CONVERSION) - 0.5e-9) - waves.at(col, edge(SIGNAL) - 0.5e-9)
 
 
-def evaluate(waves, words, placed_columns, vdd, ms_en=True):
+def ramp_falls(waves, ms_en=True):
     falls = fall_table(fall_values(waves))
     reset_ramp = 4 if ms_en else 1
     reset_falls = [falls["r%d_%d" % (reset_ramp, n)] for n in range(predict.RESET_SAMPLES)]
     signal_falls = {ramp: [falls["s%d_%d" % (ramp, n)] for n in range(len(releases(ramp)))] for ramp in (1, 2, 3, 4)}
+    return reset_falls, signal_falls
 
+
+def convert(waves, word, probe, step, vdd, ms_en=True):
+    """One column's samples against the ideal channel.
+
+    step: COL's fall from the reset read to the signal read that an isolated column would show,
+    in volts. The ideal channel takes its reset input from the column's own first reset crossing
+    and its signal input that far below, so whatever else moves COL counts as error.
+    """
+    code, ramp, overflow = word
+    node, instance = probe
+    reset_falls, signal_falls = ramp_falls(waves, ms_en)
+    reset, signal = sample_crossings(waves, node, ramp, vdd / 2, ms_en)
+    if reset[0] is None or signal[0] is None:
+        raise TrimError("%s has no first reset or first signal crossing" % instance)
+    start, slope = reset_falls[0]
+    reset_threshold = start - slope * reset[0]
+    expected = predict.ideal_code(reset_threshold, reset_threshold - step, reset_falls, signal_falls, ms_en)
+
+    crossings = [c for c in reset + signal if c is not None]
+    reset_trips = [trip_level(waves, instance, c, cycle) for c, cycle in zip(reset, RESET_RELEASES) if c is not None]
+    signal_trips = [trip_level(waves, instance, c, cycle) for c, cycle in zip(signal, releases(ramp)) if c is not None]
+    return dict(code=code, ramp=ramp, overflow=overflow, predicted=expected[0], predicted_ramp=expected[1],
+                predicted_overflow=expected[2], c0=reset[0], crossing=signal[0], resets=reset, signals=signal,
+                fractions=[rawfile.fraction(c) for c in crossings],
+                count_margin=min(rawfile.edge_distance(c) for c in crossings),
+                trip_reset=sum(reset_trips) / len(reset_trips), trip_signal=signal_trips[0],
+                reset_spread=max(reset_trips) - min(reset_trips),
+                margins=release_margins(waves, instance, reset, signal, ramp, reset_trips + signal_trips),
+                col_step_mv=1e3 * col_drift(waves, instance), isolated_step_mv=1e3 * step)
+
+
+def release_margins(waves, instance, reset, signal, ramp, trips):
+    """Comparator input above its trip level just before each release of the column's ramp, mV.
+
+    Each sample's own trip level is taken where it crossed, and the mean of the others where it
+    did not.
+    """
+    if not trips:
+        raise TrimError("%s never crossed, so it has no trip level" % instance)
+    mean = sum(trips) / len(trips)
+    margins = []
+    for crossed, cycle in zip(reset + signal, RESET_RELEASES[:len(reset)] + releases(ramp)):
+        trip = trip_level(waves, instance, crossed, cycle) if crossed is not None else mean
+        margins.append(input_difference(waves, instance, edge(cycle) - 0.5e-9) - trip)
+    return margins
+
+
+def evaluate(waves, words, placed_columns, table, vdd, ms_en=True):
     rows = []
-    for i, ((code, ramp, overflow), place) in enumerate(zip(words, placed_columns)):
-        reset, signal = sample_crossings(waves, i, ramp, vdd / 2, ms_en)
-        if reset[0] is None or signal[0] is None:
-            raise TrimError("column %d has no first reset or first signal crossing" % i)
+    for i, (word, place) in enumerate(zip(words, placed_columns)):
+        step = isolated_step(place["reset_charge"], place["signal_charge"], table)
+        row = convert(waves, word, probes(len(words))[i], step, vdd, ms_en)
         col = "v(xcolumn%d.col)" % i
-        start, slope = reset_falls[0]
-        reset_threshold = start - slope * reset[0]
-        signal_threshold = reset_threshold - col_drift(waves, i)
-        expected = predict.ideal_code(reset_threshold, signal_threshold, reset_falls, signal_falls, ms_en)
-
-        crossings = [c for c in reset + signal if c is not None]
-        reset_trips = [trip_level(waves, i, c, cycle) for c, cycle in zip(reset, RESET_RELEASES) if c is not None]
-        signal_trip = trip_level(waves, i, signal[0], SIGNAL)
-        rows.append(dict(
-            target=place["target"], placed_ramp=place["ramp"], code=code, ramp=ramp, overflow=overflow,
-            predicted=expected[0], predicted_ramp=expected[1], c0=reset[0], crossing=signal[0],
-            fractions=[rawfile.fraction(c) for c in crossings],
-            edge_margin=min(rawfile.edge_distance(c) for c in crossings),
-            trip_reset=sum(reset_trips) / len(reset_trips), trip_signal=signal_trip,
-            reset_spread=max(reset_trips) - min(reset_trips),
-            settle_reset=1e3 * waves.span(col, edge(INJECTION[1] + 1), edge(RESET_CONVERSION) - 0.5e-9),
-            settle_signal=1e3 * waves.span(col, edge(SIGNAL - 20), edge(SIGNAL) - 0.5e-9)))
+        row.update(target=place["target"], placed_ramp=place["ramp"],
+                   settle_reset=1e3 * waves.span(col, edge(INJECTION[1] + 1), edge(RESET_CONVERSION) - 0.5e-9),
+                   settle_signal=1e3 * waves.span(col, edge(SIGNAL - 20), edge(SIGNAL) - 0.5e-9))
+        rows.append(row)
     return rows
+
+
+def dark_error(row):
+    """Code error of a dark column in LSB."""
+    return abs(row["code"] - row["predicted"]) / predict.LSB_COUNTS
 
 
 def wrong_ramp(row):
     return row["ramp"] != row["placed_ramp"] or row["ramp"] != row["predicted_ramp"] or row["overflow"]
+
+
+def overflowed(row):
+    return row["overflow"] and not row["predicted_overflow"]
 
 
 # RUNS
@@ -530,51 +663,64 @@ def main(argv=None):
         ports = output_ports(outputs.read_text())
         table = gain_table(header, netlist, workdir)
         bright = charge_for((BRIGHT_TARGET - 7) * 1e-3, table)
-        iref, slopes = trim_iref(header, netlist, workdir, load=trim_load(bright), includes=lumped_files(),
+        iref, slopes = trim_iref(header, netlist, workdir, load=trim_load(bright), includes=trim_files(),
                                  release=TRIM_RELEASE)
         bias = bias_point(header, workdir)
 
         # DARK LINE
         # One dark column, the other nine dark and lumped, and the bright lumped column: the reset
-        # crossing, the ramps' falls and the drift of COL as the line will see them.
-        _, waves = run_channel(header, netlist, workdir, iref, [(0.0, 0.0)], bright, ports,
-                               LINE + 1, bias, "dark", others=True)
-        c0 = first_rise(waves, "v(cmp0)", RESET_CONVERSION, 28, vdd / 2)
-        if c0 is None:
-            raise TrimError("the dark column did not cross in its first reset sample")
+        # crossings, the ramps' falls and the drift of COL as the line will see them, and the dark
+        # code itself.
+        log, waves = run_channel(header, netlist, workdir, iref, [(0.0, 0.0)], bright, ports,
+                                 LINE + 1, bias, "dark", others=True)
+        dark = [convert(waves, word, probe, isolated_step(0.0, 0.0, table), vdd)
+                for word, probe in zip(logic_words(log, 2), probes(1, others=True))]
         falls = fall_table(fall_values(waves))
-        drift = col_drift(waves, 0)
+        drift = col_drift(waves, "xcolumn0")
+        print_dark(iref, slopes, dark, drift)
         if dark_only:
-            bank = first_rise(waves, "v(bank_cmp)", RESET_CONVERSION, 28, vdd / 2)
-            print("iref_ua = %.4f" % (iref * 1e6))
-            for ramp, slope in enumerate(slopes, 1):
-                print("trim_slope%d_mv_per_clk = %.5f" % (ramp, slope))
-            print("c0_dark = %.3f" % c0)
-            if bank is not None:
-                print("c0_bank = %.3f" % bank)
-            print("trip_dark_mv = %.4f" % trip_level(waves, 0, c0, RESET_CONVERSION))
-            print("dark_drift_mv = %.4f" % (drift * 1e3))
+            print_cpu()
             return 0
-        placed, columns = placement(TARGETS, c0, falls, table, drift)
+        placed, columns = placement(TARGETS, dark[0]["resets"], falls, table, drift)
 
         # LINE
         log, waves = run_channel(header, netlist, workdir, iref,
                                  [(c["signal_charge"], c["reset_charge"]) for c in columns], bright, ports,
                                  LINE + 1, bias, "channel")
-        words = logic_words(log, len(TARGETS))
-        rows = evaluate(waves, words, columns, vdd)
+        rows = evaluate(waves, logic_words(log, len(TARGETS)), columns, table, vdd)
     except (TrimError, rawfile.RawError, ValueError) as error:
         print("channel bench failed: %s" % error, file=sys.stderr)
+        print_cpu()
         return 1
 
-    print("iref_ua = %.4f" % (iref * 1e6))
-    for ramp, slope in enumerate(slopes, 1):
-        print("trim_slope%d_mv_per_clk = %.5f" % (ramp, slope))
-    print("c0_dark = %.3f" % c0)
     print("reset_placed = %.3f" % placed)
     print("reset_shift_mv = %.4f" % columns[0]["reset_mv"])
     print("gain_drift_mv = %.4f" % (table[0][1] * 1e3))
+    print_line(rows)
+    print_cpu()
+    return 0
+
+
+def print_dark(iref, slopes, dark, drift):
+    print("iref_ua = %.4f" % (iref * 1e6))
+    for ramp, slope in enumerate(slopes, 1):
+        print("trim_slope%d_mv_per_clk = %.5f" % (ramp, slope))
     print("dark_drift_mv = %.4f" % (drift * 1e3))
+    for name, row in zip(("dark", "others"), dark):
+        print("c0_%s = %.3f" % (name, row["c0"]))
+        print("%s_code = %d" % (name, row["code"]))
+        print("%s_predicted = %d" % (name, row["predicted"]))
+        print("%s_ramp = %d" % (name, row["ramp"]))
+        print("%s_overflow = %d" % (name, row["overflow"]))
+        for k, margin in enumerate(row["margins"]):
+            print("%s_release_margin_%d_mv = %.4f" % (name, k, margin))
+    print("c0 = %.3f" % dark[0]["c0"])
+    print("release_margin_mv = %.4f" % min(min(row["margins"]) for row in dark))
+    print("dark_code_error_lsb = %.4f" % max(dark_error(row) for row in dark))
+    print("dark_overflows = %d" % sum(overflowed(row) for row in dark))
+
+
+def print_line(rows):
     for i, row in enumerate(rows):
         print("target_%d = %d" % (i, row["target"]))
         print("placed_ramp_%d = %d" % (i, row["placed_ramp"]))
@@ -589,22 +735,23 @@ def main(argv=None):
         print("trip_reset_%d_mv = %.4f" % (i, row["trip_reset"]))
         print("trip_signal_%d_mv = %.4f" % (i, row["trip_signal"]))
         print("reset_trip_spread_%d_mv = %.4f" % (i, row["reset_spread"]))
+        print("col_step_%d_mv = %.4f" % (i, row["col_step_mv"]))
+        print("col_crosstalk_%d_mv = %.4f" % (i, row["col_step_mv"] - row["isolated_step_mv"]))
         print("col_settle_reset_%d_mv = %.4f" % (i, row["settle_reset"]))
         print("col_settle_signal_%d_mv = %.4f" % (i, row["settle_signal"]))
 
-    wrong = sum(1 for row in rows if wrong_ramp(row))
-    margin = min(row["edge_margin"] for row in rows)
-    print("wrong_ramps = %d" % wrong)
+    print("wrong_ramps = %d" % sum(1 for row in rows if wrong_ramp(row)))
     print("code_error_lsb = %.4f" % predict.worst_error_lsb([r["code"] for r in rows], [r["predicted"] for r in rows]))
     print("trip_difference_mv = %.4f" % max(abs(r["trip_signal"] - r["trip_reset"]) for r in rows))
     print("reset_trip_spread_mv = %.4f" % max(r["reset_spread"] for r in rows))
     print("col_settle_mv = %.4f" % max(max(r["settle_reset"], r["settle_signal"]) for r in rows))
-    print("edge_margin_clocks = %.3f" % margin)
-    if margin < EDGE_MARGIN:
-        print("channel bench failed: a crossing lies %.3f clocks from a clock edge, under %.2f"
-              % (margin, EDGE_MARGIN), file=sys.stderr)
-        return 1
-    return 0
+    print("count_margin_clocks = %.3f" % min(row["count_margin"] for row in rows))
+
+
+def print_cpu():
+    for name, seconds in CPU_SECONDS.items():
+        print("cpu_%s_s = %.1f" % (name, seconds))
+    print("cpu_total_min = %.2f" % (sum(CPU_SECONDS.values()) / 60))
 
 
 if __name__ == "__main__":

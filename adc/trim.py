@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -79,6 +80,9 @@ class TrimError(RuntimeError):
     pass
 
 
+CPU_SECONDS = {}    # CPU time of each ngspice run, by run name
+
+
 def parse_measures(log, names):
     """Last value printed under each name; a missing, garbled or non-finite one fails."""
     values = {}
@@ -132,7 +136,10 @@ def run_ngspice(deck, workdir, name):
         spiceinit.write_text(SPICEINIT)
     path = workdir / (name + ".sp")
     path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = result.stdout + result.stderr
     (workdir / (name + ".log")).write_text(log)
     if result.returncode != 0:

@@ -142,3 +142,33 @@ The first channel at typical read 2 LSB high at every corner. A review of its ne
      - serious
      - Input pair W=1 L=0.5, with an eighth of the old channel charge, and a pfet dummy device inverted to the rail. The dummy is within -10 to +6% of a path over the span, the states and the corners, so the dummy-match row stays open.
      - swap bench, rows ``swap_step`` and ``dummy_match``; channel bench
+   * - 22
+     - A dark column converted wrongly. In the dark line it sat within about 0.3 mV of its trip level at every release, so whether a sample armed was decided by sub-mV glitches and the code changed with the simulator's settings. Ramp 4 carries the 320 auto-zeroed inputs during the pedestal, so it fell about 1 mV of its 13, the reset switch kicked it up by 2 mV, and the AZ loops pulled it back before AZ opened.
+     - critical
+     - The paths park during a sixteen-clock pedestal (clocks 12 to 27), so ramp 4 falls with the dummy load alone, and return eleven clocks before AZ opens. The charge that the returning inputs share with the floating ramp leaves it a fixed fraction of its fall under VSTART. Every dark release then has 2.7 to 4.7 mV of margin over the corners.
+     - channel bench rows ``release_margin``, ``dark_code_error`` and ``dark_overflow`` at every corner, from the dark line that the placement runs
+   * - 23
+     - VBN carried the image into every column. The follower sinks and the comparator tails shared it, and a sink that an overexposed pixel drove into triode moved about 15 fC onto it.
+     - critical
+     - The follower sinks take their own bias line VBL with its own reference and decoupling, and each sink stays in saturation at the lowest COL of an overexposed pixel.
+     - ``overexposed`` bench, row ``overexposed_col_shift`` at every corner; channel code error
+   * - 24
+     - The ideal channel read COL before clocks 50 and 228, so anything that moved COL before the signal read counted as signal.
+     - serious
+     - The ideal channel's reset input is the column's own first reset crossing, and its signal input lies below it by the COL step of an isolated column (the gain run, same corner and timing) for the column's charges. The gain run covers 0 to at least 280 mV at every corner.
+     - channel bench, ``col_crosstalk_N_mv`` and row ``code_error``
+   * - 25
+     - The bench's edge check stopped the bench, so signoff recorded ramp choice and code error as not measured.
+     - serious
+     - The edge distance is the row ``count_margin`` (at least 0.25 clock), and the bench prints every figure whatever it is. The placement aims the middle of each column's samples at the middle of a clock, from every fall of the dark line.
+     - channel bench row ``count_margin``
+   * - 26
+     - The comparator's RIN path measured 176 kohm at the top of the ramp at slow, so RIN lagged the ramp by up to 0.11 clock and the delay changed with the signal.
+     - serious
+     - At most 30 kohm from each ramp to the coupling capacitor over the span at slow, with the swap step still at most 0.1 mV.
+     - ``rin_path`` bench, row ``rin_path``; transfer bench, row ``comparator_range``; swap bench, row ``swap_step``
+   * - 27
+     - The channel bench took 60 to over 90 CPU-minutes a corner, because the analog clock forced a breakpoint on every edge and a failing start-up solve cost a minute a run.
+     - serious
+     - The clock reaches the logic alone, from a ``d_osc`` inside XSPICE. The line decks use KLU with gmin at 1e-14, where the start-up solve converges at once.
+     - CPU time printed by the channel bench for every run (``cpu_*_s``, ``cpu_total_min``); clean-clone CI time in the README

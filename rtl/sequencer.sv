@@ -13,14 +13,15 @@ module sequencer (
   output logic       rs,
   output logic       line_start, // clears the columns
   output logic       preset,     // every path and dummy on, to set the dummy gates while the ramps are held
+  output logic       park,       // paths open while the ramps fall for the pedestal
   output logic       sig_phase,
   output logic       decide,     // selection instants at phase counts 24, 48 and 96
   output logic       line_end
 );
 
   localparam logic [8:0] LAST = 9'd483;
-  localparam int PEDESTAL   = 23;   // thirteen clocks of fall, see the design notes on the pedestal
-  localparam int HOLD       = 36;
+  localparam int PEDESTAL   = 12;   // sixteen clocks of fall with the paths parked, see the design notes
+  localparam int HOLD       = 28;
   localparam int RAMP_RESET = 46;
   localparam int RESET_CONV = 50;
   localparam int TRANSFER   = 178;
@@ -53,7 +54,7 @@ module sequencer (
   endfunction
 
   function automatic logic released(input int n, input int ramp);
-    return n >= RAMP_RESET && falling(n, ramp) && !falling(n - 1, ramp);
+    return n >= RAMP_RESET && n <= int'(LAST) && falling(n, ramp) && !falling(n - 1, ramp);
   endfunction
 
   function automatic logic held(input int n, input int ramp);
@@ -90,6 +91,7 @@ module sequencer (
       rs         <= 1'b1;
       line_start <= 1'b0;
       preset     <= 1'b0;
+      park       <= 1'b0;
       sig_phase  <= 1'b0;
       decide     <= 1'b0;
       line_end   <= 1'b0;
@@ -107,6 +109,7 @@ module sequencer (
       rs         <= 1'b1;
       line_start <= next == '0;
       preset     <= int'(next) >= 2 && int'(next) < PEDESTAL - 6;   // ends while RST still holds the ramps
+      park       <= int'(next) >= PEDESTAL - 2 && int'(next) < HOLD;  // columns follow a clock later
       sig_phase  <= int'(next) >= SIGNAL;
       decide     <= int'(next) == SIGNAL + 25 || int'(next) == SIGNAL + 49 || int'(next) == SIGNAL + 97;
       line_end   <= next == LAST;

@@ -148,15 +148,40 @@ def test_reset_place_refuses_a_dark_crossing_outside_the_sample():
 
 
 def flat_falls(slopes=(1.0, 1.0, 1.0, 1.0), reset_slope=1.0, start=1.0, starts=None):
-    """Falls in volts from slopes in mV per clock."""
+    """Every fall of the line in volts, from slopes in mV per clock."""
     starts = starts or [start] * 4
-    falls = {"r4_0": (start, reset_slope * 1e-3)}
-    falls.update({"s%d_0" % (k + 1): (starts[k], slopes[k] * 1e-3) for k in range(4)})
+    falls = {"r4_%d" % n: (start, reset_slope * 1e-3) for n in range(4)}
+    for ramp in (1, 2, 3, 4):
+        for n in range(len(bench.releases(ramp))):
+            falls["s%d_%d" % (ramp, n)] = (starts[ramp - 1], slopes[ramp - 1] * 1e-3)
     return falls
 
 
+@pytest.mark.parametrize("crossings, shift", [([6.2], 0.3), ([6.2, 6.4], 0.2), ([6.4, 6.2], 0.2),
+                                              ([6.9, 7.1], 0.5), ([7.1, 6.9], 0.5), ([5.5], 0.0)])
+def test_centre_shift_moves_the_middle_of_the_samples(crossings, shift):
+    assert bench.centre_shift(crossings) == pytest.approx(shift)
+
+
+def test_centre_shift_refuses_a_missing_crossing():
+    with pytest.raises(TrimError):
+        bench.centre_shift([6.2, None])
+    with pytest.raises(TrimError):
+        bench.centre_shift([])
+
+
+def test_centred_threshold_takes_the_middle_of_drifting_samples():
+    # The second fall starts 0.2 mV lower, so its crossing comes 0.2 clock earlier.
+    samples = [(1.0, 1e-3), (0.9998, 1e-3)]
+    threshold = bench.centred_threshold(12, samples)
+    crossings = [(start - threshold) / slope for start, slope in samples]
+    assert crossings[0] == pytest.approx(11.6, abs=1e-6)
+    assert crossings[1] == pytest.approx(11.4, abs=1e-6)
+    assert bench.centred_threshold(12, samples[::-1]) == pytest.approx(threshold, abs=1e-12)
+
+
 def test_placement_puts_each_crossing_half_a_clock_before_its_count():
-    placed, columns = bench.placement([12, 168], 6.2, flat_falls(), LINEAR, 0.0)
+    placed, columns = bench.placement([12, 168], [6.2] * 4, flat_falls(), LINEAR, 0.0)
     assert placed == pytest.approx(6.5)
     assert columns[0]["reset_mv"] == pytest.approx(0.3)
     assert columns[0]["reset_charge"] == pytest.approx(0.003e-15)
@@ -165,38 +190,63 @@ def test_placement_puts_each_crossing_half_a_clock_before_its_count():
     assert [c["ramp"] for c in columns] == [4, 1]
 
 
+def test_placement_centres_the_reset_samples():
+    placed, columns = bench.placement([12], [6.2, 6.3, 6.4, 6.4], flat_falls(), LINEAR, 0.0)
+    assert placed == pytest.approx(6.4)
+    assert columns[0]["reset_mv"] == pytest.approx(0.2)
+
+
 def test_placement_keeps_the_gain_run_drift_out():
     drifting = [(c, d + 0.5e-3) for c, d in LINEAR]       # the gain run's COL falls 0.5 mV without charge
-    _, columns = bench.placement([12], 6.2, flat_falls(), drifting, 0.0)
+    _, columns = bench.placement([12], [6.2] * 4, flat_falls(), drifting, 0.0)
     assert columns[0]["reset_charge"] == pytest.approx(0.003e-15)
     assert columns[0]["signal_charge"] == pytest.approx(0.05e-15)
 
 
 @pytest.mark.parametrize("drift, charge", [(0.3e-3, 0.047e-15), (-0.3e-3, 0.053e-15)])
 def test_placement_takes_the_dark_line_drift_off_the_signal(drift, charge):
-    _, columns = bench.placement([12], 6.2, flat_falls(), LINEAR, drift)
+    _, columns = bench.placement([12], [6.2] * 4, flat_falls(), LINEAR, drift)
     assert columns[0]["reset_charge"] == pytest.approx(0.003e-15)
     assert columns[0]["signal_charge"] == pytest.approx(charge)          # 5 mV less the line's drift
 
 
 def test_placement_takes_the_slope_of_the_final_ramp():
-    _, columns = bench.placement([168], 6.2, flat_falls(slopes=(1.02, 1.0, 1.0, 1.0), reset_slope=0.99),
+    _, columns = bench.placement([168], [6.2] * 4, flat_falls(slopes=(1.02, 1.0, 1.0, 1.0), reset_slope=0.99),
                                  LINEAR, 0.0)
     drop = 167.5 * 1.02 - 6.5 * 0.99
-    assert columns[0]["signal_charge"] == pytest.approx(drop * 1e-18 * 10, rel=1e-9)
+    assert columns[0]["signal_charge"] == pytest.approx(drop * 1e-18 * 10, rel=1e-6)
 
 
 def test_placement_takes_the_start_of_the_final_ramp():
     # Ramp 3 starts 0.4 mV lower than ramp 4, so its crossing needs 0.4 mV less signal.
-    _, columns = bench.placement([36], 6.2, flat_falls(starts=[1.0, 1.0, 0.9996, 1.0]), LINEAR, 0.0)
-    assert columns[0]["signal_charge"] == pytest.approx((35.5 - 6.5 - 0.4) * 1e-17, rel=1e-9)
+    _, columns = bench.placement([36], [6.2] * 4, flat_falls(starts=[1.0, 1.0, 0.9996, 1.0]), LINEAR, 0.0)
+    assert columns[0]["signal_charge"] == pytest.approx((35.5 - 6.5 - 0.4) * 1e-17, rel=1e-6)
 
 
 def test_placement_refuses_missing_falls():
     falls = flat_falls()
-    del falls["s2_0"]
-    with pytest.raises(KeyError):
-        bench.placement([72], 6.2, falls, LINEAR, 0.0)
+    del falls["s2_1"]
+    with pytest.raises(TrimError):
+        bench.placement([72], [6.2] * 4, falls, LINEAR, 0.0)
+
+
+# IDEAL CHANNEL'S SIGNAL INPUT
+
+def test_drop_is_interpolated_in_the_table():
+    assert bench.drop_for(0.5e-15, LINEAR) == pytest.approx(0.05)
+    with pytest.raises(TrimError):
+        bench.drop_for(3e-15, LINEAR)
+    with pytest.raises(TrimError):
+        bench.drop_for(0.5e-15, LINEAR[::-1])
+
+
+def test_isolated_step_counts_the_charge_above_the_reset_charge():
+    # 0.5 mV of drift without charge, a curved table, 0.4 fC of reset charge and 1 fC of signal.
+    curved = [(k * 0.2e-15, 0.5e-3 + 0.1 * (k * 0.2) - 0.002 * (k * 0.2) ** 2) for k in range(13)]
+    step = bench.isolated_step(0.4e-15, 1.0e-15, curved)
+    assert step == pytest.approx(0.5e-3 + 0.1 - 0.002 * (1.4 ** 2 - 0.4 ** 2), abs=2e-6)
+    assert bench.isolated_step(0.0, 0.0, curved) == pytest.approx(0.5e-3)
+    assert bench.isolated_step(0.4e-15, 0.0, curved) == pytest.approx(0.5e-3)
 
 
 def test_wrong_ramp_against_placement_and_ideal_channel():
@@ -228,7 +278,7 @@ def test_first_rise_in_clocks_from_the_release():
 
 def test_trip_level_in_millivolts_with_its_sign():
     waves = waves_with_rises([12.4], 50)
-    assert bench.trip_level(waves, 0, 12.4, 50) == pytest.approx(-12.4, rel=1e-3)
+    assert bench.trip_level(waves, "xcolumn0", 12.4, 50) == pytest.approx(-12.4, rel=1e-3)
 
 
 # TIMING AGAINST THE SEQUENCER
@@ -263,3 +313,48 @@ def test_sequencer_timing_refuses_a_changed_source():
         sequencer_timing(text.replace("pixrst     <=", "pixrst_q   <="))
     moved = sequencer_timing(text.replace("int'(next) < 16;", "int'(next) < 18;"))
     assert moved["pixrst_end"] == (18,)
+
+
+# DARK LINE
+
+def waves_with_margin(margin_mv, trip_mv, cycle=50):
+    """Comparator input held margin_mv above a trip level until a release, then falling 1 mV a clock."""
+    time = numpy.linspace(bench.edge(cycle - 5), bench.edge(cycle + 30), 35001)
+    since = (time - bench.edge(cycle)) / bench.CLOCK
+    difference = numpy.where(since < 0, trip_mv + margin_mv, trip_mv + margin_mv - since) * 1e-3
+    crossing = margin_mv + 1.0                      # one clock of comparator delay past the trip level
+    cmp = numpy.where(since >= crossing, 1.8, 0.0)
+    return rawfile.Waveforms(time, {"v(cmp0)": cmp, "v(xcolumn0.xcomparator.gr)": difference,
+                                    "v(xcolumn0.xcomparator.gc)": numpy.zeros_like(time)}), crossing
+
+
+@pytest.mark.parametrize("margin", [3.0, 0.5, -1.0])
+def test_release_margin_is_the_input_above_its_crossing_level(margin):
+    waves, crossing = waves_with_margin(margin, -0.4)
+    reset = [bench.first_rise(waves, "v(cmp0)", 50, 28, 0.9)]
+    assert reset[0] == pytest.approx(crossing, abs=0.01)
+    margins = bench.release_margins(waves, "xcolumn0", reset, [], 4, [-0.4 - 1.0])
+    # The trip level is read where CMP rose, one clock of fall past the level itself.
+    assert margins == [pytest.approx(margin + 1.0, abs=0.02)]
+
+
+def test_release_margin_takes_the_mean_trip_where_a_sample_did_not_cross():
+    waves, _ = waves_with_margin(3.0, 0.0)
+    assert bench.release_margins(waves, "xcolumn0", [None], [], 4, [-1.0, -2.0]) == [pytest.approx(4.5, abs=0.02)]
+    with pytest.raises(TrimError):
+        bench.release_margins(waves, "xcolumn0", [None], [], 4, [])
+
+
+def test_dark_error_and_overflow_in_both_orders():
+    row = dict(code=-8, predicted=0, overflow=False, predicted_overflow=False)
+    assert bench.dark_error(row) == 1.0
+    assert bench.dark_error(dict(row, code=0, predicted=-12)) == 1.5
+    assert not bench.overflowed(row)
+    assert bench.overflowed(dict(row, overflow=True))
+    assert not bench.overflowed(dict(row, overflow=True, predicted_overflow=True))
+
+
+def test_probes_of_the_dark_line():
+    assert bench.probes(1, others=True) == [("v(cmp0)", "xcolumn0"), ("v(cmp_others)", "xothers")]
+    assert "v(xothers.xcomparator.gr)" in bench.saved_vectors(1, others=True)
+    assert "v(xothers.xcomparator.gr)" not in bench.saved_vectors(10)

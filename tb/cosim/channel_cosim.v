@@ -18,11 +18,11 @@ module channel_cosim (
   wire bank_cmp = in[0];
 
   wire [3:0] ramp_rst, ramp_closing, ramp_run, window, equalise;
-  wire az, pixrst, tx, rs, line_start, preset, sig_phase, decide, line_end;
+  wire az, pixrst, tx, rs, line_start, preset, park, sig_phase, decide, line_end;
 
   sequencer u_sequencer (
     .clk(clk), .rst_n(rst_n), .ramp_rst(ramp_rst), .ramp_closing(ramp_closing), .ramp_run(ramp_run), .window(window), .equalise(equalise),
-    .az(az), .pixrst(pixrst), .tx(tx), .rs(rs), .line_start(line_start), .preset(preset), .sig_phase(sig_phase),
+    .az(az), .pixrst(pixrst), .tx(tx), .rs(rs), .line_start(line_start), .preset(preset), .park(park), .sig_phase(sig_phase),
     .decide(decide), .line_end(line_end)
   );
 
@@ -39,7 +39,7 @@ module channel_cosim (
       wire eq;
       column_logic u_column (
         .clk(clk), .rst_n(rst_n), .cmp(cmp[9 - i]), .ms_en(ms_en), .ramp_closing(ramp_closing), .window(window), .equalise(equalise),
-        .line_start(line_start), .preset(preset), .sig_phase(sig_phase), .decide(decide), .sel(sel), .dum(dum),
+        .line_start(line_start), .preset(preset), .park(park), .sig_phase(sig_phase), .decide(decide), .sel(sel), .dum(dum),
         .code(code[i]), .ramp_id(ramp_id[i]), .ovf(ovf[i]), .eq(eq)
       );
       assign column_out[i] = {sel, dum, eq};
@@ -56,7 +56,7 @@ module channel_cosim (
 
   column_logic u_bright (
     .clk(clk), .rst_n(rst_n), .cmp(bank_cmp), .ms_en(ms_en), .ramp_closing(ramp_closing), .window(window), .equalise(equalise),
-    .line_start(line_start), .preset(preset), .sig_phase(sig_phase), .decide(decide), .sel(bank_sel), .dum(bank_dum),
+    .line_start(line_start), .preset(preset), .park(park), .sig_phase(sig_phase), .decide(decide), .sel(bank_sel), .dum(bank_dum),
     .code(bank_code), .ramp_id(bank_ramp), .ovf(bank_ovf), .eq(bank_eq)
   );
 

@@ -229,6 +229,41 @@ An attempt outside this tree, on the comparator range and the recovery margin.
 
   The figures are not monotonic, so the recovery at fast sits near some edge of the measure. No size is chosen yet.
 
+## Release margin and the parked pedestal
+
+A dark column must sit clearly on the untripped side of its trip level at every release of its ramp, because a sample arms only once CMP has been seen low after the release. In the dark line of the thirteen-clock pedestal (clocks 23 to 35) the dark column sat 0.3 mV from its trip level at tt, so its code moved with the simulator's tolerances. We read the dark line's raw file (`adc.channel_bench --dark` at tt, with the digital clock, outside CI) to find where the pedestal went.
+
+- The dummy-loaded ramps fell 9.5 mV in the pedestal, but ramp 4 fell only 1.1 mV. It carries the 320 auto-zeroed inputs, whose coupling capacitors sit on low-impedance preamp nodes, so it fell at 0.15 to 0.25 mV a clock.
+- Each reset switch kicks its ramp up by about 3 mV as RST opens (2 mV on the loaded ramp 4), which ate most of the rest.
+- Between the end of the fall and AZ opening the AZ loops pulled the floating ramp 4 back up by 0.9 mV. AZ then stored a level only 0.2 mV under VSTART.
+- A longer pedestal on the loaded ramp does not fix this. With 20 clocks of fall ending as AZ opens (clocks 20 to 39), the margin was 4.2 mV at tt but 8.7 mV at slow, and c0 was 8.0 and 11.2 clocks. The fall of a ramp loaded by auto-zeroed inputs follows the AZ loop's speed, which changes with the corner.
+
+The paths now park during the pedestal. The sequencer's `park` opens every column's path and connects all four dummies from the clock before RST opens until the clock after the fall ends, so ramp 4 falls with the dummy load alone, like the other three. When the paths return, each floating RIN shares its charge with ramp 4, which settles at a fixed fraction of its fall under VSTART, set mostly by the ratio of the ramp's capacitance to the 320 coupling capacitors. The pedestal is sixteen clocks (12 to 27), the paths return at clock 29, and AZ opens at 40, after eleven clocks of settling. The preset runs from clock 2 to 5.
+
+| Pedestal | Corner | c0 (clocks) | Release margin, first (mV) | Release margin, worst (mV) |
+|---|---|---|---|---|
+| 13 clocks, loaded | tt | 4.4 | 0.3 | |
+| 20 clocks, loaded, ending as AZ opens | tt | 8.0 | 4.2 | 3.8 |
+| 20 clocks, loaded, ending as AZ opens | slow | 11.2 | 8.7 | 5.6 |
+| 16 clocks parked, 7 clocks of settling | tt / slow / fast | 8.4 / 10.9 / 8.7 | 4.6 / 8.4 / 3.0 | 4.1 / 5.3 / 2.8 |
+| 16 clocks parked, 11 clocks of settling | tt / slow / fast | 8.2 / 10.4 / 8.6 | 4.5 / 7.9 / 3.0 | 4.0 / 4.7 / 2.7 |
+
+The figures come from the dark line of the channel bench (`python3 -m adc.channel_bench --dark` with the signoff header of each corner, schematic cells and extracted generator, outside CI). The worst margin is on the signal releases, because the bright lumped column pulls the shared VBN down at the transfer and every COL rises (see the follower's own bias line). At slow the first margin is still 1.7 times that at tt, and c0 is 10.4 clocks, just over the 10 clocks that the plan budgets. A shorter pedestal would bring c0 under 10 at slow but the fast margin near 2.3 mV, so we keep sixteen clocks.
+
+## Channel bench cost
+
+The line decks spent most of their time on the 100 MHz clock, whose every edge was an analog breakpoint, and about a minute each on a start-up solve that failed. The clock now reaches the logic alone, made inside XSPICE by a `d_osc` gated by an enable, and the line decks use KLU. Figures are the dark line at tt with the thirteen-clock pedestal (one dark column, the ninefold dark column and the bright lumped column), run with ngspice outside CI on one deck with only the clock and options changed.
+
+| Clock | Solver and options | CPU time (s) | Time points |
+|---|---|---|---|
+| analog pulse | sparse, gmin 1e-15, reltol 3e-4 | 721 (the design review's run, not repeated here) | 37,160 |
+| digital | sparse, gmin 1e-15, reltol 3e-4 | 198 | 13,806 |
+| digital | KLU, gmin 1e-14, reltol 3e-4 | 140 | 13,808 |
+| digital | KLU, gmin 1e-14, reltol 1e-4 | 179 | 18,005 |
+
+- With KLU and gmin at 1e-15 the start-up solve failed in every stepping mode, and so did the transient start-up that `noopiter gminsteps=0 srcsteps=0` selects (it stopped on the pixel's reset gate, then on the lumped pixel's VRST once a gate capacitance was added). With gmin at 1e-14 KLU converges at once. A 10 fF floating node then droops about 1.4 uV/us, far below what the line can see.
+- The last three runs gave the same dark code (1976 with OVF, the release fault of the section above) and the same eleven comparator edges, which agree within 0.27 ns between the two KLU runs and within 0.44 ns between the sparse run and KLU at 1e-4. These edges belong to a column that sits at its trip level, the most sensitive case. The line decks run at reltol 1e-4.
+
 ## Logic and co-simulation
 
 - Two d_cosim instances in one ngspice run crash with a segmentation fault, whether they load one library, two copies of it or two different designs. The channel logic is therefore one wrapper, with the sequencer, the ten test columns and the bright column of the bank inside.
