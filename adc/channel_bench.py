@@ -68,12 +68,12 @@ def trim_load(bright_charge):
              "vpixrst_load pixrst_load 0 pwl(0 {vdd} 59.95n {vdd} 60.05n 0)",
              "vaz az 0 pwl(0 {vdd} 79.95n {vdd} 80.05n 0)",
              "vtx_load tx_load 0 %s" % pulse_at(100e-9, 100e-9 + TRIM_TX, "{vdd}"),
-             "xbias vdd 0 vbn vbp bias_bank"]
+             "xbias vdd 0 vbl vcl vbn vbp bias_bank"]
     for name in ("x310", "x10"):
         lines += ["xpixel_%s vdd 0 fd_%s pixrst_load tx_load vboost pixel_%s qsig=%.6e ttx=%.6e"
                   % (name, name, name, bright_charge, TRIM_TX),
                   "xcolumns_%s vdd vdd 0 fd_%s load_on az preset preset preset load_on"
-                  " load_on load_on load_on preset far1 far2 far3 far4 vbn vbp cmp_%s load_off column_%s"
+                  " load_on load_on load_on preset far1 far2 far3 far4 vbl vcl vbn vbp cmp_%s load_off column_%s"
                   % (name, name, name, name)]
     return "\n".join(lines)
 
@@ -95,7 +95,7 @@ BIAS_DECK = """Bias lines at their operating point
 .include {root}/spice/bias.spice
 
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vbn vbp bias_bank
+xbias vdd 0 vbl vcl vbn vbp bias_bank
 
 .control
 op
@@ -126,7 +126,7 @@ vboost vboost 0 {{vdd + 0.8}}
 vpixrst pixrst 0 pwl(0 {{vdd}} {pixrst_end} {{vdd}} {pixrst_fall} 0)
 vtx tx 0 {tx}
 vrs rs 0 {{vdd}}
-xbias vdd 0 vbn vbp bias_bank
+xbias vdd 0 vbl vcl vbn vbp bias_bank
 {pixels}
 
 .control
@@ -148,7 +148,7 @@ def gain_table(header, netlist, workdir):
     ttx = (TRANSFER[1] - TRANSFER[0]) * CLOCK
     for k, charge in enumerate(GAIN_CHARGES):
         pixels += ["xpixel%d vdd 0 fd%d pixrst tx vboost pixel qsig=%.6e ttx=%.6e" % (k, k, charge, ttx),
-                   "xfollower%d vdd 0 fd%d rs vbn col%d pixel_follower" % (k, k, k),
+                   "xfollower%d vdd 0 fd%d rs vbl col%d vcl pixel_follower" % (k, k, k),
                    "ccol%d col%d 0 1.5p" % (k, k)]
         nodes.append("col%d" % k)
         lines += ["meas tran col_reset%d find v(col%d) at=%.6e" % (k, k, GAIN_START + RESET_CONVERSION * CLOCK - 0.5e-9),
@@ -280,7 +280,7 @@ def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, 
 
     lines += ["", "* SUPPLIES",
               "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vboost vboost 0 {vdd + 0.8}",
-              "xbias vdda 0 vbn vbp bias_bank"]
+              "xbias vdda 0 vbl vcl vbn vbp bias_bank"]
 
     lines += ["", "* BIAS START",
               "* Each bias line carries about 300 pF of gates, which its reference would take microseconds to",
@@ -326,7 +326,7 @@ def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, 
     lines += ["", "* OTHER 310 COLUMNS",
               "xbank_pixel vdd 0 bank_fd pixrst_a tx_a vboost pixel_x310 qsig=%.6e ttx=%.6e" % (bright_charge, ttx),
               "xbank vdda vddd 0 bank_fd rs_a az_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a"
-              " ramp1 ramp2 ramp3 ramp4 vbn vbp bank_cmp beq_a column_x310",
+              " ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp bank_cmp beq_a column_x310",
               "abank [bank_cmp] [bank_cmpd] to_logic"]
 
     lines += ["", "* TEST COLUMNS",
@@ -336,7 +336,7 @@ def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, 
             "xpixel%d vdd 0 fd%d pixrst_a tx_a vboost pixel qsig=%.6e ttx=%.6e" % (i, i, signal_charge, ttx),
             "iplace%d fd%d 0 %s" % (i, i, pulse(INJECTION[0], INJECTION[1], "%.6e" % (reset_charge / injection))),
             "xcolumn%d vdda vddd 0 fd%d rs_a az_a sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a"
-            " dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a ramp1 ramp2 ramp3 ramp4 vbn vbp cmp%d eq%d_a column"
+            " dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp%d eq%d_a column"
             % ((i, i) + (i,) * 8 + (i, i)),
             "acmp%d [cmp%d] [cmpd%d] to_logic" % (i, i, i),
             "aselect%d [sel1_%d sel2_%d sel3_%d sel4_%d dum1_%d dum2_%d dum3_%d dum4_%d eq%d]"
@@ -350,7 +350,7 @@ def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, 
             "", "* OTHER NINE TEST COLUMNS, DARK",
             "xothers_pixel vdd 0 fd_others pixrst_a tx_a vboost pixel_x9 qsig=0 ttx=%.6e" % ttx,
             "xothers vdda vddd 0 fd_others rs_a az_a sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a"
-            " dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a ramp1 ramp2 ramp3 ramp4 vbn vbp cmp_others eq%d_a column_x9"
+            " dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_others eq%d_a column_x9"
             % ((i,) * 9),
             "acmp_others [cmp_others] [cmpd%d] to_logic" % i,
             "aselect%d [sel1_%d sel2_%d sel3_%d sel4_%d dum1_%d dum2_%d dum3_%d dum4_%d eq%d]"

@@ -7,14 +7,16 @@ Auto-zero loop gain of the comparator
 
 * SUPPLIES AND BIASES
 vdd vdd 0 {vdd}
-xbias vdd 0 vbn vbp bias_gen
-xvbn_load 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=14 mult=319 m=319      $ sink and tail gates of the other 319 columns
+xbias vdd 0 vbl vcl vbn vbp bias_gen
+xvbn_load 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=7 mult=319 m=319       $ tail gates of the other 319 columns
+xvbl_load 0 vbl 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 mult=319 m=319       $ their sink gates
+xvcl_load 0 vcl 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 mult=319 m=319       $ their cascode gates
 
 * COLUMN INPUT
 vfd fd 0 {vdd - 0.35}
 vrs rs_in 0 {vdd}
 xbuf_rs rs_in 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
-xfollower vdd 0 fd rs vbn col pixel_follower
+xfollower vdd 0 fd rs vbl col vcl pixel_follower
 ccol col 0 1.5p                  $ wire estimate, column line
 
 * RAMP AT VSTART

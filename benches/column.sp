@@ -16,7 +16,12 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vddp vddp 0 {vdd}
 vboost vboost 0 {vdd + 0.8}    $ pixel reset gate, so FD reaches VRST at slow
-xbias vddp 0 vbn vbp bias_gen
+xbias vddp 0 vbl vcl vbn vbp bias_gen
+
+* BIAS SHARE
+* The row's own bias bank on its own supply. Its current over 320 columns is the column's share.
+vddb vddb 0 {vdd}
+xbias_row vddb 0 row_vbl row_vcl row_vbn row_vbp bias_bank
 
 * PIXEL
 xpixel vddp 0 fd pixrst_in tx_in vboost pixel qsig=0 ttx=200n
@@ -63,11 +68,11 @@ vdum4 dum4_in 0 {vdd}
 
 * COLUMN
 xcolumn vdda vddd 0 fd rs_in az_in sel1_in sel2_in sel3_in sel4_in dum1_in dum2_in dum3_in dum4_in
-+ ramp1 ramp2 ramp3 ramp4 vbn vbp cmp_out eq_in column
++ ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_out eq_in column
 ccmp cmp_out 0 5f                $ wire estimate to the synchroniser
 
 .control
-save cmp_out vdda vdda#branch
+save cmp_out vdda vdda#branch vddb#branch
 
 tran 0.1n 4840n 0 0.2n
 
@@ -82,9 +87,12 @@ let offset_mv = ((t_signal - 2280n) - (t_reset - 500n)) * 0.1e6 * 1000
 
 * POWER
 meas tran idd_avg avg i(vdda) from=0 to=4840n
-let power_uw = -idd_avg * supply * 1e6
+meas tran ibias_avg avg i(vddb) from=0 to=4840n
+let bias_share_uw = -ibias_avg * supply / 320 * 1e6
+let power_uw = -idd_avg * supply * 1e6 + bias_share_uw
 
 echo "offset_mv = $&offset_mv"
+echo "bias_share_uw = $&bias_share_uw"
 echo "power_uw = $&power_uw"
 echo "c0_clk = $&c0_clk"
 .endc

@@ -18,7 +18,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vddp vddp 0 {vdd}
 vboost vboost 0 {vdd + 0.8}    $ pixel reset gate, so FD reaches VRST at slow
-xbias vdda 0 vbn vbp bias_bank
+xbias vdda 0 vbl vcl vbn vbp bias_bank
 
 * PIXELS
 xpixel vddp 0 fd pixrst_in tx_in vboost pixel qsig={q_offset} ttx=60n
@@ -64,10 +64,10 @@ vdum4 dum4_in 0 0
 
 * COLUMNS
 xtest vdda vddd 0 fd rs_in az_in sel_preset sel_preset sel_preset sel4_in dum_on dum_on dum_on dum4_in
-+ ramp1 ramp2 ramp3 ramp4 vbn vbp cmp_test eq_in column
++ ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_test eq_in column
 ccmp cmp_test 0 5f               $ wire estimate to the synchroniser
 xbank vdda vddd 0 fd_bank rs_in az_in sel_preset sel_preset sel_preset sel4_in dum_on dum_on dum_on dum4_in
-+ ramp1 ramp2 ramp3 ramp4 vbn vbp cmp_bank eq_in column_x310
++ ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_bank eq_in column_x310
 xcmp_bank cmp_bank 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1    $ 310 synchroniser wires
 
 .control

@@ -7,8 +7,10 @@ Input-referred noise of follower and comparator at the trip point
 
 * SUPPLIES AND BIASES
 vdd vdd 0 {vdd}
-xbias vdd 0 vbn vbp bias_gen
-xvbn_load 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=14 mult=319 m=319      $ sink and tail gates of the other 319 columns
+xbias vdd 0 vbl vcl vbn vbp bias_gen
+xvbn_load 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=7 mult=319 m=319       $ tail gates of the other 319 columns
+xvbl_load 0 vbl 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 mult=319 m=319       $ their sink gates
+xvcl_load 0 vcl 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 mult=319 m=319       $ their cascode gates
 
 * FD AT THE RESET LEVEL
 * The source holds FD and is the noise input, so the pixel's own reset noise is left out.
@@ -16,7 +18,7 @@ vfd fd 0 dc {vdd - 0.35} ac 1
 xcfd fd 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6 MF=1 m=1
 vrs rs_in 0 {vdd}
 xbuf_rs rs_in 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
-xfollower vdd 0 fd rs vbn col pixel_follower
+xfollower vdd 0 fd rs vbl col vcl pixel_follower
 ccol col 0 1.5p                  $ wire estimate, column line
 
 * RAMP AT THE TRIP POINT

@@ -10,7 +10,7 @@ Comparator recovery after a tripped sample, dark input
 * The bias lines carry this column alone, so each trip kicks them by the full amount that
 * a row of dark columns would, and they settle within a sample instead of over the line.
 vdd vdd 0 {vdd}
-xbias vdd 0 vbn vbp bias_gen
+xbias vdd 0 vbl vcl vbn vbp bias_gen
 
 * DARK COLUMN INPUT
 * The residual offset steps in just after AZ opens, since a constant one would be stored.

@@ -28,7 +28,7 @@ vddd vddd 0 {vdd}
 vboost vboost 0 {vdd + 0.8}
 xvstart vstart1 vstart2 vstart3 vstart4 0 vstart_ref
 xiref vdd iref 0 iref_src current={iref}
-xbias vdda 0 vbn vbp bias_bank
+xbias vdda 0 vbl vcl vbn vbp bias_bank
 
 * GENERATOR AND BUS
 xgen vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1 rst2 rst3 rst4 run1 run2 run3 run4 gen1 gen2 gen3 gen4
@@ -39,7 +39,7 @@ xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus
 * Zero-volt sense sources on its ramp pins give the charge that its path and dummies draw.
 xpixel_bank vdd 0 fd_bank pixrst_in tx_in vboost pixel_x310 qsig={qbright} ttx=200n
 xbank vdda vddd 0 fd_bank rs_bank az_bank bsel1 bsel2 bsel3 bsel4 bdum1 bdum2 bdum3 bdum4
-+ bank1 bank2 bank3 bank4 vbn vbp bank_cmp eq_bank column_x310
++ bank1 bank2 bank3 bank4 vbl vcl vbn vbp bank_cmp eq_bank column_x310
 vsense1 ramp1 bank1 0
 vsense2 ramp2 bank2 0
 vsense3 ramp3 bank3 0
@@ -51,7 +51,7 @@ cbank_cmp bank_cmp 0 {5f*310}     $ wire estimate to the synchronisers
 * against its dummies on ramps 2 to 4.
 xpixel vdd 0 fd pixrst_in tx_in vboost pixel qsig={qbright} ttx=200n
 xcolumn vdda vddd 0 fd rs_col az_col tsel1 tsel2 tsel3 tsel4 tdum1 tdum2 tdum3 tdum4
-+ column1 column2 column3 column4 vbn vbp cmp eq_col column
++ column1 column2 column3 column4 vbl vcl vbn vbp cmp eq_col column
 vtsense1 ramp1 column1 0
 vtsense2 ramp2 column2 0
 vtsense3 ramp3 column3 0

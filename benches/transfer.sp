@@ -47,14 +47,14 @@ vdum2 dum2_in 0 {vdd}
 * COLUMNS AT 0, 60, 120, 180 AND 240 MV
 .subckt transfer_column vdda vddd vddp vboost ramp_src ramp_idle pixrst_in tx_in rs_in az_in eq_in
 + sel1_in sel2_in dum1_in dum2_in cmp_out ramp1 signal_mv=0
-xbias vddp 0 vbn vbp bias_gen
+xbias vddp 0 vbl vcl vbn vbp bias_gen
 xpixel vddp 0 fd pixrst_in tx_in vboost pixel qsig={signal_mv * q_per_mv} ttx=200n
 rramp1 ramp_src ramp1 100
 xcramp1 ramp1 0 sky130_fd_pr__cap_mim_m3_1 W=120 L=120 MF=1 m=1    $ generator MIM, bus and other columns
 rramp2 ramp_idle ramp2 100
 xcramp2 ramp2 0 sky130_fd_pr__cap_mim_m3_1 W=120 L=120 MF=1 m=1
 xcolumn vdda vddd 0 fd rs_in az_in sel1_in sel2_in sel2_in sel2_in dum1_in dum2_in dum2_in dum2_in
-+ ramp1 ramp2 ramp2 ramp2 vbn vbp cmp_out eq_in column
++ ramp1 ramp2 ramp2 ramp2 vbl vcl vbn vbp cmp_out eq_in column
 ccmp cmp_out 0 5f                $ wire estimate to the synchroniser
 .ends
 

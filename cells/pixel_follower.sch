@@ -4,25 +4,37 @@ K {}
 V {}
 S {}
 E {}
-N -200 -280 20 -280 {lab=VDD}
-N 20 -280 20 -230 {lab=VDD}
-N 20 -170 20 -150 {lab=SOURCE}
-N 20 -150 20 -130 {lab=SOURCE}
-N 20 -70 20 -30 {lab=COL}
-N 20 -50 200 -50 {lab=COL}
-N 20 30 20 80 {lab=VSS}
-N -200 80 20 80 {lab=VSS}
-N -200 -200 -20 -200 {lab=FD}
-N -200 -100 -20 -100 {lab=RS}
-N -200 0 -20 0 {lab=VBN}
-C {devices/iopin.sym} -200 -280 0 1 {name=p1 lab=VDD}
-C {devices/iopin.sym} -200 80 0 1 {name=p2 lab=VSS}
-C {devices/ipin.sym} -200 -200 0 0 {name=p3 lab=FD}
-C {devices/ipin.sym} -200 -100 0 0 {name=p4 lab=RS}
-C {devices/ipin.sym} -200 0 0 0 {name=p5 lab=VBN}
-C {devices/opin.sym} 200 -50 0 0 {name=p6 lab=COL}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 sig_type=std_logic lab=SOURCE}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M1
+N -200 -380 320 -380 {lab=VDD}
+N 20 -380 20 -330 {lab=VDD}
+N 320 -380 320 -280 {lab=VDD}
+N -200 100 180 100 {lab=VSS}
+N 180 50 180 100 {lab=VSS}
+N 20 -270 20 -230 {lab=SOURCE}
+N -200 -300 -20 -300 {lab=FD}
+N -200 -200 -20 -200 {lab=RS}
+N 20 -170 20 -150 {lab=COL}
+N 20 -150 100 -150 {lab=COL}
+N 100 -150 180 -150 {lab=COL}
+N 180 -150 320 -150 {lab=COL}
+N 320 -150 460 -150 {lab=COL}
+N 180 -150 180 -110 {lab=COL}
+N 320 -220 320 -150 {lab=COL}
+N 180 -50 180 -10 {lab=X}
+N -200 20 140 20 {lab=VBL}
+N -200 -80 80 -80 {lab=VCL}
+N 80 -80 140 -80 {lab=VCL}
+N 80 -80 80 -250 {lab=VCL}
+N 80 -250 280 -250 {lab=VCL}
+C {devices/iopin.sym} -200 -380 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 100 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 -300 0 0 {name=p3 lab=FD}
+C {devices/ipin.sym} -200 -200 0 0 {name=p4 lab=RS}
+C {devices/ipin.sym} -200 20 0 0 {name=p5 lab=VBL}
+C {devices/opin.sym} 460 -150 0 0 {name=p6 lab=COL}
+C {devices/ipin.sym} -200 -80 0 0 {name=p7 lab=VCL}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l6 sig_type=std_logic lab=SOURCE}
+C {devices/lab_pin.sym} 180 -30 0 1 {name=l7 sig_type=std_logic lab=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=M1
 L=0.5
 W=4
 nf=1
@@ -36,10 +48,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l1 sig_type=std_logic lab=VSS}
 T {lvt follower, Vgs 0.66 V at slow
-for a 0.37 V line at full signal} 60 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2
+for a 0.37 V line at full signal} 60 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2
 L=0.15
 W=1
 nf=1
@@ -53,11 +65,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l2 sig_type=std_logic lab=VSS}
-T {row select, 8 mV drop at 4 uA} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
-L=8
-W=7
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l2 sig_type=std_logic lab=VSS}
+T {row select, 8 mV drop at 4 uA} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -80 0 0 {name=M4
+L=1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,6 +81,45 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
-T {4.0 uA column sink from VBN. W=8 gives 4.6 uA
-through the narrow-width shift of the W=2 reference} 60 10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 180 -80 0 1 {name=l3 sig_type=std_logic lab=VSS}
+T {cascode, holds X within 7 mV while an
+overexposed COL falls to the clamp, so
+the sink puts no image on VBL} 220 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 20 0 0 {name=M3
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 20 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {4 uA sink in weak inversion, 0.5 uA/um as
+the VBL reference. L=1 keeps its gate-drain
+charge small at X near 0.1 V} 220 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -250 0 0 {name=M5
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -250 0 1 {name=l5 sig_type=std_logic lab=VSS}
+T {lvt clamp: carries the sink current once COL
+falls to the cascode's saturation edge, and
+passes under 1.5% of it at the lowest normal COL} 360 -280 0 0 0.2 0.2 {}
+T {VCL gates the cascode and the clamp. It is a line of its own because both
+devices see COL, and an overexposed row must move neither VBL nor VBN} -200 -470 0 0 0.2 0.2 {}

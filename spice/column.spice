@@ -1,6 +1,6 @@
 * one column: follower, comparator, selector and their input buffers
 .subckt column vdda vddd vss fd rs_in az_in sel1_in sel2_in sel3_in sel4_in
-+ dum1_in dum2_in dum3_in dum4_in ramp1 ramp2 ramp3 ramp4 vbn vbp cmp_out eq_in
++ dum1_in dum2_in dum3_in dum4_in ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_out eq_in
 
 * CONTROL BUFFERS
 xbuf_rs rs_in vss vss vddd vddd rs sky130_fd_sc_hd__buf_2
@@ -16,7 +16,7 @@ xbuf_dum3 dum3_in vss vss vddd vddd dum3 sky130_fd_sc_hd__buf_2
 xbuf_dum4 dum4_in vss vss vddd vddd dum4 sky130_fd_sc_hd__buf_2
 
 * FOLLOWER
-xfollower vdda vss fd rs vbn col pixel_follower
+xfollower vdda vss fd rs vbl col vcl pixel_follower
 ccol col vss 1.5p              $ wire estimate, 231 unselected pixels and the column line
 
 * COMPARATOR

@@ -44,7 +44,7 @@ def test_dark_line_carries_nine_lumped_columns_in_the_next_slot():
     assert "column_x9.spice" in deck
     logic = [line for line in deck.splitlines() if line.startswith("alogic")][0]
     assert "cmpd0 cmpd1 idle" in logic
-    assert "ramp1 ramp2 ramp3 ramp4 vbn vbp cmp_others eq1_a column_x9" in deck
+    assert "ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_others eq1_a column_x9" in deck
     plain = dark_deck([(0.0, 0.0)], False)
     assert "column_x9" not in plain and "cmpd0 idle" in plain
 

@@ -84,3 +84,11 @@ def test_kit_resistor_is_repeated_since_ngspice_drops_its_m():
     lines = [l for l in text.splitlines() if l.startswith("XR1")]
     assert [l.split()[0] for l in lines] == ["XR1_0", "XR1_1", "XR1_2", "XR1_3"]
     assert all(l.endswith("L=720 mult=1 m=1") for l in lines)
+
+
+def test_ports_of_the_lumped_copy_keep_their_order():
+    cell = CELL.replace(".subckt stage VDD VSS IN OUT", ".subckt stage VDD VSS IN BIAS OUT CLAMP")
+    top = TOP.replace("xstage vdd vss a y stage", "xstage vdd vss a b y c stage")
+    text = lump.lump([top, cell, BUF], ["top"], 310)
+    assert ".subckt stage_x310 VDD VSS IN BIAS OUT CLAMP" in text
+    assert "xstage vdd vss a b y c stage_x310" in text
