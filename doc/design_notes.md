@@ -229,6 +229,65 @@ An attempt outside this tree, on the comparator range and the recovery margin.
 
   The figures are not monotonic, so the recovery at fast sits near some edge of the measure. No size is chosen yet.
 
+## Follower load on its own bias line
+
+The follower's load is now a cascoded sink on its own line VBL, with a clamp that holds COL up when a pixel is overexposed. VBN gates only the comparator tails.
+
+| Device | Size | Gate | Role |
+|---|---|---|---|
+| M3 sink | nfet_01v8 W=8 L=1 | VBL | 4 uA in weak inversion, at the reference's 0.5 uA/um |
+| M4 cascode | nfet_01v8 W=8 L=1 | VCL | holds the sink drain X while COL swings |
+| M5 clamp | nfet_01v8_lvt W=4 L=0.5 | VCL | takes over the sink current once COL reaches the cascode's saturation edge |
+
+VCL is a fourth bias line, because the cascode and clamp gates see every swing of COL and their charge must reach neither VBL nor VBN. In the bench bank VBL has ten W=2 L=1 diodes at 2 uA each and VCL ten W=1 L=4 diodes at 8 uA each, both with 32 pF of MIM. Their share of the row's power is 0.68 uW a column at tt, which the column bench now adds to `power_uw`.
+
+DC operating points of the cell on the bias bank (FD reset 0.385 V under VDD, scratch DC sweep outside CI, schematic):
+
+| Corner | VCL (V) | Dark COL (V) | X (V) | Sink (uA) | Clamp current at reset minus 240 mV | Overexposed COL (V) | X moves (mV) | Sink VDS over VDSAT (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.741 | 0.754 | 0.104 | 3.84 | 0.13 nA | 0.185 | 6.3 | 21 |
+| slow | 0.782 | 0.542 | 0.096 | 4.17 | 58 nA (1.4%) | 0.166 | 5.6 | 22 |
+| fast | 0.698 | 0.967 | 0.112 | 3.68 | 2 pA | 0.286 | 4.0 | 21 |
+
+At fast the overexposed follower still conducts, so COL stays above the clamp.
+
+### Failures met
+
+- With the previous follower on the shared VBN, 310 overexposed columns moved VBN by 20.6 mV and the dark column's COL by 18.4 mV at tt (`signoff sim` overexposed, previous tree). The sinks enter triode at COL near 0.08 V.
+- The previous sink alone on its own line, without a clamp, still moved the dark COL by 16 mV at tt and 29 mV at slow (scratch deck, FD stepped by ideal sources, outside CI). The line moved, the charge source had not.
+- A clamp alone, holding COL at 0.26 to 0.34 V at tt, left 1.4 to 2.8 mV, and 2 to 2.8 mV with four times the VBL reference current. The W=7 L=8 sink's gate-drain charge over the rest of the swing still reaches VBL.
+- A long sink under a cascode kept too much gate-drain charge near its low drain voltage. At slow an L=8 device carries 46 fF from gate to drain at 0.2 V and 20 fF at 0.25 V, so the 3 mV that X still moves put 0.59 mV (W=28 L=8) and 0.21 mV (W=28 L=2) on the dark COL. Short sinks in weak inversion saturate within about 0.15 V and gave 0.063 mV (W=14 L=1) and 0.042 mV (W=7 L=1), with an ideal VCL.
+- With VCL from a 10 uA reference, VCL fell 36 mV at the transfer and rose 45 mV at the next pixel reset at tt. Every X follows VCL, so the dark COL moved 0.7 to 1.5 mV. The cascode went from W=16 to W=8 and the clamp from W=8 to W=4, VCL's reference carries 80 uA and VBL's 20 uA, and the image share fell to 0.035 to 0.057 mV.
+- At fast the row is missed (0.151 mV), but 0.117 mV of it is the dark column's own movement with every neighbour dark. The test FD droops 0.094 mV between the two reads at 85 C through the bench pixel's junctions, and the previous follower showed 0.143 mV in the same run. The bench prints the two shares apart (`own_col_shift_mv`, `image_col_shift_mv`).
+- At slow the clamp passes 58 nA, 1.4% of the sink current, at the lowest normal COL (0.30 V). A lower VCL moves the cascode into triode at the clamp level and X further, and a higher one opens the clamp earlier. The headroom at slow leaves no clean margin for sink, cascode and clamp together.
+- The weak-inversion sink raises the input noise from 291 to 310 uV at slow and 85 C, and the flicker share from 1.6 to 9.5%.
+
+### Figures
+
+`signoff sim signoff/channel.toml BENCH --corner C` on the schematic, extracted generator where a bench holds it. The noise row runs at slow with `--at temp=85`, and the column offset row on 30 seeds at tt with `--samples 30`.
+
+| Row (bench) | Limit | tt | slow | fast | Previous tree, tt / slow / fast |
+|---|---|---|---|---|---|
+| Dark COL movement beside 310 overexposed columns, two lines (overexposed) | 0.1 mV | 0.077 | 0.046 | 0.151 | 18.4 / - / 4.1 |
+| Of which the column's own movement with dark neighbours (overexposed) | | 0.020 | 0.005 | 0.117 | 0.049 / - / 0.143 |
+| Of which the image (overexposed) | | 0.057 | 0.041 | 0.035 | 18.5 / - / 4.3 |
+| VBL, VCL and VBN movement between the reads (overexposed, mV) | | 0.051, 0.076, 0.19 | 0.023, 0.009, 0.50 | 0.077, 0.24, 0.18 | VBN 20.6 / - / 4.6 |
+| Column power, bias share included (column, uW) | 30 at tt | 23.26 | 17.77 | 35.76 | 23.0 without the share |
+| Bias share of the row (column, uW) | | 0.68 | 0.61 | 0.75 | |
+| Offset of one dark conversion (column, mV) | | 0.030 | 0.015 | 0.105 | |
+| Input noise, slow at 85 C (noise, .noise estimate, uV) | 800 | | 310 | | 291 |
+| Auto-zero phase margin (az_loop, deg) | 60 | 107.6 | 84.4 | 104.8 | 107.6 / 84.4 / 104.8 |
+| Recovery error, worst of -2 and +2 mV (recovery, LSB) | 0.1 | 0.032 | 0.026 | 0.018 | 0.032 / 0.026 / 0.018 |
+| CMP seen low after release (recovery, ns) | 20 | 10.3 | 1.9 | 4.6 | 10.3 / 1.9 / 4.6 |
+| Comparator delay over 0 to 240 mV (transfer, clock) | 0.1 | 0.031 | 0.220 | 0.018 | 0.033 / 0.22 / 0.022 |
+| Trip level, reset against signal (kick, mV) | 0.1 | 0.045 | 0.047 | 0.058 | 0.037 / 0.058 / 0.047 |
+| Spread of the four reset trip levels (kick, mV) | 0.05 | 0.032 | 0.033 | 0.049 | 0.028 / 0.030 / 0.042 |
+| VBN kick, 310 columns crossing (kick, mV) | 0.1 | 0.010 | 0.027 | 0.010 | 0.005 / 0.014 / 0.005 |
+| Swap step (swap, mV) | 0.1 | 0.052 | 0.010 | 0.076 | 0.058 / 0.026 / 0.081 |
+| Dummy against a real comparator input (swap, %) | 0.3 | 5.8 | 4.5 | 6.4 | 6.1 / 3.6 / 6.4 |
+
+The residual column offset on 30 seeds at tt is 0.0046 mV sigma (`--samples 30`), against 0.0052 mV before. The channel bench was not rerun.
+
 ## Logic and co-simulation
 
 - Two d_cosim instances in one ngspice run crash with a segmentation fault, whether they load one library, two copies of it or two different designs. The channel logic is therefore one wrapper, with the sequencer, the ten test columns and the bright column of the bank inside.
