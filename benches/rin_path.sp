@@ -15,12 +15,12 @@ rcol col_src col 10k             $ follower output resistance
 ccol col 0 1.5p                  $ wire estimate, column line
 
 * RAMPS
-* Each ramp rests at its level through the reset switch and strap. The selected one carries a
-* unit AC drive, and the run moves its level over the span.
-vramp1 ramp1_src 0 dc 1.0 ac 0
-vramp2 ramp2_src 0 dc 1.0 ac 0
-vramp3 ramp3_src 0 dc 1.0 ac 0
-vramp4 ramp4_src 0 dc 1.0 ac 0
+* Each ramp rests at its level through the reset switch and strap, and the run moves the
+* selected one over the span.
+vramp1 ramp1_src 0 1.0
+vramp2 ramp2_src 0 1.0
+vramp3 ramp3_src 0 1.0
+vramp4 ramp4_src 0 1.0
 rramp1 ramp1_src ramp1 100
 rramp2 ramp2_src ramp2 100
 rramp3 ramp3_src ramp3 100
@@ -57,21 +57,24 @@ xbuf_az az_in 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
 xbuf_eq eq_in 0 0 vdd vdd eq sky130_fd_sc_hd__buf_2
 
 * SELECTOR AND COMPARATOR
-* The zero-volt source carries the path current into the coupling capacitor.
-xselector vdd 0 ramp1 ramp2 ramp3 ramp4 sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 rin_path ramp_selector
-vrin rin_path rin 0
+* A test current into RIN flows back through the selected path alone, since the coupling
+* capacitor blocks it on the comparator side.
+xselector vdd 0 ramp1 ramp2 ramp3 ramp4 sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 rin ramp_selector
+itest 0 rin 0
 xcomparator vdd 0 col rin az vbp vbn cmp eq comparator
 xload cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 
 .control
-save ramp1 ramp2 ramp3 ramp4 rin vrin#branch
+save ramp1 ramp2 ramp3 ramp4 rin
 
 * SWEEP
 * For each ramp in turn, SEL on and DUM off, and its level from 1.00 to 0.74 V in 10 mV steps.
-* At 1 MHz the coupling capacitor is about 1 Mohm and the junctions along the path far more, so
-* the real part of (v(ramp) - v(rin)) / i is the series resistance of the path.
+* Two operating points with 10 nA into and out of RIN give the path's resistance from the
+* change of v(ramp) - v(rin). Taking the difference cancels leakage and the switches' curvature.
 let supply = @vdd[dc]
 let levels = 27
+let test_current = 10n
+let drop = vector(levels)
 let worst = vector(4)
 let top = vector(4)
 let bottom = vector(4)
@@ -87,20 +90,22 @@ while ramp le 4
   alter vdum4 dc = $&supply
   alter vsel$&ramp dc = $&supply
   alter vdum$&ramp dc = 0
-  alter vramp$&ramp acmag = 1
   let resistance = vector(levels)
   let k = 0
   while k lt levels
     let level = 1.0 - 0.01 * k
     alter vramp$&ramp dc = $&level
-    ac lin 1 1meg 1meg
-    let r = real((v(ramp$&ramp) - v(rin)) / i(vrin)) / 1000
-    let resistance[k] = r
-    destroy
+    alter itest dc = $&test_current
+    op
+    let drop[k] = v(ramp$&ramp) - v(rin)
+    alter itest dc = -$&test_current
+    op
+    let resistance[k] = ((v(ramp$&ramp) - v(rin)) - drop[k]) / (2 * test_current) / 1000
+    destroy all
     let k = k + 1
   end
   alter vramp$&ramp dc = 1.0
-  alter vramp$&ramp acmag = 0
+  alter itest dc = 0
   let index = ramp - 1
   let worst[index] = vecmax(resistance)
   let top[index] = resistance[0]

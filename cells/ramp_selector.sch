@@ -165,7 +165,7 @@ N 720 -620 780 -620 {lab=RAMP4,RAMP3,RAMP2,RAMP1}
 C {devices/lab_pin.sym} 620 -620 0 0 {name=l19 sig_type=std_logic lab=RAMP4,RAMP3,RAMP2,RAMP1}
 N 620 -620 620 -260 {lab=RAMP4,RAMP3,RAMP2,RAMP1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -500 0 0 {name=MPN[4:1]
-W=0.42
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -179,7 +179,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -500 0 1 {name=MPP[4:1]
-W=0.42
+W=1.5
 L=0.35
 nf=1
 mult=1
@@ -206,12 +206,12 @@ N 720 -440 780 -440 {lab=rin_sw}
 N 780 -440 900 -440 {lab=rin_sw}
 N 900 -440 1020 -440 {lab=rin_sw}
 C {devices/lab_pin.sym} 900 -440 1 0 {name=l92 sig_type=std_logic lab=rin_sw}
-T {MPN W=0.42 L=0.5, MPP W=0.42 L=0.35  smallest lvt gate that passes 0.74 to 1.0 V
-at 1.62 V; equal widths balance the gate overlaps, and L=0.5 balances the
-channel charges near 0.95 V} 640 -720 0 0 0.15 0.15 {}
+T {MPN W=1.5 L=0.5, MPP W=1.5 L=0.35  lvt, at most 13 kohm over 0.74 to 1.0 V at slow,
+half of the 30 kohm path; equal widths balance the gate overlaps, and L=0.5 balances
+the channel charges near 0.95 V} 640 -720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=MRN
-W=0.42
-L=1
+W=1.5
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,8 +224,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 1 {name=MRP
-W=0.42
-L=1
+W=1.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -249,9 +249,9 @@ N 1080 -370 1080 -340 {lab=RIN}
 N 1020 -340 1080 -340 {lab=RIN}
 N 1080 -340 1300 -340 {lab=RIN}
 C {devices/lab_pin.sym} 1300 -340 2 0 {name=l28 sig_type=std_logic lab=RIN}
-T {MRN, MRP W=0.42 L=1, always on  tens of kilohms in series with the comparator input,
-so the fast charge split of a switching path sees only switch junctions,
-which the dummy copies; drawn again in every dummy} 940 -300 0 0 0.15 0.15 {}
+T {MRN W=1.5 L=0.5, MRP W=1.5 L=0.35, always on  the other half of the path.
+Its resistance keeps the fast charge split of a switching path on the switch side,
+which the dummy copies; without it the swap step doubles. Drawn again in every dummy} 940 -300 0 0 0.15 0.15 {}
 T {DUM DRIVER, AS THE SEL DRIVER
 The dummy opens with the same edge as the path it mirrors.} -100 -340 0 0 0.2 0.2 {}
 N -100 -200 60 -200 {lab=DUM4,DUM3,DUM2,DUM1}
@@ -385,7 +385,7 @@ T {DUMMY} 640 -300 0 0 0.3 0.3 {}
 N 620 -260 720 -260 {lab=RAMP4,RAMP3,RAMP2,RAMP1}
 N 720 -260 780 -260 {lab=RAMP4,RAMP3,RAMP2,RAMP1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 0 {name=MDSN[4:1]
-W=0.42
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -399,7 +399,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 1 {name=MDSP[4:1]
-W=0.42
+W=1.5
 L=0.35
 nf=1
 mult=1
@@ -428,8 +428,8 @@ N 780 -140 900 -140 {lab=dummy[4:1]}
 N 900 -140 1020 -140 {lab=dummy[4:1]}
 C {devices/lab_pin.sym} 900 -140 1 0 {name=l93 sig_type=std_logic lab=dummy[4:1]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -100 0 0 {name=MDRN[4:1]
-W=0.42
-L=1
+W=1.5
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -442,8 +442,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -100 0 1 {name=MDRP[4:1]
-W=0.42
-L=1
+W=1.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -474,7 +474,7 @@ T {C W=10 L=10  the comparator's ramp coupling capacitor} 1230 -30 0 0 0.15 0.15
 N 1200 20 1200 80 {lab=dummy_gate[4:1]}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 80 0 0 {name=MDIN[4:1]
 W=0.42
-L=0.6
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -489,8 +489,9 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1240 50 2 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 110 2 0 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 80 2 0 {name=l55 sig_type=std_logic lab=VDD}
-T {MDIN W=0.42 L=0.6  pfet inverted to the rail, flat over the span and corners. Sits between
-a column 200 mV above its trip level and an overexposed one} 1270 70 0 0 0.15 0.15 {}
+T {MDIN W=0.42 L=0.35  pfet inverted to the rail, flat over the span. L=0.35 matches an
+uncrossed column's input within 0.6% near the top of the span at tt and fast,
+so the ramps do not drift apart before a swap} 1270 70 0 0 0.15 0.15 {}
 N 1200 80 1200 130 {lab=dummy_gate[4:1]}
 N 1200 130 1140 130 {lab=dummy_gate[4:1]}
 C {devices/lab_pin.sym} 1200 130 2 0 {name=l95 sig_type=std_logic lab=dummy_gate[4:1]}
@@ -599,7 +600,7 @@ Each dummy carries an off copy of the path switch on each other ramp,
 as RIN does, so its node sees the same junctions and the same leakage.} 1380 -380 0 0 0.2 0.2 {}
 N 1080 -140 1420 -140 {lab=dummy[4:1]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=MCAN[4:1]
-W=0.42
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -613,7 +614,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 1 {name=MCAP[4:1]
-W=0.42
+W=1.5
 L=0.35
 nf=1
 mult=1
@@ -640,7 +641,7 @@ N 1480 -170 1480 -140 {lab=dummy[4:1]}
 N 1420 -140 1480 -140 {lab=dummy[4:1]}
 N 1480 -140 1620 -140 {lab=dummy[4:1]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=MCBN[4:1]
-W=0.42
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -654,7 +655,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -200 0 1 {name=MCBP[4:1]
-W=0.42
+W=1.5
 L=0.35
 nf=1
 mult=1
@@ -681,7 +682,7 @@ N 1680 -170 1680 -140 {lab=dummy[4:1]}
 N 1620 -140 1680 -140 {lab=dummy[4:1]}
 N 1680 -140 1820 -140 {lab=dummy[4:1]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -200 0 0 {name=MCCN[4:1]
-W=0.42
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -695,7 +696,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -200 0 1 {name=MCCP[4:1]
-W=0.42
+W=1.5
 L=0.35
 nf=1
 mult=1
