@@ -229,6 +229,53 @@ An attempt outside this tree, on the comparator range and the recovery margin.
 
   The figures are not monotonic, so the recovery at fast sits near some edge of the measure. No size is chosen yet.
 
+## RIN path
+
+The path from a ramp to the comparator's coupling capacitor C1 is the selected path gate (MPN, MPP) in series with the always-on pair (MRN, MRP). With W=0.42 gates and an L=1 pair it measured 176 kohm at 1.00 V and 66 kohm at 0.74 V at slow, and 186 kohm near 0.98 V, where both halves of each gate are close to off. RIN then lagged the ramp by about 0.1 clock at the top of the span and half that at the bottom, so the comparator's delay changed with the signal.
+
+The rin_path bench holds one selector and one comparator with AZ closed, every ramp resting at its level through 100 ohm and a generator-sized MIM. Each ramp is selected in turn and stepped from 1.00 to 0.74 V in 10 mV steps. At each level two operating points with 10 nA into RIN and out of it give the resistance from the change of v(ramp) - v(rin), which cancels leakage and the curvature of the gates. An AC version of the same bench read about 7% higher at slow, because the current into the path's own node capacitance then adds to the drop.
+
+We sized the gates from the resistance of a 1 um device at slow (ss, 1.62 V, -20 C), in kohm um:
+
+| Device | 0.74 V | 0.80 V | 0.86 V | 0.92 V | 1.00 V |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt L=0.15 | 8.4 | 23 | 97 | 561 | 7564 |
+| nfet_01v8_lvt L=0.5 | 10.1 | 16.5 | 34.9 | 109 | 996 |
+| pfet_01v8_lvt L=0.35 | 92 | 48 | 30 | 21.7 | 15.6 |
+| pfet_01v8_lvt L=1 | 1481 | 445 | 182 | 99 | 58 |
+
+A gate of equal widths (nfet L=0.5, pfet L=0.35) is worst near 0.9 V at about 18 kohm um. The short nfet does not help, since its threshold is higher at L=0.15 and it is nearly off at the top of the span. The pair at L=1 costs three times the resistance of the gate for the same width. The path gate, the series pair, the dummy's copies of both and the off copies are now all W=1.5 with the gate's lengths (nfet L=0.5, pfet L=0.35). The drivers are unchanged.
+
+- **Series pair removed** (path gate W=1, no pair in the path or the dummy, 19 kohm at slow). The swap step was -0.17 mV at slow and -0.27 mV at fast (`signoff sim` swap, scratch netlist). With nothing between the opening gate and the comparator input, the fast charge split of a switching path sees the comparator's input, which the dummy does not copy. The pair stays, at W=1.5.
+- **Ramps drifting apart before a swap.** With every path device at W=1.5 and the dummy gate unchanged (MDIN W=0.42 L=0.6), the swap step was -0.113, -0.045 and -0.158 mV at tt, slow and fast. Before each instant the receiving ramp sat above the leaving one, by 0.16, 0.25 and 0.47 mV at clocks 26, 50 and 98 at fast, and the step was about a third of that drift. The dummy drew 0.9 fF more than the comparator input (2.3 to 2.5% of 38 fF), so a ramp that carries 310 dummies falls more slowly than one that carries 310 paths. The RIN side of the wider path holds about 30 fF, and 310 of them bring a third of the drift onto the receiving ramp at the swap. A smaller dummy gate fixes it. MDIN L=0.4 gave 0.044, 0.005 and 0.080 mV, and L=0.35 gives the figures below.
+- **Ramp load.** A column now loads each ramp with 36 to 39 fF (swap bench, segment capacitances of the test column) instead of 17 to 21 fF, so the ramp carries about 33 pF and the trimmed IREF rises (3.39, 3.58 and 3.14 uA at tt, slow and fast in the swap bench). The bench-side load of the ramps bench now stands for 320 columns of 38 fF. With it the ramps bench (extracted generator, no mismatch) trims IREF to 3.84 uA at slow, against 3.34 uA with the old load. Ramp 2 restarts 0.040 LSB low at slow (0.013 before), inside the 0.1 LSB reset budget. Ramp 1 restarts 0.196 LSB low (0.113 before), because the board reference recovers from a larger charge through 10 ohm and 100 nF.
+
+Figures with the new selector, schematic cells and the extracted generator, one `signoff sim signoff/channel.toml BENCH --corner CORNER` run for each bench and corner:
+
+| Row | Limit | tt | slow | fast | Before (tt, slow, fast) |
+|---|---|---|---|---|---|
+| rin_path (kohm) | 30 | 9.3 | 23.8 | 5.5 | 53.8, 186.4, 30.3 |
+| comparator_range (clock) | 0.1 | 0.021 | 0.048 | 0.017 | 0.033, 0.22, 0.022 |
+| swap_step (mV) | 0.1 | 0.028 | 0.015 | 0.060 | 0.058, 0.026, 0.081 |
+| dummy_match (%) | 0.3 | 0.32 | 2.85 | 0.52 | 6.1, 3.6, 6.4 |
+| trip_difference (mV) | 0.1 | 0.032 | 0.015 | 0.044 | 0.037, 0.058, 0.047 |
+| reset_trip_spread (mV) | 0.05 | 0.024 | 0.013 | 0.039 | 0.028, 0.030, 0.042 |
+| bias_kick_vbn (mV) | 0.1 | 0.005 | 0.013 | 0.005 | 0.005, 0.014, 0.005 |
+| bias_kick_vbp (mV) | 0.1 | 0 | 0 | 0 | |
+| kick_lead (clock) | 1.5 to 3 | 2.11 | 1.76 | 2.46 | |
+| column offset, nominal (mV) | | 0.026 | 0.017 | 0.096 | |
+| column_power (uW) | 30 at tt | 23.0 | 17.3 | 35.5 | 23.0 at tt |
+| az_phase_margin (deg) | 60 | 107.6 | 84.4 | 104.8 | unchanged |
+| recovery_error, worst of -2 and +2 mV (LSB) | 0.1 | 0.032 | 0.026 | 0.018 | unchanged |
+| recovery_seen_low (ns) | 20 | 10.3 | 1.9 | 4.6 | unchanged |
+| input_noise, slow at 85 C (uV, .noise estimate) | 800 | | 291 | | 291 |
+
+The residual column offset is 0.0028 mV sigma over 30 seeds at tt (`signoff sim signoff/channel.toml column --corner tt --samples 30`), against 0.0052 mV before.
+
+At slow the transfer bench's five columns now cross within 0.05 clock of each other (errors of 0.020, 0.038, 0.032, 0.011 and -0.028 clock at 0, 60, 120, 180 and 240 mV), against 0.09 to 0.23 clock with the old path. The lag of RIN was most of the comparator-range fault, so the output stage with a stored threshold (above) is not built. It would cost phase margin at slow or recovery at fast, and the range row holds without it.
+
+The dummy-match row stays out of reach. Its worst figure is now at the bottom of the span at slow (-2.85% near 0.74 V), where the dummy gate loses more capacitance than the comparator's input as the ramp falls. The dummy is set for the top of the span, where the swaps take place.
+
 ## Logic and co-simulation
 
 - Two d_cosim instances in one ngspice run crash with a segmentation fault, whether they load one library, two copies of it or two different designs. The channel logic is therefore one wrapper, with the sequencer, the ten test columns and the bright column of the bank inside.
