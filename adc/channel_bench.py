@@ -7,6 +7,8 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy
+
 from adc import predict, rawfile
 from adc.trim import CPU_SECONDS, ROOT, TrimError, parse_measures as measures, run_ngspice, trim_iref
 
@@ -102,16 +104,19 @@ xbias vdd 0 vbl vcl vbn vbp bias_bank
 
 .control
 op
-print v(vbn) v(vbp)
+print {lines}
 .endc
 .end
 """
+BIAS_LINES = ("vbl", "vcl", "vbn", "vbp")
 
 
 def bias_point(header, workdir):
-    log = run_ngspice(BIAS_DECK.format(header=header, root=ROOT), workdir, "bias")
-    values = measures(log, ["v(vbn)", "v(vbp)"])
-    return values["v(vbn)"], values["v(vbp)"]
+    """Operating point of each bias line, by name."""
+    names = ["v(%s)" % line for line in BIAS_LINES]
+    log = run_ngspice(BIAS_DECK.format(header=header, root=ROOT, lines=" ".join(names)), workdir, "bias")
+    values = measures(log, names)
+    return {line: values["v(%s)" % line] for line in BIAS_LINES}
 
 
 # COLUMN STEP AGAINST CHARGE
@@ -231,6 +236,44 @@ def centre_shift(crossings):
     return reset_place(middle) - middle
 
 
+class Fall:
+    """One fall of a ramp as traced in a run: volts against clocks from its release."""
+
+    def __init__(self, clocks, volts):
+        self.clocks = numpy.asarray(clocks, dtype=float)
+        self.volts = numpy.asarray(volts, dtype=float)
+        if (len(self.clocks) < 2 or len(self.volts) != len(self.clocks) or numpy.any(numpy.diff(self.clocks) <= 0)
+                or not self.volts[-1] < self.volts[0] or not numpy.all(numpy.isfinite(self.volts))):
+            raise TrimError("a fall must be traced at rising clocks and end below its start")
+
+    @classmethod
+    def straight(cls, start, slope, length=256):
+        return cls([0.0, float(length)], [start, start - slope * length])
+
+    def level(self, clocks):
+        """Volts at a time in clocks, carried on straight past either end."""
+        return float(self._along(clocks, self.clocks, self.volts))
+
+    def crossing(self, threshold):
+        """Clocks at which the fall first reaches a threshold, carried on straight past either end."""
+        if threshold > self.volts[0]:
+            return float(self._along(threshold, self.volts[:2][::-1], self.clocks[:2][::-1]))
+        below = numpy.nonzero(self.volts <= threshold)[0]
+        if not len(below):
+            return float(self._along(threshold, self.volts[-2:][::-1], self.clocks[-2:][::-1]))
+        k = max(below[0], 1)
+        share = (self.volts[k - 1] - threshold) / (self.volts[k - 1] - self.volts[k])
+        return float(self.clocks[k - 1] + share * (self.clocks[k] - self.clocks[k - 1]))
+
+    @staticmethod
+    def _along(x, xs, ys):
+        if x < xs[0]:
+            return ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0])
+        if x > xs[-1]:
+            return ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+        return numpy.interp(x, xs, ys)
+
+
 def fall(falls, name):
     try:
         return falls[name]
@@ -241,14 +284,13 @@ def fall(falls, name):
 def centred_threshold(target, samples):
     """Threshold that puts the middle of the samples' crossings half a clock before a count.
 
-    samples: (start, slope) of each fall of the column's ramp in the signal phase.
+    samples: the Fall of each sample of the column's ramp in the signal phase.
     """
     def middle(threshold):
-        crossings = [(start - threshold) / slope for start, slope in samples]
+        crossings = [sample.crossing(threshold) for sample in samples]
         return (min(crossings) + max(crossings)) / 2
 
-    start, slope = samples[0]
-    high, low = start - (target - 10) * slope, start - (target + 10) * slope
+    high, low = samples[0].level(target - 10), samples[0].level(target + 10)
     for _ in range(60):
         threshold = (high + low) / 2
         if middle(threshold) < target - 0.5:
@@ -261,17 +303,18 @@ def centred_threshold(target, samples):
 def placement(targets, resets, falls, table, drift):
     """FD charges that put the middle of each column's samples half a clock before a count.
 
-    resets: the dark column's reset crossings in the dark line, in clocks. falls: (start, slope) in
-    volts and volts per clock of every fall of the dark line, by name (fall_list). drift: the dark
-    column's COL fall from the reset read to the signal read in that line, volts. Returns the first
-    placed reset crossing and, for each target, the reset shift (mV of COL), the small reset charge,
-    the signal charge and the ramp that the column must end on.
+    resets: the dark column's reset crossings in the dark line, in clocks. falls: every fall of the
+    dark line as a Fall, by name (fall_list). The ramps bend where the columns arrive, so the
+    placement follows the traced falls, not their straight lines. drift: the dark column's COL fall
+    from the reset read to the signal read in that line, volts. Returns the first placed reset
+    crossing and, for each target, the reset shift (mV of COL), the small reset charge, the signal
+    charge and the ramp that the column must end on.
     """
     shift = centre_shift(resets)
     placed = resets[0] + shift
-    start4, slope4 = fall(falls, "r4_0")
-    reset_drop = shift * slope4
-    reset_level = start4 - slope4 * placed
+    reset_fall = fall(falls, "r4_0")
+    reset_level = reset_fall.level(placed)
+    reset_drop = reset_fall.level(resets[0]) - reset_level
 
     # The table's column without charge holds the gain run's own drift. The reset charge leaves FD
     # inside the reset phase and sees no drift; the signal sees the dark line's.
@@ -353,11 +396,11 @@ def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, 
     lines += ["", "* BIAS START",
               "* Each bias line carries about 300 pF of gates, which its reference would take microseconds to",
               "* settle from the transient start. Kit switches hold the lines at their operating point and open",
-              "* 1 us before the line.",
-              "vbn_start vbn_start 0 %.6f" % bias[0], "vbp_start vbp_start 0 %.6f" % bias[1],
-              "vbias_hold bias_hold 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" % (SETTLE - 1e-6, SETTLE - 1e-6 + 1e-9),
-              "xbn_start vbn_start bias_hold vbn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1",
-              "xbp_start vbp_start bias_hold vbp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1"]
+              "* 1 us before the line. Their gates take the boosted level, so they pass VCL at a low supply.",
+              "vbias_hold bias_hold 0 pwl(0 {vdd + 0.8} %.6e {vdd + 0.8} %.6e 0)" % (SETTLE - 1e-6, SETTLE - 1e-6 + 1e-9)]
+    for line in BIAS_LINES:
+        lines += ["v%s_start %s_start 0 %.6f" % (line, line, bias[line]),
+                  "x%s_start %s_start bias_hold %s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1" % (line, line, line)]
 
     lines += ["", "* CLOCK, RESET AND MODE",
               "* The clock reaches the logic alone, so it is made inside XSPICE and forces no analog time",
@@ -494,6 +537,15 @@ def fall_values(waves):
         values["early_" + name] = waves.at("v(ramp%d)" % ramp, edge(cycle + 2))
         values["late_" + name] = waves.at("v(ramp%d)" % ramp, edge(cycle + last))
     return values
+
+
+def traced_falls(waves, step=0.1):
+    """Every fall of a run as a Fall, from one clock after its release, past the reset switch's kick."""
+    traced = {}
+    for name, ramp, cycle, last in fall_list():
+        clocks = numpy.arange(1.0, last + 1e-9, step)
+        traced[name] = Fall(clocks, [waves.at("v(ramp%d)" % ramp, edge(cycle) + c * CLOCK) for c in clocks])
+    return traced
 
 
 def fall_table(values):
@@ -675,7 +727,7 @@ def main(argv=None):
                                  LINE + 1, bias, "dark", others=True)
         dark = [convert(waves, word, probe, isolated_step(0.0, 0.0, table), vdd)
                 for word, probe in zip(logic_words(log, 2), probes(1, others=True))]
-        falls = fall_table(fall_values(waves))
+        falls = traced_falls(waves)
         drift = col_drift(waves, "xcolumn0")
         print_dark(iref, slopes, dark, drift)
         if dark_only:

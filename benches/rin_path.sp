@@ -7,7 +7,7 @@ Resistance of the path from each ramp to the comparator's coupling capacitor
 
 * SUPPLIES AND BIASES
 vdd vdd 0 {vdd}
-xbias vdd 0 vbn vbp bias_gen
+xbias vdd 0 vbl vcl vbn vbp bias_gen
 
 * COLUMN INPUT
 vcol col_src 0 0.75

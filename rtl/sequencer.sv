@@ -20,8 +20,8 @@ module sequencer (
 );
 
   localparam logic [8:0] LAST = 9'd483;
-  localparam int PEDESTAL   = 12;   // sixteen clocks of fall with the paths parked, see the design notes
-  localparam int HOLD       = 28;
+  localparam int PEDESTAL   = 12;   // fourteen clocks of fall with the paths parked, see the design notes
+  localparam int HOLD       = 26;
   localparam int RAMP_RESET = 46;
   localparam int RESET_CONV = 50;
   localparam int TRANSFER   = 178;

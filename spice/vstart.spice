@@ -19,4 +19,13 @@ cstrap1 vstart1 vss 0.3p        $ wire estimate
 cstrap2 vstart2 vss 0.3p        $ wire estimate
 cstrap3 vstart3 vss 0.3p        $ wire estimate
 cstrap4 vstart4 vss 0.3p        $ wire estimate
+
+* DECOUPLING AT THE GENERATOR
+* Without it the bond wire and the pad ring near 3.4 GHz each time a reset switch opens, lightly
+* damped, and a ramp's reset draws its charge through the bond wire. Each strap ends in its own
+* 20 pF, so the strap damps the ring and the reset charge comes from beside the switch.
+xdecap1 vstart1 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
+xdecap2 vstart2 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
+xdecap3 vstart3 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
+xdecap4 vstart4 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 .ends

@@ -36,7 +36,7 @@ def test_missing_port_fails():
 
 def dark_deck(columns, others):
     return bench.channel_deck("h.spice", "n.spice", "/tmp", 2e-6, columns, 1e-15, bench.output_ports(HEADER),
-                              100, (0.7, 0.7), others=others)
+                              100, dict(vbl=0.6, vcl=1.0, vbn=0.7, vbp=0.9), others=others)
 
 
 def test_dark_line_carries_nine_lumped_columns_in_the_next_slot():
@@ -150,10 +150,10 @@ def test_reset_place_refuses_a_dark_crossing_outside_the_sample():
 def flat_falls(slopes=(1.0, 1.0, 1.0, 1.0), reset_slope=1.0, start=1.0, starts=None):
     """Every fall of the line in volts, from slopes in mV per clock."""
     starts = starts or [start] * 4
-    falls = {"r4_%d" % n: (start, reset_slope * 1e-3) for n in range(4)}
+    falls = {"r4_%d" % n: bench.Fall.straight(start, reset_slope * 1e-3) for n in range(4)}
     for ramp in (1, 2, 3, 4):
         for n in range(len(bench.releases(ramp))):
-            falls["s%d_%d" % (ramp, n)] = (starts[ramp - 1], slopes[ramp - 1] * 1e-3)
+            falls["s%d_%d" % (ramp, n)] = bench.Fall.straight(starts[ramp - 1], slopes[ramp - 1] * 1e-3)
     return falls
 
 
@@ -172,9 +172,9 @@ def test_centre_shift_refuses_a_missing_crossing():
 
 def test_centred_threshold_takes_the_middle_of_drifting_samples():
     # The second fall starts 0.2 mV lower, so its crossing comes 0.2 clock earlier.
-    samples = [(1.0, 1e-3), (0.9998, 1e-3)]
+    samples = [bench.Fall.straight(1.0, 1e-3), bench.Fall.straight(0.9998, 1e-3)]
     threshold = bench.centred_threshold(12, samples)
-    crossings = [(start - threshold) / slope for start, slope in samples]
+    crossings = [sample.crossing(threshold) for sample in samples]
     assert crossings[0] == pytest.approx(11.6, abs=1e-6)
     assert crossings[1] == pytest.approx(11.4, abs=1e-6)
     assert bench.centred_threshold(12, samples[::-1]) == pytest.approx(threshold, abs=1e-12)
@@ -221,6 +221,40 @@ def test_placement_takes_the_start_of_the_final_ramp():
     # Ramp 3 starts 0.4 mV lower than ramp 4, so its crossing needs 0.4 mV less signal.
     _, columns = bench.placement([36], [6.2] * 4, flat_falls(starts=[1.0, 1.0, 0.9996, 1.0]), LINEAR, 0.0)
     assert columns[0]["signal_charge"] == pytest.approx((35.5 - 6.5 - 0.4) * 1e-17, rel=1e-6)
+
+
+def test_fall_crossing_and_level_are_inverse():
+    bent = bench.Fall([0, 10, 20], [1.0, 0.99, 0.9805])      # 1 mV a clock, then 0.95
+    assert bent.crossing(0.995) == pytest.approx(5.0)
+    assert bent.crossing(0.985) == pytest.approx(10 + 5 / 0.95)
+    assert bent.level(15) == pytest.approx(0.98525)
+    assert bent.crossing(bent.level(17.3)) == pytest.approx(17.3)
+    assert bent.crossing(0.9705) == pytest.approx(20 + 10 / 0.95)   # carried on past the end
+
+
+def test_fall_takes_its_first_crossing_past_a_step_up():
+    stepped = bench.Fall([0, 1, 2, 3], [1.0, 0.999, 0.9992, 0.997])
+    assert stepped.crossing(0.9991) == pytest.approx(0.9)
+    assert stepped.crossing(0.998) == pytest.approx(2 + 0.12 / 0.22)
+
+
+def test_garbled_fall_fails():
+    with pytest.raises(TrimError):
+        bench.Fall([0, 1], [0.99, 1.0])
+    with pytest.raises(TrimError):
+        bench.Fall([1, 0], [1.0, 0.99])
+    with pytest.raises(TrimError):
+        bench.Fall([0, 1, 2], [1.0, 0.99])
+
+
+def test_placement_follows_a_bent_ramp():
+    # Ramp 1 falls 1 mV a clock to clock 96 and 0.99 mV after, so a crossing at 167.5 needs
+    # 0.7 mV less signal than the straight line of its first 96 clocks gives.
+    falls = flat_falls()
+    falls["s1_0"] = bench.Fall([0, 96, 256], [1.0, 0.904, 0.904 - 160 * 0.99e-3])
+    _, columns = bench.placement([168], [6.2] * 4, falls, LINEAR, 0.0)
+    drop = (96 + 71.5 * 0.99 - 6.5) * 1e-3
+    assert columns[0]["signal_charge"] == pytest.approx(drop * 1e-14, rel=1e-6)
 
 
 def test_placement_refuses_missing_falls():
