@@ -35,7 +35,7 @@ CROSSINGS := slow_cold fast_hot_low ss_rc_low ff_rc_high
 crossings: build
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml ramps column swap --corner $$corner --samples 0 -j 3 \
+	  signoff sim benches/crossings.toml ramps column swap rin_path overexposed --corner $$corner --samples 0 -j 3 \
 	    --out build/crossings/$$corner | tee build/crossings/$$corner.txt || exit 1; \
 	done
 

@@ -27,55 +27,68 @@ Everything runs from one 1.8 V supply (1.62 to 1.98 V) over -20 to 85 C. The tec
 | the other 310 columns, one column lumped 310-fold | generated SPICE | `adc/lump.py` writes `build/lumped/` |
 | IREF trim, placement, ideal channel, noise weighting | Python | `adc/` |
 
-The comparator is two auto-zeroed differential stages with poly resistor loads and an output inverter, and only the preamp tail is gated by the shared VBN. Its input pair is small (W=1 L=0.5), because the pair's channel charge loads the ramp and follows the comparator's state. Its EQ input clears the trip history before each release of the column's ramp. The selector switches every path and dummy through break-before-make drivers inside the cell.
+The follower's sink is cascoded and sits on its own bias line VBL, and a clamp holds COL up when a pixel is overexposed. The cascode and the clamp share a second line VCL, so neither the sink nor the comparator tails see the image. The comparator is two auto-zeroed differential stages with poly resistor loads and an output inverter, and only the preamp tail is gated by VBN. Its input pair is small (W=1 L=0.5), because the pair's channel charge loads the ramp and follows the comparator's state. Its EQ input clears the trip history before each release of the column's ramp. The selector switches every path and dummy through break-before-make drivers inside the cell, and its W=1.5 gates keep the path from a ramp to the comparator under 30 kohm over the span.
+
+| Cell | Ports |
+|---|---|
+| pixel_follower | VDD VSS FD RS VBL COL VCL |
+| comparator | VDD VSS COL RIN AZ VBP VBN CMP EQ |
+| ramp_selector | VDD VSS RAMP1..4 SEL1..4 DUM1..4 RIN |
+| ramp_generator | VDD VSS IREF VSTART1..4 RST1..4 RUN1..4 RAMP1..4 |
 
 ## Line timing
 
-The line takes 484 clocks. The sequencer differs from the first plan in three places, each recorded in `doc/design_review.rst`.
+The line takes 484 clocks. Where the sequencer differs from the first plan (the parked pedestal, the early EQ before the first signal release, the transfer pulse), `doc/design_review.rst` records why.
 
 | Clocks | What happens |
 |---|---|
-| 0 to 15 | PIXRST resets FD. AZ is closed. RST holds every ramp at VSTART. Paths and dummies are all on from clock 2 to 16 to set the dummy gates. |
-| 23 to 35 | pedestal: RST opens and every ramp falls for 13 clocks |
-| 36 to 45 | hold. AZ opens at 40. |
+| 0 to 15 | PIXRST resets FD. AZ is closed. RST holds every ramp at VSTART. Paths and dummies are all on from clock 2 to 5 to set the dummy gates. |
+| 11 to 26 | the paths are parked: every column's path is open and all four of its dummies are on |
+| 12 to 25 | pedestal: RST opens and every ramp falls for 14 clocks with the dummy load alone |
+| 27 to 45 | the paths return to ramp 4 and share their charge with it, so it settles a fixed share of its fall under VSTART. AZ opens at 40. |
 | 46 to 49 | RST closes and the ramps return to VSTART |
 | 50 to 177 | reset conversion: four samples on the 32-clock ramp |
 | 180 to 189 | TX moves the charge to FD |
 | 214, 215 | EQ before the first signal release |
 | 228 to 483 | signal conversion |
 
-A released dummy returns on the edge on which RST closes on its ramp.
+A released dummy returns on the edge on which RST closes on its ramp. The comparator stores its balance with ramp 4 below VSTART, so a dark column starts every sample 3.6 to 7.9 mV on its untripped side.
 
 ## Results
 
-Figures of `signoff sim` runs of this tree outside CI on 2026-12-23, one bench at one corner (`signoff sim signoff/channel.toml BENCH --corner CORNER`), except the slope mismatch and the generator's DRC and LVS, which come from `signoff run signoff/ramp_generator.toml` on a clean clone of the previous tree (the generator has not changed since). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Figures of runs of this tree outside CI on 2026-12-24. The channel rows come from the channel bench run with each corner's signoff header (`python3 -m adc.channel_bench` with the `SIGNOFF_*` variables that `signoff sim` sets), every other row from `signoff sim signoff/channel.toml BENCH --corner CORNER`, and the slope mismatch from `signoff sim signoff/ramp_generator.toml ramps --samples 30`. The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. CI_RESULT
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Columns on the wrong ramp, ten converting at once | 0 | no figure | 0 | 0 | not signed, the bench fails its edge check |
-| Averaged-code error against the ideal channel | 1 LSB | no figure | 1.5 | 0 | missed |
-| Slope mismatch, worst of six pairs (extracted generator) | 0.3% sigma | 0.200% | | | met |
-| Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0052 mV | | | met, stretch met |
-| Single-sample input-referred noise (.noise estimate, slow at 85 C) | 800 uV | | 291 uV | | met |
-| Column analog power | 30 uW | 23.0 uW | | | met |
+| Columns on the wrong ramp, ten converting at once | 0 | 0 | 0 | 0 | met |
+| Averaged-code error against the ideal channel | 1 LSB | 1.0 | 1.0 | 1.0 | met, at the limit (design notes, Count margin) |
+| Every crossing a quarter clock from an edge | 0.25 clock | 0.139 | 0.060 | 0.197 | missed |
+| Dark column above its trip level at every release (dark line) | 2 mV | 4.72 | 7.93 | 3.58 | met |
+| Dark-line code error, dark columns | 1 LSB | 0 | 0 | 0 | met |
+| Dark columns with OVF | 0 | 0 | 0 | 0 | met |
+| Dark crossing c0 (plan budget 3 to 10 clocks) | | 7.52 | 9.85 | 7.70 | |
+| Trip level, reset against signal (channel) | 0.1 mV | 0.023 | 0.068 | 0.018 | met |
+| Spread of the four reset trip levels (channel) | 0.05 mV | 0.009 | 0.009 | 0.009 | met |
+| Slope mismatch, worst of six pairs (extracted generator) | 0.3% sigma | 0.190% | | | met |
+| Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0017 mV | | | met, stretch met |
+| Single-sample input-referred noise (.noise estimate, slow at 85 C) | 800 uV | | 310 uV | | met |
+| Column analog power, bias share included | 30 uW | 23.2 uW | | | met |
 | Auto-zero loop phase margin | 60 deg | 107.6 | 84.4 | 104.8 | met |
 | Recovery after a tripped sample, offset at -2 and +2 mV | 0.1 LSB | 0.032 | 0.026 | 0.018 | met |
 | CMP low after each ramp release | 20 ns | 10.3 | 1.9 | 4.6 | met |
-| Comparator delay over 0 to 240 mV | 0.1 clock | 0.033 | 0.22 | 0.022 | missed at slow |
-| Trip level, reset against signal (kick bench) | 0.1 mV | 0.037 | 0.058 | 0.047 | met |
-| Spread of the four reset trip levels (kick bench) | 0.05 mV | 0.028 | 0.030 | 0.042 | met |
-| VBN and VBP kick, 310 columns crossing | 0.1 mV | 0.005 | 0.014 | 0.005 | met |
-| Trip level, reset against signal (channel) | 0.1 mV | no figure | 0.074 | 0.061 | within the limit, not signed because the bench fails its edge check |
-| Spread of the four reset trip levels (channel) | 0.05 mV | no figure | 0.013 | 0.018 | within the limit, not signed, as above |
-| Swap step on the receiving ramp, 310 columns arriving | 0.1 mV | 0.058 | 0.026 | 0.081 | met |
-| Dummy against a real comparator input | 0.3% | 6.1% | 3.6% | 6.4% | missed |
+| Comparator delay over 0 to 240 mV | 0.1 clock | 0.019 | 0.052 | 0.014 | met |
+| RIN path, any ramp to the coupling capacitor | 30 kohm | 9.3 | 23.8 | 5.5 | met |
+| Trip level, reset against signal (kick bench) | 0.1 mV | 0.040 | 0.018 | 0.054 | met |
+| Spread of the four reset trip levels (kick bench) | 0.05 mV | 0.029 | 0.014 | 0.045 | met |
+| VBN kick, 310 columns crossing (VBP moves 0) | 0.1 mV | 0.010 | 0.024 | 0.010 | met |
+| Swap step on the receiving ramp, 310 columns arriving | 0.1 mV | 0.016 | 0.044 | 0.053 | met |
+| Dummy against a real comparator input | 0.3% | 0.23% | 3.69% | 0.50% | missed at slow and fast |
+| Dark COL movement beside 310 overexposed columns, two lines | 0.1 mV | 0.078 | 0.046 | 0.152 | missed at fast |
 | Generator DRC, LVS (extracted layout) | clean, match | clean, match | | | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Dark noise ratio, model agreement, boundary steps, flow | | | | | not built yet |
 
-The channel figures at slow and fast come from runs of this tree in which the placement takes each ramp's first fall and COL's drift from a whole dark line. Both runs failed the bench's quarter-clock edge check, because the samples of one phase drift later one after another, and the tt run did not finish within the bench's 90 minutes. At slow the bright columns pull VBN down over the signal conversion and every column reads 1 to 1.5 LSB low. The causes, and what was tried, are in `doc/design_notes.md` and `signoff/pending`.
-
-The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring. The last `.ci/run` on a clean clone that finished (previous tree) took 90 minutes on 8 cores, most of it the channel bench at three corners (48 and 59 minutes at fast and slow, and tt stopped at the bench's 90-minute limit). That is three times the 30 minutes that CI aims at.
+At fast, 0.117 mV of the overexposed figure is the dark column's own movement with every neighbour dark, as the bench pixel's FD leaks at 85 C, and the image adds 0.035 mV. The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring; each VSTART strap ends in a 20 pF MIM beside it.
 
 ## Use
 
@@ -83,10 +96,10 @@ The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring. The l
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the layout, the lumped columns and the d_cosim model, runs the channel bench at typical (more than an hour), and prints the ten columns and the rows' table |
+| `make` | builds the netlists, the layout, the lumped columns and the d_cosim model, runs the channel bench at typical (about 16 CPU-minutes), and prints the ten columns and the rows' table |
 | `make test` | what CI runs: the Python tests, then `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml` side by side |
 | `make logic` | the self-checking logic bench in Icarus |
-| `make crossings` | the generator's, comparator's and selector's shortest benches at the four crossings of `benches/crossings.toml`, outside CI |
+| `make crossings` | the shortest benches of the generator, comparator, selector and follower at the four crossings of `benches/crossings.toml`, outside CI |
 | `make layout-png` | redraws `doc/ramp_generator_layout.png` from the layout |
 | `signoff sim signoff/channel.toml BENCH --corner tt` | one bench at one corner |
 
@@ -94,21 +107,23 @@ The tools come with the machine image: ngspice 45 with d_cosim, xschem, Verilato
 
 ## Benches
 
-Each bench prints its figures as `name = number`. Times are the wall time of one corner and one sample in the clean-clone CI run above, with every core busy (ngspice on one thread).
+Each bench prints its figures as `name = number`. CPU times are of one corner and one sample in the runs of the results above (ngspice on one thread, other runs sharing the 8 cores).
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`) | trims IREF on the channel's own load, tabulates COL's step against charge, runs a whole dark line (one dark column, the other nine as one ninefold dark column) for c0, each ramp's first fall and COL's drift, places the ten inputs, then ten columns, the generator, the lumped 310 and the logic (d_cosim) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions and trip levels, `wrong_ramps`, `code_error_lsb` | 69 and 81 min at fast and slow, over 90 at tt (other runs sharing the 8 cores) |
+| channel | command (`adc/channel_bench.py`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 15.2 to 15.5 min (gain 2 s, trim 1.2 min, dark line 2.7 min, line 11.6 min) |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
-| column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply current | 31 s |
+| column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 10.5 min |
 | kick | deck | one column and the lumped 310, reset and signal samples: trip levels, bias movement | 73 s |
 | swap | deck and `adc/swap.py` | generator, bus, lumped bright column and one column: step on each receiving ramp, dummy match over the span | 4 min |
+| rin_path | deck | one selector and comparator, each ramp stepped over the span: resistance from the ramp pin to the coupling capacitor, from 10 nA pushed in and pulled out | 2 s |
+| overexposed | deck | one dark column beside the lumped 310 overexposed, then dark, over two lines: COL's movement between the reads, VBL, VCL and VBN | 50 s |
 | noise | deck and `adc/noise.py` | `.noise` of follower and comparator at the trip point, CDS-weighted and referred to FD | under 1 s |
 | az_loop | deck | phase margin of the auto-zero loop | under 1 s |
 | recovery | deck | a sample after a tripped one against one after a settled one, at -2 and +2 mV of offset | 4 s |
-| logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with CMP held high across each reset gap and every returning dummy checked against RST | 2 s (outside CI) |
-| logic_reset | Icarus | outputs still unknown after reset | 1.5 s (outside CI) |
+| logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with CMP held high across each reset gap and every returning dummy checked against RST | 2 s |
+| logic_reset | Icarus | outputs still unknown after reset | 1.5 s |
 
 ## Documents
 

@@ -238,7 +238,7 @@ A dark column must sit clearly on the untripped side of its trip level at every 
 - Between the end of the fall and AZ opening the AZ loops pulled the floating ramp 4 back up by 0.9 mV. AZ then stored a level only 0.2 mV under VSTART.
 - A longer pedestal on the loaded ramp does not fix this. With 20 clocks of fall ending as AZ opens (clocks 20 to 39), the margin was 4.2 mV at tt but 8.7 mV at slow, and c0 was 8.0 and 11.2 clocks. The fall of a ramp loaded by auto-zeroed inputs follows the AZ loop's speed, which changes with the corner.
 
-The paths now park during the pedestal. The sequencer's `park` opens every column's path and connects all four dummies from the clock before RST opens until the clock after the fall ends, so ramp 4 falls with the dummy load alone, like the other three. When the paths return, each floating RIN shares its charge with ramp 4, which settles at a fixed fraction of its fall under VSTART, set mostly by the ratio of the ramp's capacitance to the 320 coupling capacitors. The pedestal is sixteen clocks (12 to 27), the paths return at clock 29, and AZ opens at 40, after eleven clocks of settling. The preset runs from clock 2 to 5.
+The paths now park during the pedestal. The sequencer's `park` opens every column's path and connects all four dummies from the clock before RST opens until the clock after the fall ends, so ramp 4 falls with the dummy load alone, like the other three. When the paths return, each floating RIN shares its charge with ramp 4, which settles at a fixed fraction of its fall under VSTART, set mostly by the ratio of the ramp's capacitance to the 320 coupling capacitors. The pedestal is fourteen clocks (12 to 25), the paths return at clock 27, and AZ opens at 40, after thirteen clocks of settling. The preset runs from clock 2 to 5.
 
 | Pedestal | Corner | c0 (clocks) | Release margin, first (mV) | Release margin, worst (mV) |
 |---|---|---|---|---|
@@ -247,8 +247,10 @@ The paths now park during the pedestal. The sequencer's `park` opens every colum
 | 20 clocks, loaded, ending as AZ opens | slow | 11.2 | 8.7 | 5.6 |
 | 16 clocks parked, 7 clocks of settling | tt / slow / fast | 8.4 / 10.9 / 8.7 | 4.6 / 8.4 / 3.0 | 4.1 / 5.3 / 2.8 |
 | 16 clocks parked, 11 clocks of settling | tt / slow / fast | 8.2 / 10.4 / 8.6 | 4.5 / 7.9 / 3.0 | 4.0 / 4.7 / 2.7 |
+| as above, follower on VBL | tt / slow / fast | 8.3 / 10.6 / 8.5 | | 5.2 / 8.5 / 4.0 |
+| 14 clocks parked, 13 clocks of settling, VSTART decoupled | tt / slow / fast | 7.5 / 9.9 / 7.7 | | 4.7 / 7.9 / 3.6 |
 
-The figures come from the dark line of the channel bench (`python3 -m adc.channel_bench --dark` with the signoff header of each corner, schematic cells and extracted generator, outside CI). The worst margin is on the signal releases, because the bright lumped column pulls the shared VBN down at the transfer and every COL rises (see the follower's own bias line). At slow the first margin is still 1.7 times that at tt, and c0 is 10.4 clocks, just over the 10 clocks that the plan budgets. A shorter pedestal would bring c0 under 10 at slow but the fast margin near 2.3 mV, so we keep sixteen clocks.
+The figures come from the dark line of the channel bench (`python3 -m adc.channel_bench`, with or without `--dark`, with the signoff header of each corner, schematic cells and extracted generator, outside CI). Until the follower moved to its own bias line, the worst margin was on the signal releases, because the bright lumped column pulled the shared VBN down at the transfer and every COL rose. The parked pedestal still gives 1.7 to 2.2 times the margin at slow that it gives at tt and fast, and we did not find why. Sixteen clocks put c0 at 10.6 clocks at slow, over the 10 clocks that the plan budgets, so the pedestal is fourteen clocks, which leaves 3.6 mV at fast.
 
 ## Channel bench cost
 
@@ -262,7 +264,16 @@ The line decks spent most of their time on the 100 MHz clock, whose every edge w
 | digital | KLU, gmin 1e-14, reltol 1e-4 | 179 | 18,005 |
 
 - With KLU and gmin at 1e-15 the start-up solve failed in every stepping mode, and so did the transient start-up that `noopiter gminsteps=0 srcsteps=0` selects (it stopped on the pixel's reset gate, then on the lumped pixel's VRST once a gate capacitance was added). With gmin at 1e-14 KLU converges at once. A 10 fF floating node then droops about 1.4 uV/us, far below what the line can see.
+- With the digital clock, half of the line's time points fell in the clocks in which RST opens: about 650 in each such clock against 5 in a quiet one. The 1 nH bond wire and the 2.2 pF of pad and straps rang near 3.4 GHz, lightly damped, each time a reset switch opened. Each strap now ends in a 20 pF MIM at the generator. In the dark line at tt the time points fell from 19,279 to 10,257 and the CPU time from 280 to 171 s, and the ten-column line from 1,187 to 695 s between two runs of the bench before and after the change, which also shortened the pedestal by two clocks (`python3 -m adc.channel_bench` with the tt signoff header, outside CI). Ramp 2 restarts within 0.05 LSB at every corner with it (ramps bench, `signoff sim`, extracted generator).
 - The last three runs gave the same dark code (1976 with OVF, the release fault of the section above) and the same eleven comparator edges, which agree within 0.27 ns between the two KLU runs and within 0.44 ns between the sparse run and KLU at 1e-4. These edges belong to a column that sits at its trip level, the most sensitive case. The line decks run at reltol 1e-4.
+
+## Count margin
+
+The placement now aims the middle of each column's samples at the middle of a clock, and it follows the dark line's falls as traced rather than their straight lines. Figures below are from the channel bench run with each corner's signoff header outside CI (schematic cells, extracted generator).
+
+- With straight falls from the dark line, every column sat on its ramp with 0 LSB of code error at all three corners, but the column placed at 98 crossed 0.07, 0.19 and 0.02 clock after an edge at tt, slow and fast. Ramp 1 bends at ramp clock 98, where the bright lumped column arrives on it: it falls at 0.997 mV a clock before and 0.988 after at tt (about 1.2% slower at every corner), so its straight line runs 0.77 mV above the traced ramp near clock 98. The bright column's path loads the ramp more than its dummy, about 1 fF of 38, because its comparator is nearer its trip level than the overexposed column that the swap bench matches.
+- With the traced falls, the same column crosses at 0.86, 0.94 and 0.80 of its clock. Its own path moves to ramp 1 two clocks before the crossing, and the kick on its comparator input delays it by 0.3 to 0.45 clock, which the dark line cannot show. The ideal channel, on the straight line of ramp 1, counts one clock more for it, so the code error is 1.0 LSB at all three corners, exactly at its limit.
+- The count margin is then 0.139, 0.060 and 0.197 clock against 0.25, and stays listed. Meeting it needs a dummy that follows a bright column's input, so that ramp 1 stays straight, and a comparator that recovers from its own path swap within a clock.
 
 ## Follower load on its own bias line
 
@@ -293,7 +304,7 @@ At fast the overexposed follower still conducts, so COL stays above the clamp.
 - A clamp alone, holding COL at 0.26 to 0.34 V at tt, left 1.4 to 2.8 mV, and 2 to 2.8 mV with four times the VBL reference current. The W=7 L=8 sink's gate-drain charge over the rest of the swing still reaches VBL.
 - A long sink under a cascode kept too much gate-drain charge near its low drain voltage. At slow an L=8 device carries 46 fF from gate to drain at 0.2 V and 20 fF at 0.25 V, so the 3 mV that X still moves put 0.59 mV (W=28 L=8) and 0.21 mV (W=28 L=2) on the dark COL. Short sinks in weak inversion saturate within about 0.15 V and gave 0.063 mV (W=14 L=1) and 0.042 mV (W=7 L=1), with an ideal VCL.
 - With VCL from a 10 uA reference, VCL fell 36 mV at the transfer and rose 45 mV at the next pixel reset at tt. Every X follows VCL, so the dark COL moved 0.7 to 1.5 mV. The cascode went from W=16 to W=8 and the clamp from W=8 to W=4, VCL's reference carries 80 uA and VBL's 20 uA, and the image share fell to 0.035 to 0.057 mV.
-- At fast the row is missed (0.151 mV), but 0.117 mV of it is the dark column's own movement with every neighbour dark. The test FD droops 0.094 mV between the two reads at 85 C through the bench pixel's junctions, and the previous follower showed 0.143 mV in the same run. The bench prints the two shares apart (`own_col_shift_mv`, `image_col_shift_mv`).
+- At fast the row is missed (0.151 mV), but 0.117 mV of it is the dark column's own movement with every neighbour dark. The test FD droops 0.094 mV between the two reads at 85 C through the bench pixel's junctions, and the previous follower showed 0.143 mV in the same run. The bench prints the two shares apart (`own_col_shift_mv`, `image_col_shift_mv`). A bench pixel with a longer reset switch (L=0.5 against 0.15), in a scratch copy outside CI, gave 0.179 mV at fast (`signoff sim` overexposed), so the leak is not the reset switch's channel, and the pixel keeps L=0.15.
 - At slow the clamp passes 58 nA, 1.4% of the sink current, at the lowest normal COL (0.30 V). A lower VCL moves the cascode into triode at the clamp level and X further, and a higher one opens the clamp earlier. The headroom at slow leaves no clean margin for sink, cascode and clamp together.
 - The weak-inversion sink raises the input noise from 291 to 310 uV at slow and 85 C, and the flicker share from 1.6 to 9.5%.
 
