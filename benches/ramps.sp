@@ -5,7 +5,7 @@ Ramp generator slopes, starts and restarts
 .include $ROOT/spice/ramp_bus.spice
 .include $ROOT/spice/ramp_load.spice
 
-.param iref=2.85u
+.param iref=3.4u
 .option reltol=1e-5
 
 * SUPPLIES AND REFERENCES
@@ -57,7 +57,7 @@ tran 0.5n 700n
 meas tran trim_a when v(far1)=0.99 fall=1
 meas tran trim_b when v(far1)=0.965 fall=1
 let slope_first = 25 / ((trim_b - trim_a) / 10n)
-let iref_first = 2.85u
+let iref_first = 3.4u
 let iref_second = iref_first / slope_first
 set iref_first = $&iref_first
 set iref_second = $&iref_second
