@@ -13,7 +13,7 @@ from adc import predict, rawfile
 from adc.trim import CPU_SECONDS, ROOT, TrimError, parse_measures as measures, run_ngspice, trim_iref
 
 CLOCK = 10e-9
-SETTLE = 3e-6                 # logic held in reset with the clock stopped
+SETTLE = 1.5e-6               # logic held in reset with the clock stopped
 FIRST_EDGE = SETTLE + 20e-9   # first clock edge after reset, cycle 0 of the line
 CLOCK_ON = FIRST_EDGE - 6.25 * CLOCK    # clock enable, in a low half of the oscillator
 LINE = 484
@@ -304,11 +304,12 @@ def placement(targets, resets, falls, table, drift):
     """FD charges that put the middle of each column's samples half a clock before a count.
 
     resets: the dark column's reset crossings in the dark line, in clocks. falls: every fall of the
-    dark line as a Fall, by name (fall_list). The ramps bend where the columns arrive, so the
-    placement follows the traced falls, not their straight lines. drift: the dark column's COL fall
-    from the reset read to the signal read in that line, volts. Returns the first placed reset
-    crossing and, for each target, the reset shift (mV of COL), the small reset charge, the signal
-    charge and the ramp that the column must end on.
+    dark line as a Fall, by name (fall_list, and "first" as traced_falls makes it). A first sample
+    crosses on whichever ramp the column is on at that instant, and the ramps bend where the columns
+    arrive, so the placement follows the traced falls, not their straight lines. drift: the dark
+    column's COL fall from the reset read to the signal read in that line, volts. Returns the first
+    placed reset crossing and, for each target, the reset shift (mV of COL), the small reset
+    charge, the signal charge and the ramp that the column must end on.
     """
     shift = centre_shift(resets)
     placed = resets[0] + shift
@@ -324,7 +325,7 @@ def placement(targets, resets, falls, table, drift):
     columns = []
     for target in targets:
         ramp = target_ramp(target)
-        samples = [fall(falls, "s%d_%d" % (ramp, n)) for n in range(len(releases(ramp)))]
+        samples = [fall(falls, "first")] + [fall(falls, "s%d_%d" % (ramp, n)) for n in range(1, len(releases(ramp)))]
         signal_drop = reset_level - centred_threshold(target, samples)
         if signal_drop <= 0:
             raise TrimError("target %g clocks lies before the placed reset crossing %.2f" % (target, placed))
@@ -539,12 +540,26 @@ def fall_values(waves):
     return values
 
 
+def first_ramp(clocks):
+    """Ramp that an uncrossed column is on, clocks after the first signal release."""
+    for ramp in (4, 3, 2):
+        if clocks < predict.LEAVE_AT[ramp] + 2:
+            return ramp
+    return 1
+
+
 def traced_falls(waves, step=0.1):
-    """Every fall of a run as a Fall, from one clock after its release, past the reset switch's kick."""
+    """Every fall of a run as a Fall, from one clock after its release, past the reset switch's kick.
+
+    "first" is the first signal fall as an uncrossed column meets it: ramp 4, then each next ramp
+    from the instant at which the column moves up to it.
+    """
     traced = {}
     for name, ramp, cycle, last in fall_list():
         clocks = numpy.arange(1.0, last + 1e-9, step)
         traced[name] = Fall(clocks, [waves.at("v(ramp%d)" % ramp, edge(cycle) + c * CLOCK) for c in clocks])
+    clocks = numpy.arange(1.0, predict.DURATION[1] - 5 + 1e-9, step)
+    traced["first"] = Fall(clocks, [waves.at("v(ramp%d)" % first_ramp(c), edge(SIGNAL) + c * CLOCK) for c in clocks])
     return traced
 
 

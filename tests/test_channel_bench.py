@@ -154,7 +154,14 @@ def flat_falls(slopes=(1.0, 1.0, 1.0, 1.0), reset_slope=1.0, start=1.0, starts=N
     for ramp in (1, 2, 3, 4):
         for n in range(len(bench.releases(ramp))):
             falls["s%d_%d" % (ramp, n)] = bench.Fall.straight(starts[ramp - 1], slopes[ramp - 1] * 1e-3)
+    falls["first"] = composite_first(falls)
     return falls
+
+
+def composite_first(falls):
+    """First signal fall as an uncrossed column meets it, from each ramp's first fall."""
+    clocks = [k * 0.5 for k in range(2, 503)]
+    return bench.Fall(clocks, [falls["s%d_0" % bench.first_ramp(c)].level(c) for c in clocks])
 
 
 @pytest.mark.parametrize("crossings, shift", [([6.2], 0.3), ([6.2, 6.4], 0.2), ([6.4, 6.2], 0.2),
@@ -252,9 +259,26 @@ def test_placement_follows_a_bent_ramp():
     # 0.7 mV less signal than the straight line of its first 96 clocks gives.
     falls = flat_falls()
     falls["s1_0"] = bench.Fall([0, 96, 256], [1.0, 0.904, 0.904 - 160 * 0.99e-3])
+    falls["first"] = composite_first(falls)
     _, columns = bench.placement([168], [6.2] * 4, falls, LINEAR, 0.0)
     drop = (96 + 71.5 * 0.99 - 6.5) * 1e-3
     assert columns[0]["signal_charge"] == pytest.approx(drop * 1e-14, rel=1e-6)
+
+
+def test_first_sample_crosses_on_the_ramp_it_is_on():
+    # Ramp 2 runs 0.35 mV above ramps 1, 3 and 4. A column placed at 98 counts crosses at 97.5,
+    # before it moves up at clock 98, so it meets ramp 2 and needs 0.35 mV less signal than on ramp 1.
+    falls = flat_falls(starts=[1.0, 1.00035, 1.0, 1.0])
+    _, on_ramp_two = bench.placement([98], [6.2] * 4, falls, LINEAR, 0.0)
+    _, past = bench.placement([168], [6.2] * 4, falls, LINEAR, 0.0)
+    assert on_ramp_two[0]["signal_charge"] == pytest.approx((97.5 - 6.5 + 0.35) * 1e-17, rel=1e-6)
+    assert past[0]["signal_charge"] == pytest.approx((167.5 - 6.5) * 1e-17, rel=1e-6)
+
+
+@pytest.mark.parametrize("clocks, ramp", [(1.0, 4), (25.9, 4), (26.0, 3), (49.9, 3), (50.0, 2), (97.9, 2),
+                                          (98.0, 1), (240.0, 1)])
+def test_first_ramp_follows_the_selection_instants(clocks, ramp):
+    assert bench.first_ramp(clocks) == ramp
 
 
 def test_placement_refuses_missing_falls():

@@ -52,7 +52,7 @@ The line takes 484 clocks. Where the sequencer differs from the first plan (the 
 | 214, 215 | EQ before the first signal release |
 | 228 to 483 | signal conversion |
 
-A released dummy returns on the edge on which RST closes on its ramp. The comparator stores its balance with ramp 4 below VSTART, so a dark column starts every sample 3.6 to 7.9 mV on its untripped side.
+A released dummy returns on the edge on which RST closes on its ramp. The comparator stores its balance with ramp 4 below VSTART, so a dark column starts every sample 3.7 to 7.3 mV on its untripped side.
 
 ## Results
 
@@ -61,14 +61,14 @@ Figures of runs of this tree outside CI on 2026-12-24. The channel rows come fro
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Columns on the wrong ramp, ten converting at once | 0 | 0 | 0 | 0 | met |
-| Averaged-code error against the ideal channel | 1 LSB | 1.0 | 1.0 | 1.0 | met, at the limit (design notes, Count margin) |
-| Every crossing a quarter clock from an edge | 0.25 clock | 0.139 | 0.060 | 0.197 | missed |
-| Dark column above its trip level at every release (dark line) | 2 mV | 4.72 | 7.93 | 3.58 | met |
-| Dark-line code error, dark columns | 1 LSB | 0 | 0 | 0 | met |
+| Averaged-code error against the ideal channel | 1 LSB | 0 | 0 | 0 | met |
+| Every crossing a quarter clock from an edge | 0.25 clock | 0.316 | 0.212 | 0.362 | missed at slow |
+| Dark column above its trip level at every release (dark line) | 2 mV | 4.54 | 7.25 | 3.70 | met |
+| Dark-line code error, dark columns | 1 LSB | 0 | 0.375 | 0.25 | met |
 | Dark columns with OVF | 0 | 0 | 0 | 0 | met |
-| Dark crossing c0 (plan budget 3 to 10 clocks) | | 7.52 | 9.85 | 7.70 | |
-| Trip level, reset against signal (channel) | 0.1 mV | 0.023 | 0.068 | 0.018 | met |
-| Spread of the four reset trip levels (channel) | 0.05 mV | 0.009 | 0.009 | 0.009 | met |
+| Dark crossing c0 (plan budget 3 to 10 clocks) | | 7.44 | 9.39 | 7.83 | |
+| Trip level, reset against signal (channel) | 0.1 mV | 0.025 | 0.069 | 0.018 | met |
+| Spread of the four reset trip levels (channel) | 0.05 mV | 0.003 | 0.010 | 0.005 | met |
 | Slope mismatch, worst of six pairs (extracted generator) | 0.3% sigma | 0.190% | | | met |
 | Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0017 mV | | | met, stretch met |
 | Single-sample input-referred noise (.noise estimate, slow at 85 C) | 800 uV | | 310 uV | | met |
@@ -96,7 +96,7 @@ At fast, 0.117 mV of the overexposed figure is the dark column's own movement wi
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the layout, the lumped columns and the d_cosim model, runs the channel bench at typical (about 16 CPU-minutes), and prints the ten columns and the rows' table |
+| `make` | builds the netlists, the layout, the lumped columns and the d_cosim model, runs the channel bench at typical (about 15 to 19 CPU-minutes, depending on what else runs), and prints the ten columns and the rows' table |
 | `make test` | what CI runs: the Python tests, then `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml` side by side |
 | `make logic` | the self-checking logic bench in Icarus |
 | `make crossings` | the shortest benches of the generator, comparator, selector and follower at the four crossings of `benches/crossings.toml`, outside CI |
@@ -111,7 +111,7 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 15.2 to 15.5 min (gain 2 s, trim 1.2 min, dark line 2.7 min, line 11.6 min) |
+| channel | command (`adc/channel_bench.py`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 18.0 to 19.1 min with the three corners running together (gain 4 s, trim 2 min, dark line 3.7 min, line 12.4 to 13.2 min) |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 10.5 min |

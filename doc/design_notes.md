@@ -249,8 +249,11 @@ The paths now park during the pedestal. The sequencer's `park` opens every colum
 | 16 clocks parked, 11 clocks of settling | tt / slow / fast | 8.2 / 10.4 / 8.6 | 4.5 / 7.9 / 3.0 | 4.0 / 4.7 / 2.7 |
 | as above, follower on VBL | tt / slow / fast | 8.3 / 10.6 / 8.5 | | 5.2 / 8.5 / 4.0 |
 | 14 clocks parked, 13 clocks of settling, VSTART decoupled | tt / slow / fast | 7.5 / 9.9 / 7.7 | | 4.7 / 7.9 / 3.6 |
+| as above, 1.5 us of reset before the line | tt / slow / fast | 7.4 / 9.4 / 7.8 | | 4.5 / 7.3 / 3.7 |
 
-The figures come from the dark line of the channel bench (`python3 -m adc.channel_bench`, with or without `--dark`, with the signoff header of each corner, schematic cells and extracted generator, outside CI). Until the follower moved to its own bias line, the worst margin was on the signal releases, because the bright lumped column pulled the shared VBN down at the transfer and every COL rose. The parked pedestal still gives 1.7 to 2.2 times the margin at slow that it gives at tt and fast, and we did not find why. Sixteen clocks put c0 at 10.6 clocks at slow, over the 10 clocks that the plan budgets, so the pedestal is fourteen clocks, which leaves 3.6 mV at fast.
+EQ no longer comes at clocks 480 and 481, where it preceded the next line's pedestal, because no path is on a ramp during the pedestal. The logic bench checks that a parked column's dummies return only while RST holds the ramp.
+
+The figures come from the dark line of the channel bench (`python3 -m adc.channel_bench`, with or without `--dark`, with the signoff header of each corner, schematic cells and extracted generator, outside CI). Until the follower moved to its own bias line, the worst margin was on the signal releases, because the bright lumped column pulled the shared VBN down at the transfer and every COL rose. The parked pedestal still gives 1.7 to 2.2 times the margin at slow that it gives at tt and fast, and we did not find why. Sixteen clocks put c0 at 10.6 clocks at slow, over the 10 clocks that the plan budgets, so the pedestal is fourteen clocks, which leaves 3.7 mV at fast.
 
 ## Channel bench cost
 
@@ -273,7 +276,9 @@ The placement now aims the middle of each column's samples at the middle of a cl
 
 - With straight falls from the dark line, every column sat on its ramp with 0 LSB of code error at all three corners, but the column placed at 98 crossed 0.07, 0.19 and 0.02 clock after an edge at tt, slow and fast. Ramp 1 bends at ramp clock 98, where the bright lumped column arrives on it: it falls at 0.997 mV a clock before and 0.988 after at tt (about 1.2% slower at every corner), so its straight line runs 0.77 mV above the traced ramp near clock 98. The bright column's path loads the ramp more than its dummy, about 1 fF of 38, because its comparator is nearer its trip level than the overexposed column that the swap bench matches.
 - With the traced falls, the same column crosses at 0.86, 0.94 and 0.80 of its clock. Its own path moves to ramp 1 two clocks before the crossing, and the kick on its comparator input delays it by 0.3 to 0.45 clock, which the dark line cannot show. The ideal channel, on the straight line of ramp 1, counts one clock more for it, so the code error is 1.0 LSB at all three corners, exactly at its limit.
-- The count margin is then 0.139, 0.060 and 0.197 clock against 0.25, and stays listed. Meeting it needs a dummy that follows a bright column's input, so that ramp 1 stays straight, and a comparator that recovers from its own path swap within a clock.
+- The count margin was then 0.139, 0.060 and 0.197 clock against 0.25.
+- That column does not meet its own swap, though. It crosses at 97.5 ramp clocks, before it moves up at clock 98, so it crosses on ramp 2, which runs 0.35 mV above ramp 1 by then, because ramp 2 has carried the bright column's path and ramp 1 its dummy since clock 50. The placement now traces the first signal fall as an uncrossed column meets it (ramp 4, then ramp 3 from clock 26, ramp 2 from 50 and ramp 1 from 98). With it the code error is 0 LSB at all three corners and the count margin 0.316, 0.212 and 0.362 clock. At slow one column on ramp 2 (placed at 94) crosses its second sample 0.29 clock early against the traced fall, so its two samples lie 0.45 clock apart and cannot both sit a quarter clock from an edge. The row stays listed at slow after these three attempts. Meeting it needs a dummy that follows a bright column's input, so the ramps stay one waveform, and the cause of the spread between a column's samples at slow, which the dark line does not show.
+- The same runs held the logic in reset for 1.5 us before the line instead of 3 us, since the start-up solve now converges with the logic in it and the bias lines start at their operating point.
 
 ## Follower load on its own bias line
 
