@@ -18,7 +18,8 @@ channel: build
 
 # CI
 # signoff run exits 0 on PASS and on OPEN, where every failure is on signoff/pending. The drawn
-XX
+# generator's configuration runs beside the channel's on two jobs. The channel's takes seven, one more than
+# the cores left, because its three line runs hold three of them for most of the run.
 test: build
 	python3 -m pytest -q tests
 	@mkdir -p build
