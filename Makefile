@@ -13,8 +13,8 @@ netlists: $(NETLISTS)
 
 # CHANNEL AT TYPICAL
 channel: build
-	signoff sim signoff/channel.toml channel --corner tt | tee build/channel_tt.txt
-	python3 -m adc.channel_table build/channel_tt.txt build/signoff/channel.sim.channel/spec/table.md
+	signoff sim signoff/channel.toml channel --corner tt
+	python3 -m adc.channel_table build/signoff/channel.sim.channel/spec/channel/tt/command.log build/signoff/channel.sim.channel/spec/table.md
 
 # CI
 # signoff run exits 0 on PASS and on OPEN, where every failure is on signoff/pending. The drawn

@@ -6,19 +6,20 @@ COLUMNS = 10
 FIELDS = ("target", "placed_ramp", "ramp", "predicted_ramp", "code", "predicted", "c0", "crossing")
 
 
-def bench_figures(text, bench="channel"):
-    """Figures of one bench run as signoff sim prints them, on its line 'BENCH CORNER: a=1, b=2'."""
-    found = re.findall(r"^%s (\w+): (.*)$" % re.escape(bench), text, re.MULTILINE)
-    if not found:
-        raise ValueError("no figures of bench %s in the output" % bench)
-    corner, body = found[-1]
+def bench_figures(text):
+    """Figures as the channel bench prints them, one 'name = number' a line; a garbled one fails."""
     figures = {}
-    for item in body.split(","):
-        name, sep, value = item.strip().partition("=")
-        if not sep:
-            raise ValueError("garbled figure %r" % item)
-        figures[name.strip()] = float(value)
-    return corner, figures
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        if not sep or not re.fullmatch(r"\w+", name.strip()):
+            continue
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError("garbled figure %r" % line)
+    if not figures:
+        raise ValueError("no figures in the bench output")
+    return figures
 
 
 def column_table(figures):
@@ -37,14 +38,16 @@ def column_table(figures):
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: python3 -m adc.channel_table SIM_OUTPUT TABLE_MD", file=sys.stderr)
+        print("usage: python3 -m adc.channel_table BENCH_LOG TABLE_MD", file=sys.stderr)
         return 2
     try:
-        corner, figures = bench_figures(Path(argv[1]).read_text())
+        log = Path(argv[1])
+        figures = bench_figures(log.read_text())
         rows = Path(argv[2]).read_text()
-        print("\nTen columns at %s (schematic unless the generator has its layout)\n" % corner)
+        print("\nTen columns at %s (schematic cells, extracted generator)\n" % log.parent.name)
         print(column_table(figures))
-        for name in ("wrong_ramps", "code_error_lsb", "trip_difference_mv", "reset_trip_spread_mv", "edge_margin_clocks"):
+        for name in ("wrong_ramps", "code_error_lsb", "count_margin_clocks", "release_margin_mv", "dark_code_error_lsb",
+                     "trip_difference_mv", "reset_trip_spread_mv", "cpu_total_min"):
             if name in figures:
                 print("%s = %g" % (name, figures[name]))
     except (OSError, ValueError) as error:

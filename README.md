@@ -88,7 +88,7 @@ Figures of runs of this tree outside CI on 2026-12-24. The channel rows come fro
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Dark noise ratio, model agreement, boundary steps, flow | | | | | not built yet |
 
-At fast, 0.117 mV of the overexposed figure is the dark column's own movement with every neighbour dark, as the bench pixel's FD leaks at 85 C, and the image adds 0.035 mV. The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring; each VSTART strap ends in a 20 pF MIM beside it.
+At fast, 0.117 mV of the overexposed figure is the dark column's own movement with every neighbour dark, as the bench pixel's FD leaks at 85 C, and the image adds 0.035 mV. The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring. Each VSTART strap ends in a 20 pF MIM beside it.
 
 ## Use
 
