@@ -309,7 +309,11 @@ At fast the overexposed follower still conducts, so COL stays above the clamp.
 - A clamp alone, holding COL at 0.26 to 0.34 V at tt, left 1.4 to 2.8 mV, and 2 to 2.8 mV with four times the VBL reference current. The W=7 L=8 sink's gate-drain charge over the rest of the swing still reaches VBL.
 - A long sink under a cascode kept too much gate-drain charge near its low drain voltage. At slow an L=8 device carries 46 fF from gate to drain at 0.2 V and 20 fF at 0.25 V, so the 3 mV that X still moves put 0.59 mV (W=28 L=8) and 0.21 mV (W=28 L=2) on the dark COL. Short sinks in weak inversion saturate within about 0.15 V and gave 0.063 mV (W=14 L=1) and 0.042 mV (W=7 L=1), with an ideal VCL.
 - With VCL from a 10 uA reference, VCL fell 36 mV at the transfer and rose 45 mV at the next pixel reset at tt. Every X follows VCL, so the dark COL moved 0.7 to 1.5 mV. The cascode went from W=16 to W=8 and the clamp from W=8 to W=4, VCL's reference carries 80 uA and VBL's 20 uA, and the image share fell to 0.035 to 0.057 mV.
-- At fast the row is missed (0.151 mV), but 0.117 mV of it is the dark column's own movement with every neighbour dark. The test FD droops 0.094 mV between the two reads at 85 C through the bench pixel's junctions, and the previous follower showed 0.143 mV in the same run. The bench prints the two shares apart (`own_col_shift_mv`, `image_col_shift_mv`). A bench pixel with a longer reset switch (L=0.5 against 0.15), in a scratch copy outside CI, gave 0.179 mV at fast (`signoff sim` overexposed), so the leak is not the reset switch's channel, and the pixel keeps L=0.15.
+- At fast the row is missed (0.151 mV), but 0.117 mV of it is the dark column's own movement with every neighbour dark. The test FD droops 0.094 mV between the two reads at 85 C through the bench pixel's junctions, and the previous follower showed 0.143 mV in the same run. The bench prints the two shares apart (`own_col_shift_mv`, `image_col_shift_mv`). A bench pixel with a longer reset switch (L=0.5 against 0.15), in a scratch copy outside CI, gave 0.179 mV at fast (`signoff sim` overexposed), so the leak is not the reset switch's channel, and the pixel keeps L=0.15. Further runs at fast, outside CI:
+  - With the reset switch's gate held at 0.3 V when off, against 0 V, the row gave 0.149 mV, so the leak is not gate-induced drain leakage either.
+  - In a copy of the bench deck with the reset switch's junction areas set to zero, FD drooped 0.035 mV instead of 0.093 mV between the reads, and COL moved 0.065 mV instead of 0.113 mV. The switch's junction is most of the leak (about 0.7 pA into FD at 85 C, 0.075 mV of COL), and the column itself adds about 0.035 mV.
+  - Twice the MIM decoupling on VBL and VCL gave 0.142 mV. VCL moved 0.84 mV against 0.24 mV, because its reference then restores it more slowly.
+  - With the pixel as modelled, a channel that meets 0.1 mV at 85 C must bring the column's own drift and the image share together under about 0.025 mV. The row stays listed at fast after these three attempts.
 - At slow the clamp passes 58 nA, 1.4% of the sink current, at the lowest normal COL (0.30 V). A lower VCL moves the cascode into triode at the clamp level and X further, and a higher one opens the clamp earlier. The headroom at slow leaves no clean margin for sink, cascode and clamp together.
 - The weak-inversion sink raises the input noise from 291 to 310 uV at slow and 85 C, and the flicker share from 1.6 to 9.5%.
 
