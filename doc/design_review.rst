@@ -150,7 +150,7 @@ The first channel at typical read 2 LSB high at every corner. A review of its ne
    * - 23
      - VBN carried the image into every column. The follower sinks and the comparator tails shared it, and a sink that an overexposed pixel drove into triode moved about 15 fC onto it.
      - critical
-     - The follower sinks take their own bias line VBL with its own reference and decoupling, and each sink stays in saturation at the lowest COL of an overexposed pixel.
+     - The follower sinks take their own bias line VBL with its own reference and decoupling, and each sink stays in saturation at the lowest COL of an overexposed pixel, held there by a cascode and a COL clamp on a second line VCL. A dark column then moves 0.078, 0.046 and 0.152 mV at tt, slow and fast. At fast 0.117 mV of that is its own movement with dark neighbours, most of it the bench pixel's FD leaking at 85 C, so the row stays listed there.
      - ``overexposed`` bench, row ``overexposed_col_shift`` at every corner; channel code error
    * - 24
      - The ideal channel read COL before clocks 50 and 228, so anything that moved COL before the signal read counted as signal.
@@ -165,7 +165,7 @@ The first channel at typical read 2 LSB high at every corner. A review of its ne
    * - 26
      - The comparator's RIN path measured 176 kohm at the top of the ramp at slow, so RIN lagged the ramp by up to 0.11 clock and the delay changed with the signal.
      - serious
-     - At most 30 kohm from each ramp to the coupling capacitor over the span at slow, with the swap step still at most 0.1 mV.
+     - Path gate, series pair and their copies in the dummy are W=1.5. The path measures 9.3, 23.8 and 5.5 kohm at tt, slow and fast, the swap step stays at most 0.053 mV, and the comparator range is 0.052 clock at slow.
      - ``rin_path`` bench, row ``rin_path``; transfer bench, row ``comparator_range``; swap bench, row ``swap_step``
    * - 27
      - The channel bench took 60 to over 90 CPU-minutes a corner, because the analog clock forced a breakpoint on every edge and a failing start-up solve cost a minute a run.
