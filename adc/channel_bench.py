@@ -615,16 +615,16 @@ def ramp_falls(waves, ms_en=True):
     return reset_falls, signal_falls
 
 
-def convert(waves, word, probe, step, vdd, ms_en=True):
+def convert(waves, falls, word, probe, step, vdd, ms_en=True):
     """One column's samples against the ideal channel.
 
-    step: COL's fall from the reset read to the signal read that an isolated column would show,
+    falls: the run's reset and signal falls as ramp_falls gives them. step: COL's fall from the reset read to the signal read that an isolated column would show,
     in volts. The ideal channel takes its reset input from the column's own first reset crossing
     and its signal input that far below, so whatever else moves COL counts as error.
     """
     code, ramp, overflow = word
     node, instance = probe
-    reset_falls, signal_falls = ramp_falls(waves, ms_en)
+    reset_falls, signal_falls = falls
     reset, signal = sample_crossings(waves, node, ramp, vdd / 2, ms_en)
     if reset[0] is None or signal[0] is None:
         raise TrimError("%s has no first reset or first signal crossing" % instance)
@@ -663,9 +663,10 @@ def release_margins(waves, instance, reset, signal, ramp, trips):
 
 def evaluate(waves, words, placed_columns, table, vdd, ms_en=True):
     rows = []
+    falls = ramp_falls(waves, ms_en)
     for i, (word, place) in enumerate(zip(words, placed_columns)):
         step = isolated_step(place["reset_charge"], place["signal_charge"], table)
-        row = convert(waves, word, probes(len(words))[i], step, vdd, ms_en)
+        row = convert(waves, falls, word, probes(len(words))[i], step, vdd, ms_en)
         col = "v(xcolumn%d.col)" % i
         row.update(target=place["target"], placed_ramp=place["ramp"],
                    settle_reset=1e3 * waves.span(col, edge(INJECTION[1] + 1), edge(RESET_CONVERSION) - 0.5e-9),
@@ -740,7 +741,7 @@ def main(argv=None):
         # code itself.
         log, waves = run_channel(header, netlist, workdir, iref, [(0.0, 0.0)], bright, ports,
                                  LINE + 1, bias, "dark", others=True)
-        dark = [convert(waves, word, probe, isolated_step(0.0, 0.0, table), vdd)
+        dark = [convert(waves, ramp_falls(waves), word, probe, isolated_step(0.0, 0.0, table), vdd)
                 for word, probe in zip(logic_words(log, 2), probes(1, others=True))]
         falls = traced_falls(waves)
         drift = col_drift(waves, "xcolumn0")

@@ -268,6 +268,8 @@ The line decks spent most of their time on the 100 MHz clock, whose every edge w
 
 - With KLU and gmin at 1e-15 the start-up solve failed in every stepping mode, and so did the transient start-up that `noopiter gminsteps=0 srcsteps=0` selects (it stopped on the pixel's reset gate, then on the lumped pixel's VRST once a gate capacitance was added). With gmin at 1e-14 KLU converges at once. A 10 fF floating node then droops about 1.4 uV/us, far below what the line can see.
 - With the digital clock, half of the line's time points fell in the clocks in which RST opens: about 650 in each such clock against 5 in a quiet one. The 1 nH bond wire and the 2.2 pF of pad and straps rang near 3.4 GHz, lightly damped, each time a reset switch opened. Each strap now ends in a 20 pF MIM at the generator. In the dark line at tt the time points fell from 19,279 to 10,257 and the CPU time from 280 to 171 s, and the ten-column line from 1,187 to 695 s between two runs of the bench before and after the change, which also shortened the pedestal by two clocks (`python3 -m adc.channel_bench` with the tt signoff header, outside CI). Ramp 2 restarts within 0.05 LSB at every corner with it (ramps bench, `signoff sim`, extracted generator).
+- Other settings tried on the same dark line, outside CI, did not help: `itl4=40` (same iterations), `method=gear` (416 s against 280 s), a looser `abstol` (422 s), `trtol=20` (no fewer points) and a shorter clock-to-output in the logic (292 s). A 5 ns maximum step cut the iterations by 11% and moved the crossings by at most 0.012 clock, but a 10 ns step moved every signal crossing of the dark column by exactly one clock, so the line decks keep their 2 ns maximum step.
+- `make` printed no ten-column table. `adc/channel_table.py` parsed the figures from the line that `signoff sim` prints, which is cut short after about twenty figures ("and N more"). It now reads the bench's own log.
 - The last three runs gave the same dark code (1976 with OVF, the release fault of the section above) and the same eleven comparator edges, which agree within 0.27 ns between the two KLU runs and within 0.44 ns between the sparse run and KLU at 1e-4. These edges belong to a column that sits at its trip level, the most sensitive case. The line decks run at reltol 1e-4.
 
 ## Count margin
