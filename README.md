@@ -56,7 +56,7 @@ A released dummy returns on the edge on which RST closes on its ramp. The compar
 
 ## Results
 
-Figures of runs of this tree outside CI on 2026-12-24. The channel rows come from the channel bench run with each corner's signoff header (`python3 -m adc.channel_bench` with the `SIGNOFF_*` variables that `signoff sim` sets), every other row from `signoff sim signoff/channel.toml BENCH --corner CORNER`, and the slope mismatch from `signoff sim signoff/ramp_generator.toml ramps --samples 30`. The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A `.ci/run` on a clean clone of this tree, with `../shared` beside it and an empty HOME, took 25 minutes on 8 cores (1,510 s, and 1,507 s in an earlier clean-clone run of the same circuits) and gave the same channel figures. It ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the items of `signoff/pending` failing, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds). The channel bench took 19.2 to 19.5 CPU-minutes a corner there (18.4 to 18.7 in the earlier run), close to the 20 that the plan budgets, because every core is busy.
+Figures of runs of this tree outside CI on 2026-12-24. The channel rows come from the channel bench run with each corner's signoff header (`python3 -m adc.channel_bench` with the `SIGNOFF_*` variables that `signoff sim` sets), every other row from `signoff sim signoff/channel.toml BENCH --corner CORNER`, and the slope mismatch from `signoff sim signoff/ramp_generator.toml ramps --samples 30`. The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A `.ci/run` on a clean clone of this tree, with `../shared` beside it and an empty HOME, took 24 minutes on 8 cores (1,461 s, and 1,507 and 1,510 s in two earlier clean-clone runs of the same circuits) and gave the same channel figures. It ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the items of `signoff/pending` failing, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds). The channel bench took 19.2 CPU-minutes a corner there (18.4 to 19.5 in the earlier runs), close to the 20 that the plan budgets, because every core is busy.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 19.2 to 19.5 min in the clean-clone CI run, with every core busy (gain 4 s, trim 2 min, dark line 3.7 min, line 12.4 to 13.2 min) |
+| channel | command (`adc/channel_bench.py`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 19.2 min in the last clean-clone CI run, with every core busy (gain 4 s, trim 2 min, dark line 3.7 min, line 12.4 to 13.2 min) |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 10.5 min |
