@@ -362,124 +362,35 @@ def output_nodes(ports):
     return [node for port in ports for node in PORT_NODES[port]]
 
 
-def pulse(start, stop, level="{vdd}"):
-    """Pulse between two clock edges, each ramp 100 ps long from its edge."""
-    return pulse_at(edge(start) + 50e-12, edge(stop) + 50e-12, level)
+LINE_DECK = ROOT / "benches/channel_line.sp"
+DARK_DECK = ROOT / "benches/channel_dark.sp"
 
 
-def channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias, ms_en=True,
-                 others=False):
-    """Deck of the channel with len(columns) test columns; each column is (signal charge, reset charge).
+def run_inputs(header, netlist, workdir, iref, columns, bright_charge, ports, bias, others=False):
+    """Inputs of one line deck; each column is (signal charge, reset charge).
 
-    others: the rest of the ten test columns as one dark ninefold column in the next slot, so the
-    ramps carry the line's load.
+    others: one test column beside the dark deck's ninefold column, else the ten of the line deck.
     """
-    if not 1 <= len(columns) <= SLOTS:
-        raise TrimError("the logic serves 1 to %d test columns, not %d" % (SLOTS, len(columns)))
-    if others and len(columns) != 1:
-        raise TrimError("the ninefold dark column stands in for nine test columns beside one, not %d" % len(columns))
-    ttx = (TRANSFER[1] - TRANSFER[0]) * CLOCK
+    expected = 1 if others else SLOTS
+    if len(columns) != expected:
+        raise TrimError("the %s deck converts %d test columns, not %d"
+                        % ("dark" if others else "line", expected, len(columns)))
     injection = (INJECTION[1] - INJECTION[0]) * CLOCK
-    lines = ["Channel, %d test columns converting one line" % len(columns), ""]
-    lines += [".include %s" % header, ".include %s" % netlist, ".include %s" % (ROOT / "build/lumped/column_x310.spice")]
+    files = [header, netlist, ROOT / "build/lumped/column_x310.spice"]
     if others:
-        lines.append(".include %s" % (ROOT / "build/lumped/column_x9.spice"))
-    for name in ("column", "pixel", "bias", "ramp_bus", "vstart", "iref"):
-        lines.append(".include %s/spice/%s.spice" % (ROOT, name))
-    lines += ["* KLU does not converge at the start with gmin below 1e-14. A floating 10 fF node then droops",
-              "* about 1.4 uV/us, which the line does not see.",
-              ".option gmin=1e-14 reltol=1e-4 klu"]
+        files.append(ROOT / "build/lumped/column_x9.spice")
+    files += [ROOT / ("spice/%s.spice" % name) for name in ("column", "pixel", "bias", "ramp_bus", "vstart", "iref")]
+    lines = [".include %s" % path for path in files]
 
-    lines += ["", "* SUPPLIES",
-              "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vboost vboost 0 {vdd + 0.8}",
-              "xbias vdda 0 vbl vcl vbn vbp bias_bank"]
-
-    lines += ["", "* BIAS START",
-              "* Each bias line carries about 300 pF of gates, which its reference would take microseconds to",
-              "* settle from the transient start. Kit switches hold the lines at their operating point and open",
-              "* 1 us before the line. Their gates take the boosted level, so they pass VCL at a low supply.",
-              "vbias_hold bias_hold 0 pwl(0 {vdd + 0.8} %.6e {vdd + 0.8} %.6e 0)" % (SETTLE - 1e-6, SETTLE - 1e-6 + 1e-9)]
-    for line in BIAS_LINES:
-        lines += ["v%s_start %s_start 0 %.6f" % (line, line, bias[line]),
-                  "x%s_start %s_start bias_hold %s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1" % (line, line, line)]
-
-    lines += ["", "* CLOCK, RESET AND MODE",
-              "* The clock reaches the logic alone, so it is made inside XSPICE and forces no analog time",
-              "* point. The oscillator's rising edges fall on whole multiples of the clock period; its enable",
-              "* rises in a low half, so the first edge comes six clocks before cycle 0 of the line.",
-              "vclock_control clock_control 0 1",
-              "aoscillator clock_control clock_free oscillator",
-              ".model oscillator d_osc(cntl_array=[0 2] freq_array=[%.6e %.6e] duty_cycle=0.5 init_phase=180"
-              " rise_delay=1e-12 fall_delay=1e-12)" % (1 / CLOCK, 1 / CLOCK),
-              "vclock_enable clock_enable_pin 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (CLOCK_ON - 50e-12, CLOCK_ON + 50e-12),
-              "aclock_enable [clock_enable_pin] [clock_enable] to_logic",
-              "aclock [clock_free clock_enable] clk clock_gate",
-              ".model clock_gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
-              "* The reset falls at 1 ns and holds for %g us with the clock stopped, so the shared biases settle" % (SETTLE * 1e6),
-              "* cheaply in the logic's reset state before the line.",
-              "vrst_n rst_n_pin 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 %.6e 0 %.6e {vdd})" % (FIRST_EDGE - 5e-9, FIRST_EDGE - 4.9e-9),
-              "vms_en ms_en_pin 0 %s" % ("{vdd}" if ms_en else "0"),
-              "vidle idle_pin 0 0",
-              "ainputs [rst_n_pin ms_en_pin idle_pin] [rst_n ms_en idle] to_logic",
-              ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
-              ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)"]
+    lines += ["", ".param iref=%.9e bright_charge=%.6e" % (iref, bright_charge)]
+    lines += [".param %s_start=%.6f" % (line, bias[line]) for line in BIAS_LINES]
+    for i, (signal_charge, reset_charge) in enumerate(columns):
+        lines.append(".param signal_charge%d=%.6e reset_current%d=%.6e" % (i, signal_charge, i, reset_charge / injection))
 
     used = len(columns) + (1 if others else 0)
     cmp_inputs = ["cmpd%d" % i if i < used else "idle" for i in range(SLOTS)] + ["bank_cmpd"]
-    lines += ["", "* LOGIC",
-              "alogic [clk rst_n ms_en %s] [%s] channel_logic" % (" ".join(cmp_inputs), " ".join(output_nodes(ports))),
-              '.model channel_logic d_cosim(simulation="%s/channel_cosim.so" delay=100p)' % workdir,
-              "acontrols [rst1 rst2 rst3 rst4 run1 run2 run3 run4 az pixrst tx rs"
-              " bsel1 bsel2 bsel3 bsel4 bdum1 bdum2 bdum3 bdum4 beq]"
-              " [rst1_a rst2_a rst3_a rst4_a run1_a run2_a run3_a run4_a az_a pixrst_a tx_a rs_a"
-              " bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a beq_a] to_analog"]
-
-    lines += ["", "* GENERATOR AND BUS"]
-    for signal in ("rst1", "rst2", "rst3", "rst4", "run1", "run2", "run3", "run4"):
-        lines.append("xbuf_%s %s_a 0 0 vdd vdd %s_g sky130_fd_sc_hd__buf_4" % (signal, signal, signal))
-    lines += ["xiref vdd iref 0 iref_src current=%.9e" % iref,
-              "xvstart vstart1 vstart2 vstart3 vstart4 0 vstart_ref",
-              "xgenerator vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1_g rst2_g rst3_g rst4_g"
-              " run1_g run2_g run3_g run4_g gen1 gen2 gen3 gen4 ramp_generator",
-              "xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus"]
-
-    lines += ["", "* OTHER 310 COLUMNS",
-              "xbank_pixel vdd 0 bank_fd pixrst_a tx_a vboost pixel_x310 qsig=%.6e ttx=%.6e" % (bright_charge, ttx),
-              "xbank vdda vddd 0 bank_fd rs_a az_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a"
-              " ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp bank_cmp beq_a column_x310",
-              "abank [bank_cmp] [bank_cmpd] to_logic"]
-
-    lines += ["", "* TEST COLUMNS",
-              "* Each column's small reset charge leaves FD between clocks %d and %d." % INJECTION]
-    for i, (signal_charge, reset_charge) in enumerate(columns):
-        lines += [
-            "xpixel%d vdd 0 fd%d pixrst_a tx_a vboost pixel qsig=%.6e ttx=%.6e" % (i, i, signal_charge, ttx),
-            "iplace%d fd%d 0 %s" % (i, i, pulse(INJECTION[0], INJECTION[1], "%.6e" % (reset_charge / injection))),
-            "xcolumn%d vdda vddd 0 fd%d rs_a az_a sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a"
-            " dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp%d eq%d_a column"
-            % ((i, i) + (i,) * 8 + (i, i)),
-            "acmp%d [cmp%d] [cmpd%d] to_logic" % (i, i, i),
-            "aselect%d [sel1_%d sel2_%d sel3_%d sel4_%d dum1_%d dum2_%d dum3_%d dum4_%d eq%d]"
-            " [sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a eq%d_a] to_analog"
-            % ((i,) * 19),
-        ]
-
-    if others:
-        i = len(columns)
-        lines += [
-            "", "* OTHER NINE TEST COLUMNS, DARK",
-            "xothers_pixel vdd 0 fd_others pixrst_a tx_a vboost pixel_x9 qsig=0 ttx=%.6e" % ttx,
-            "xothers vdda vddd 0 fd_others rs_a az_a sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a"
-            " dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_others eq%d_a column_x9"
-            % ((i,) * 9),
-            "acmp_others [cmp_others] [cmpd%d] to_logic" % i,
-            "aselect%d [sel1_%d sel2_%d sel3_%d sel4_%d dum1_%d dum2_%d dum3_%d dum4_%d eq%d]"
-            " [sel1_%d_a sel2_%d_a sel3_%d_a sel4_%d_a dum1_%d_a dum2_%d_a dum3_%d_a dum4_%d_a eq%d_a] to_analog"
-            % ((i,) * 19),
-        ]
-
-    lines += ["", ".control", "save " + " ".join(saved_vectors(len(columns), others)),
-              "tran 1n %.6e 0 2n" % edge(end_cycle), "write channel.raw", "rusage all", ".endc", ".end"]
+    lines += ["", "alogic [clk rst_n ms_en %s] [%s] channel_logic" % (" ".join(cmp_inputs), " ".join(output_nodes(ports))),
+              '.model channel_logic d_cosim(simulation="%s/channel_cosim.so" delay=100p)' % workdir]
     return "\n".join(lines) + "\n"
 
 
@@ -694,9 +605,11 @@ def vdd_value():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
-def run_channel(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias, name, others=False):
-    deck = channel_deck(header, netlist, workdir, iref, columns, bright_charge, ports, end_cycle, bias, others=others)
-    log = run_ngspice(deck, workdir, name)
+def run_channel(header, netlist, workdir, iref, columns, bright_charge, ports, bias, name, others=False):
+    inputs = run_inputs(header, netlist, workdir, iref, columns, bright_charge, ports, bias, others=others)
+    (workdir / "inputs.spice").write_text(inputs)
+    (workdir / (name + "_inputs.spice")).write_text(inputs)
+    log = run_ngspice((DARK_DECK if others else LINE_DECK).read_text(), workdir, name)
     raw = workdir / "channel.raw"
     target = workdir / (name + ".raw")
     if not raw.exists():
@@ -739,8 +652,8 @@ def main(argv=None):
         # One dark column, the other nine dark and lumped, and the bright lumped column: the reset
         # crossings, the ramps' falls and the drift of COL as the line will see them, and the dark
         # code itself.
-        log, waves = run_channel(header, netlist, workdir, iref, [(0.0, 0.0)], bright, ports,
-                                 LINE + 1, bias, "dark", others=True)
+        log, waves = run_channel(header, netlist, workdir, iref, [(0.0, 0.0)], bright, ports, bias, "dark",
+                                 others=True)
         dark = [convert(waves, ramp_falls(waves), word, probe, isolated_step(0.0, 0.0, table), vdd)
                 for word, probe in zip(logic_words(log, 2), probes(1, others=True))]
         falls = traced_falls(waves)
@@ -754,7 +667,7 @@ def main(argv=None):
         # LINE
         log, waves = run_channel(header, netlist, workdir, iref,
                                  [(c["signal_charge"], c["reset_charge"]) for c in columns], bright, ports,
-                                 LINE + 1, bias, "channel")
+                                 bias, "channel")
         rows = evaluate(waves, logic_words(log, len(TARGETS)), columns, table, vdd)
     except (TrimError, rawfile.RawError, ValueError) as error:
         print("channel bench failed: %s" % error, file=sys.stderr)

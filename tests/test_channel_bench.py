@@ -34,24 +34,80 @@ def test_missing_port_fails():
         bench.output_ports(HEADER.replace("VL_DATA(,columns_c,26,0)\n", ""))
 
 
-def dark_deck(columns, others):
-    return bench.channel_deck("h.spice", "n.spice", "/tmp", 2e-6, columns, 1e-15, bench.output_ports(HEADER),
-                              100, dict(vbl=0.6, vcl=1.0, vbn=0.7, vbp=0.9), others=others)
+def inputs(columns, others):
+    return bench.run_inputs("h.spice", "n.spice", "/tmp", 2e-6, columns, 1e-15, bench.output_ports(HEADER),
+                            dict(vbl=0.6, vcl=1.0, vbn=0.7, vbp=0.9), others=others)
 
 
 def test_dark_line_carries_nine_lumped_columns_in_the_next_slot():
-    deck = dark_deck([(0.0, 0.0)], True)
-    assert "column_x9.spice" in deck
-    logic = [line for line in deck.splitlines() if line.startswith("alogic")][0]
+    text = inputs([(0.0, 0.0)], True)
+    assert "column_x9.spice" in text
+    logic = [line for line in text.splitlines() if line.startswith("alogic")][0]
     assert "cmpd0 cmpd1 idle" in logic
+    deck = bench.DARK_DECK.read_text()
     assert "ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_others eq1_a column_x9" in deck
-    plain = dark_deck([(0.0, 0.0)], False)
-    assert "column_x9" not in plain and "cmpd0 idle" in plain
+    assert "acmp_others [cmp_others] [cmpd1] to_logic" in deck
 
 
-def test_nine_lumped_columns_only_beside_one():
+def test_line_inputs_carry_every_column_and_the_bias_levels():
+    columns = [(1e-16 * (i + 1), 2e-18 * (i + 1)) for i in range(10)]
+    text = inputs(columns, False)
+    assert "column_x9" not in text
+    assert ".param signal_charge9=1.000000e-15 reset_current9=1.000000e-09" in text
+    assert ".param vcl_start=1.000000" in text
+    logic = [line for line in text.splitlines() if line.startswith("alogic")][0]
+    assert "cmpd8 cmpd9 bank_cmpd]" in logic and "idle" not in logic
+
+
+def test_each_deck_takes_its_own_column_count():
     with pytest.raises(TrimError):
-        dark_deck([(0.0, 0.0), (0.0, 0.0)], True)
+        inputs([(0.0, 0.0), (0.0, 0.0)], True)
+    with pytest.raises(TrimError):
+        inputs([(0.0, 0.0)] * 9, False)
+
+
+def test_decks_use_every_input_and_save_every_probe():
+    columns = [(1e-16, 1e-18)] * 10
+    for deck, text, count, others in ((bench.LINE_DECK, inputs(columns, False), 10, False),
+                                      (bench.DARK_DECK, inputs(columns[:1], True), 1, True)):
+        body = deck.read_text()
+        for name in re.findall(r"^\.param (\w+)=", text, re.MULTILINE):
+            assert "{%s}" % name in body
+        for name in re.findall(r"\.param \w+=\S+ (\w+)=", text):
+            assert "{%s}" % name in body
+        saved = " ".join(line[5:] for line in body.splitlines() if line.startswith("save "))
+        assert saved.split() == bench.saved_vectors(count, others)
+
+
+def spice_value(text, params):
+    text = re.sub(r"(\d)([num])\b", lambda m: m.group(1) + dict(n="e-9", u="e-6", m="e-3")[m.group(2)], text)
+    return eval(text, {}, params)
+
+
+def deck_timing(deck):
+    params = {}
+    for name, value in re.findall(r"(\w+)=\{?([^{}\s]+(?: [-+*] [^{}\s]+)*)\}?", " ".join(
+            line for line in deck.splitlines() if line.startswith((".param", ".csparam")))):
+        params[name] = spice_value(value, params)
+    return params
+
+
+@pytest.mark.parametrize("deck", [bench.LINE_DECK, bench.DARK_DECK])
+def test_deck_timing_matches_the_bench(deck):
+    timing = deck_timing(deck.read_text())
+    assert timing["clock"] == pytest.approx(bench.CLOCK)
+    assert timing["settle"] == pytest.approx(bench.SETTLE)
+    assert timing["first_edge"] == pytest.approx(bench.FIRST_EDGE)
+    assert timing["clock_on"] == pytest.approx(bench.CLOCK_ON)
+    assert timing["ttx"] == pytest.approx((bench.TRANSFER[1] - bench.TRANSFER[0]) * bench.CLOCK)
+    assert timing["injection_on"] == pytest.approx(bench.edge(bench.INJECTION[0]))
+    assert timing["injection_off"] == pytest.approx(bench.edge(bench.INJECTION[1]))
+    assert timing["line_end"] == pytest.approx(bench.edge(bench.LINE + 1))
+
+
+def test_deck_timing_reader_sees_a_changed_edge():
+    text = bench.LINE_DECK.read_text().replace("{settle + 20n}", "{settle + 30n}")
+    assert deck_timing(text)["first_edge"] != pytest.approx(bench.FIRST_EDGE)
 
 
 def test_codes_read_back():
