@@ -59,6 +59,22 @@ build/gds/ramp_generator.gds: layout/ramp_generator.py
 layout-png: build/gds/ramp_generator.gds
 	$(PYTHON_EXE) layout/render.py $< doc/ramp_generator_layout.png
 
+# DATASHEET PLOTS
+# Each plot reads one run folder, by default the one that signoff run signoff/channel.toml leaves
+# (RUN=... for another). python3 reaches the klayout module through the machine image's site path.
+RUN ?= build/signoff/channel/spec
+.PHONY: plots plot-ramps plot-codes plot-layout
+plots: plot-ramps plot-codes plot-layout
+
+plot-ramps:
+	python3 -m plots.ramps $(RUN) doc/img/line_ramps.png
+
+plot-codes:
+	python3 -m plots.codes $(RUN) doc/img/code_error.png
+
+plot-layout: build/gds/ramp_generator.gds
+	python3 -m plots.layout $< doc/img/generator_layout.png
+
 # LUMPED COLUMNS
 # The other 310 columns of the channel as one column and one pixel with every device 310-fold, the
 # ten test columns as one tenfold column for the slope trim, and nine of them as one ninefold column
