@@ -1,6 +1,9 @@
 """Device-by-device comparison of two netlists of one subcircuit, up to the names of its inner nets."""
+import re
 import sys
 from pathlib import Path
+
+WORD = re.compile(r"""(?:[^\s'"]+|'[^']*'|"[^"]*")+""")
 
 
 class NetlistError(RuntimeError):
@@ -29,7 +32,7 @@ def parse(text):
     """
     ports, devices, inside = None, {}, False
     for line in logical_lines(text):
-        words = line.split()
+        words = WORD.findall(line)
         keyword = words[0].lower()
         if keyword == ".subckt":
             if ports is not None:
@@ -43,7 +46,7 @@ def parse(text):
             raise NetlistError("control line inside the subcircuit: %r" % line)
         else:
             positional = [word for word in words[1:] if "=" not in word]
-            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            parameters = dict(word.lower().replace(" ", "").split("=", 1) for word in words[1:] if "=" in word)
             if keyword.startswith("x"):
                 kind, nodes = positional[-1].lower(), positional[:-1]
             else:
