@@ -75,6 +75,28 @@ plot-codes:
 plot-layout: build/gds/ramp_generator.gds
 	python3 -m plots.layout $< doc/img/generator_layout.png
 
+# SCHEMATIC FIGURES
+# xschem's own PNG export, under a virtual X server (xvfb-run, from the Debian package xvfb).
+.PHONY: schematics
+schematics:
+	for cell in $(CELLS); do python3 -m plots.schematic cells/$$cell.sch doc/img/schematic_$$cell.png || exit 1; done
+
+# NETLIST COMPARE
+# The cell netlists of this tree against those of another revision (REF), device by device, after a
+# schematic is redrawn.
+REF ?= main
+.PHONY: netlist-compare
+netlist-compare: $(NETLISTS)
+	@rm -rf build/netlist_ref && mkdir -p build/netlist_ref/cells $(HOME)/.xschem
+	for cell in $(CELLS); do \
+	  git show $(REF):cells/$$cell.sch > build/netlist_ref/cells/$$cell.sch || exit 1; \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/netlist_ref build/netlist_ref/cells/$$cell.sch || exit 1; \
+	done
+	status=0; for cell in $(CELLS); do \
+	  python3 -m adc.netlist_compare build/netlist_ref/$$cell.spice build/netlist/$$cell.spice || status=1; \
+	done; exit $$status
+
 # LUMPED COLUMNS
 # The other 310 columns of the channel as one column and one pixel with every device 310-fold, the
 # ten test columns as one tenfold column for the slope trim, and nine of them as one ninefold column

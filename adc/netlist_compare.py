@@ -91,8 +91,10 @@ def differences(old_text, new_text):
             found.append("%s has %d pins against %d" % (name, len(old_nodes), len(new_nodes)))
             continue
         for pin, (a, b) in enumerate(zip(old_nodes, new_nodes)):
-            if forward.setdefault(a, b) != b or backward.setdefault(b, a) != a:
-                found.append("%s pin %d: %s against %s (%s maps to %s)" % (name, pin + 1, a, b, a, forward[a]))
+            if a not in forward and b not in backward:
+                forward[a], backward[b] = b, a
+            elif forward.get(a) != b or backward.get(b) != a:
+                found.append("%s pin %d: %s against %s" % (name, pin + 1, a, b))
     return found
 
 

@@ -410,7 +410,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -140 0 1 {name=l38 sig_type=std_logic lab=dum_n[4:1]}
 C {devices/lab_pin.sym} 940 -140 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {MDSN, MDSP  as MPN, MPP} 760 -60 0 0 0.15 0.15 {}
+T {MDSN, MDSP  as MPN, MPP} 640 -80 0 0 0.15 0.15 {}
 N 720 -110 830 -110 {lab=dummy[4:1]}
 N 830 -110 940 -110 {lab=dummy[4:1]}
 C {devices/lab_pin.sym} 830 -110 3 0 {name=l40 sig_type=std_logic lab=dummy[4:1]}
@@ -451,6 +451,7 @@ N 1120 -110 1320 -110 {lab=dummy[4:1]}
 T {MDRN, MDRP  as MRN, MRP} 1380 -40 0 0 0.15 0.15 {}
 N 1120 -50 1220 -50 {lab=dummy_top[4:1]}
 N 1220 -50 1320 -50 {lab=dummy_top[4:1]}
+C {devices/lab_pin.sym} 1120 -50 0 0 {name=l45 sig_type=std_logic lab=dummy_top[4:1]}
 T {OFF COPIES
 Each dummy carries an off copy of the path switch on each other ramp,
 as RIN does, so its node sees the same junctions and the same leakage.} 1500 -560 0 0 0.2 0.2 {}
@@ -469,8 +470,8 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 -140 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 -140 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1560 -140 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 -140 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -140 0 0 {name=MCAP[4:1]
 W=1.5
 L=0.35
@@ -485,12 +486,12 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -140 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1720 -140 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 -140 0 0 {name=l48 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 -140 0 1 {name=l49 sig_type=std_logic lab=VDD}
 N 1520 -170 1620 -170 {lab=RAMP3,RAMP2,RAMP1,RAMP4}
 N 1620 -170 1720 -170 {lab=RAMP3,RAMP2,RAMP1,RAMP4}
 N 1620 -170 1620 -230 {lab=RAMP3,RAMP2,RAMP1,RAMP4}
-C {devices/lab_pin.sym} 1620 -230 1 0 {name=l49 sig_type=std_logic lab=RAMP3,RAMP2,RAMP1,RAMP4}
+C {devices/lab_pin.sym} 1620 -230 1 0 {name=l50 sig_type=std_logic lab=RAMP3,RAMP2,RAMP1,RAMP4}
 N 1520 -110 1720 -110 {lab=dummy[4:1]}
 N 1720 -110 1920 -110 {lab=dummy[4:1]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 -140 0 1 {name=MCBN[4:1]
@@ -507,8 +508,8 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1960 -140 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1920 -140 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1960 -140 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 -140 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -140 0 0 {name=MCBP[4:1]
 W=1.5
 L=0.35
@@ -523,12 +524,12 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -140 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 -140 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 -140 0 0 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -140 0 1 {name=l54 sig_type=std_logic lab=VDD}
 N 1920 -170 2020 -170 {lab=RAMP2,RAMP1,RAMP4,RAMP3}
 N 2020 -170 2120 -170 {lab=RAMP2,RAMP1,RAMP4,RAMP3}
 N 2020 -170 2020 -230 {lab=RAMP2,RAMP1,RAMP4,RAMP3}
-C {devices/lab_pin.sym} 2020 -230 1 0 {name=l54 sig_type=std_logic lab=RAMP2,RAMP1,RAMP4,RAMP3}
+C {devices/lab_pin.sym} 2020 -230 1 0 {name=l55 sig_type=std_logic lab=RAMP2,RAMP1,RAMP4,RAMP3}
 N 1920 -110 2120 -110 {lab=dummy[4:1]}
 N 2120 -110 2320 -110 {lab=dummy[4:1]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 -140 0 1 {name=MCCN[4:1]
@@ -545,8 +546,8 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 -140 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 -140 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2360 -140 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -140 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -140 0 0 {name=MCCP[4:1]
 W=1.5
 L=0.35
@@ -561,12 +562,12 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 -140 0 0 {name=l57 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2520 -140 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2480 -140 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 -140 0 1 {name=l59 sig_type=std_logic lab=VDD}
 N 2320 -170 2420 -170 {lab=RAMP1,RAMP4,RAMP3,RAMP2}
 N 2420 -170 2520 -170 {lab=RAMP1,RAMP4,RAMP3,RAMP2}
 N 2420 -170 2420 -230 {lab=RAMP1,RAMP4,RAMP3,RAMP2}
-C {devices/lab_pin.sym} 2420 -230 1 0 {name=l59 sig_type=std_logic lab=RAMP1,RAMP4,RAMP3,RAMP2}
+C {devices/lab_pin.sym} 2420 -230 1 0 {name=l60 sig_type=std_logic lab=RAMP1,RAMP4,RAMP3,RAMP2}
 N 2320 -110 2520 -110 {lab=dummy[4:1]}
 T {MC*N, MC*P  as MPN, MPP, gates held off} 1620 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -20 0 0 {name=C[4:1] model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -575,7 +576,7 @@ coupling capacitor} 1250 20 0 0 0.15 0.15 {}
 N 1220 10 1220 70 {lab=dummy_gate[4:1]}
 N 1220 70 1220 130 {lab=dummy_gate[4:1]}
 N 1220 70 1420 70 {lab=dummy_gate[4:1]}
-C {devices/lab_pin.sym} 1220 70 0 0 {name=l60 sig_type=std_logic lab=dummy_gate[4:1]}
+C {devices/lab_pin.sym} 1220 70 0 0 {name=l61 sig_type=std_logic lab=dummy_gate[4:1]}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 70 0 0 {name=MDIN[4:1]
 W=0.42
 L=0.35
@@ -590,9 +591,9 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 70 0 1 {name=l61 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1460 40 0 1 {name=l62 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1460 100 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1460 70 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1460 40 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1460 100 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {MDIN W=0.42 L=0.35  pfet inverted to the rail, flat over the span.
 L=0.35 matches an uncrossed column's input within 0.6% near
 the top of the span at tt and fast, so the ramps do not drift
@@ -611,7 +612,7 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 160 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 160 0 1 {name=l65 sig_type=std_logic lab=VSS}
 T {MRS W=0.42 L=0.15  one device, so no floating node
 shares charge with the dummy gate during a swap} 1240 280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 40 0 0 {name=MNP1[4:1]
@@ -628,9 +629,9 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 880 40 0 0 {name=l65 sig_type=std_logic lab=sel_a[4:1]}
-C {devices/lab_pin.sym} 920 40 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 10 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 40 0 0 {name=l66 sig_type=std_logic lab=sel_a[4:1]}
+C {devices/lab_pin.sym} 920 40 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 10 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 130 0 0 {name=MNP2[4:1]
 W=0.42
 L=0.15
@@ -645,11 +646,11 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 880 130 0 0 {name=l68 sig_type=std_logic lab=dum_a[4:1]}
-C {devices/lab_pin.sym} 920 130 0 1 {name=l69 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 130 0 0 {name=l69 sig_type=std_logic lab=dum_a[4:1]}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l70 sig_type=std_logic lab=VDD}
 N 920 70 920 85 {lab=nor_mid[4:1]}
 N 920 85 920 100 {lab=nor_mid[4:1]}
-C {devices/lab_pin.sym} 920 85 0 0 {name=l70 sig_type=std_logic lab=nor_mid[4:1]}
+C {devices/lab_pin.sym} 920 85 0 0 {name=l71 sig_type=std_logic lab=nor_mid[4:1]}
 N 920 160 920 190 {lab=reset[4:1]}
 N 920 190 920 220 {lab=reset[4:1]}
 C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MNN1[4:1]
@@ -666,8 +667,8 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 880 250 0 0 {name=l71 sig_type=std_logic lab=sel_a[4:1]}
-C {devices/lab_pin.sym} 920 250 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 250 0 0 {name=l72 sig_type=std_logic lab=sel_a[4:1]}
+C {devices/lab_pin.sym} 920 250 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 250 0 0 {name=MNN2[4:1]
 W=0.42
 L=0.15
@@ -682,14 +683,14 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 250 0 0 {name=l73 sig_type=std_logic lab=dum_a[4:1]}
-C {devices/lab_pin.sym} 1140 250 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 250 0 0 {name=l74 sig_type=std_logic lab=dum_a[4:1]}
+C {devices/lab_pin.sym} 1140 250 0 1 {name=l75 sig_type=std_logic lab=VSS}
 N 920 280 920 520 {lab=VSS}
 N 1140 280 1140 520 {lab=VSS}
 N 920 190 1140 190 {lab=reset[4:1]}
 N 1140 190 1160 190 {lab=reset[4:1]}
 N 1140 190 1140 220 {lab=reset[4:1]}
-C {devices/lab_pin.sym} 1140 190 1 0 {name=l75 sig_type=std_logic lab=reset[4:1]}
+C {devices/lab_pin.sym} 1140 190 1 0 {name=l76 sig_type=std_logic lab=reset[4:1]}
 N 1160 190 1160 160 {lab=reset[4:1]}
 N 1160 160 1180 160 {lab=reset[4:1]}
 T {NOR of the inverted phases, minimum devices} 700 320 0 0 0.15 0.15 {}
@@ -712,9 +713,9 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 100 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1920 100 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 70 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 70 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 190 0 0 {name=MV2
 W=1
 L=20
@@ -729,11 +730,11 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 190 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1920 190 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1880 190 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 190 0 1 {name=l81 sig_type=std_logic lab=VDD}
 N 1920 130 1920 145 {lab=reference_mid}
 N 1920 145 1920 160 {lab=reference_mid}
-C {devices/lab_pin.sym} 1920 145 0 0 {name=l81 sig_type=std_logic lab=reference_mid}
+C {devices/lab_pin.sym} 1920 145 0 0 {name=l82 sig_type=std_logic lab=reference_mid}
 N 1920 220 1920 240 {lab=VREF}
 N 1920 240 1920 260 {lab=VREF}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 290 0 0 {name=MV3
@@ -750,7 +751,7 @@ nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 290 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 290 0 1 {name=l83 sig_type=std_logic lab=VSS}
 N 1920 320 1920 520 {lab=VSS}
 N 1880 290 1850 290 {lab=VREF}
 N 1850 290 1850 240 {lab=VREF}
@@ -758,7 +759,7 @@ N 1850 240 1920 240 {lab=VREF}
 N 1220 190 1220 240 {lab=VREF}
 N 1220 240 1450 240 {lab=VREF}
 N 1450 240 1850 240 {lab=VREF}
-C {devices/lab_pin.sym} 1450 240 1 0 {name=l83 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1450 240 1 0 {name=l84 sig_type=std_logic lab=VREF}
 T {MV1, MV2 W=1 L=20  weak source, two in series give 0.5 uA;
 W=0.42 stops with a model error at ss and -20 C} 2040 100 0 0 0.15 0.15 {}
 T {MV3 W=2 L=1  diode, VREF near 0.6 V,
