@@ -160,7 +160,8 @@ N -120 100 -100 100 {lab=EQ}
 N -120 220 -100 220 {lab=EQ}
 N -60 130 -60 160 {lab=eqn}
 N -60 160 -60 190 {lab=eqn}
-N -60 160 20 160 {lab=eqn}
+N -60 160 -20 160 {lab=eqn}
+N -20 160 20 160 {lab=eqn}
 N 20 100 20 160 {lab=eqn}
 N 20 160 20 220 {lab=eqn}
 N 20 100 40 100 {lab=eqn}
@@ -605,7 +606,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -360 220 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} -320 160 0 1 {name=l60 lab=azn}
+C {devices/lab_pin.sym} -320 160 3 0 {name=l60 lab=azn}
 C {sky130_fd_pr/pfet_01v8.sym} -240 100 0 0 {name=M27
 L=0.15
 W=0.42
@@ -661,7 +662,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -60 220 0 1 {name=l67 lab=VSS}
-C {devices/lab_pin.sym} -60 160 0 1 {name=l68 lab=eqn}
+C {devices/lab_pin.sym} -20 160 3 0 {name=l68 lab=eqn}
 C {sky130_fd_pr/pfet_01v8.sym} 60 100 0 0 {name=M31
 L=0.15
 W=0.42
