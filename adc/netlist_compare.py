@@ -1,4 +1,3 @@
-"""Device-by-device comparison of two netlists of one subcircuit, up to the names of its inner nets."""
 import re
 import sys
 from pathlib import Path

@@ -28,7 +28,7 @@ def draw(run, corner, output):
                    fontsize=8)
     whole.axvspan(*ZOOM, fill=False, edgecolor="0.4", linestyle=":", linewidth=0.8)
     whole.set_xlim(0, channel_bench.LINE)
-    whole.set_ylabel("V")
+    whole.set_ylabel("ramp (V)")
     whole.legend(loc="lower left", fontsize=7, ncol=4, frameon=False)
 
     # SIGNAL PHASE
@@ -49,7 +49,7 @@ def draw(run, corner, output):
                       textcoords="offset points", fontsize=7)
     zoom.set_xlim(*ZOOM)
     zoom.set_xlabel("clock of the line")
-    zoom.set_ylabel("V")
+    zoom.set_ylabel("ramp (V)")
     zoom.plot([], [], "o", markersize=5, markerfacecolor="white", markeredgecolor="0.3",
               label="first signal crossing of column n, in the colour of its final ramp")
     zoom.plot([], [], "--", color="0.3", linewidth=0.7, label="selection instant")

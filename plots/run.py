@@ -22,9 +22,23 @@ def bench_folder(run, corner):
     return folder
 
 
+def check_corner(folder, corner):
+    """The run's own header names the corner on its first line, which catches a folder copied to the wrong name."""
+    header = folder / "header.spice"
+    try:
+        first = header.read_text().splitlines()[:1]
+    except OSError as error:
+        raise RunError("cannot read %s: %s" % (header, error.strerror or error))
+    named = first[0].lstrip("*").strip() if first and first[0].startswith("*") else None
+    if named != corner:
+        raise RunError("%s names corner %s, not %s" % (header, named, corner))
+
+
 def figures(run, corner):
     """Figures of the channel bench's log at one corner, by name."""
-    log = bench_folder(run, corner) / "command.log"
+    folder = bench_folder(run, corner)
+    check_corner(folder, corner)
+    log = folder / "command.log"
     try:
         return bench_figures(log.read_text())
     except OSError as error:

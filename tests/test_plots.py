@@ -50,6 +50,23 @@ def test_missing_corner_fails(tmp_path):
     assert not (tmp_path / "codes.png").exists()
 
 
+def test_swapped_corner_folders_fail(tmp_path):
+    folder = copy_case(tmp_path)
+    slow, fast = folder / "channel" / "slow", folder / "channel" / "fast"
+    slow.rename(folder / "channel" / "swap")
+    fast.rename(slow)
+    (folder / "channel" / "swap").rename(fast)
+    with pytest.raises(run.RunError, match="names corner fast, not slow"):
+        run.corner_columns(folder)
+
+
+def test_missing_header_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    (folder / "channel" / "tt" / "header.spice").unlink()
+    with pytest.raises(run.RunError, match="header.spice"):
+        run.corner_columns(folder)
+
+
 def test_garbled_figure_fails(tmp_path):
     folder = copy_case(tmp_path)
     edit_log(folder, "slow", "code_1 = 208", "code_1 = 208?")

@@ -1,0 +1,2 @@
+* fast
+.temp 85
