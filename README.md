@@ -101,6 +101,9 @@ At fast, 0.117 mV of the overexposed figure is the dark column's own movement wi
 | `make logic` | the self-checking logic bench in Icarus |
 | `make crossings` | the shortest benches of the generator, comparator, selector and follower at the four crossings of `benches/crossings.toml`, outside CI |
 | `make layout-png` | redraws `doc/ramp_generator_layout.png` from the layout |
+| `make plots` | the datasheet's plots from one channel run folder (`RUN=`, by default the one that `signoff run signoff/channel.toml` leaves) and the drawn generator |
+| `make schematics` | the four cells as figures, through xschem's own PNG export under `xvfb-run` |
+| `make netlist-compare` | the cell netlists of this tree against those of another revision (`REF=`, default main), device by device |
 | `signoff sim signoff/channel.toml BENCH --corner tt` | one bench at one corner |
 
 The tools come with the machine image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`), Magic, netgen and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian and PyPI packages that the project uses.
