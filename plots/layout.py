@@ -52,8 +52,8 @@ def read(path):
         if index is None:
             continue
         region = db.Region(tops[0].begin_shapes_rec(index)).merged()
-        polygons = [[(point.x * layout.dbu, point.y * layout.dbu) for point in outline.resolved_holes().each_point_hull()]
-                    for outline in region.each()]
+        polygons = [[(point.x * layout.dbu, point.y * layout.dbu)
+                     for point in outline.resolved_holes().each_point_hull()] for outline in region.each()]
         if polygons:
             shapes[name] = polygons
     if not shapes:
