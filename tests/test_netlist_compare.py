@@ -46,7 +46,8 @@ def test_merged_inner_nets_differ():
 
 
 def test_port_order_and_missing_device_differ():
-    assert netlist_compare.differences(PAIR, PAIR.replace(".subckt pair VDD VSS INP OUT", ".subckt pair VSS VDD INP OUT"))
+    swapped = PAIR.replace(".subckt pair VDD VSS INP OUT", ".subckt pair VSS VDD INP OUT")
+    assert netlist_compare.differences(PAIR, swapped)
     lines = [line for line in PAIR.splitlines() if not line.startswith("XR1")]
     assert netlist_compare.differences(PAIR, "\n".join(lines)) == ["device xr1 only in the first"]
 
