@@ -49,15 +49,12 @@ build/netlist/%.spice: cells/%.sch
 # LAYOUT
 # The generator core, drawn by one klayout.db script. $(PYTHON_EXE) is the Python that carries klayout.
 PYTHON_EXE ?= python3
-.PHONY: layout layout-png
+.PHONY: layout
 layout: build/gds/ramp_generator.gds
 
 build/gds/ramp_generator.gds: layout/ramp_generator.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/ramp_generator.py $@
-
-layout-png: build/gds/ramp_generator.gds
-	$(PYTHON_EXE) layout/render.py $< doc/ramp_generator_layout.png
 
 # DATASHEET PLOTS
 # Each plot reads one run folder, by default the one that signoff run signoff/channel.toml leaves

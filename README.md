@@ -100,7 +100,6 @@ At fast, 0.117 mV of the overexposed figure is the dark column's own movement wi
 | `make test` | what CI runs: the Python tests, then `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml` side by side |
 | `make logic` | the self-checking logic bench in Icarus |
 | `make crossings` | the shortest benches of the generator, comparator, selector and follower at the four crossings of `benches/crossings.toml`, outside CI |
-| `make layout-png` | redraws `doc/ramp_generator_layout.png` from the layout |
 | `make plots` | the datasheet's plots from one channel run folder (`RUN=`, by default the one that `signoff run signoff/channel.toml` leaves) and the drawn generator |
 | `make schematics` | the four cells as figures, through xschem's own PNG export under `xvfb-run` |
 | `make netlist-compare` | the cell netlists of this tree against those of another revision (`REF=`, default main), device by device |
@@ -133,4 +132,4 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 - `doc/design_review.rst`: faults found in the plan and in the first channel, their fixes and the runs that cover them.
 - `doc/design_notes.md`: design failures met so far, with cause and fix.
 - `doc/crossings.md`: the blocks' shortest benches at the crossings of the ranges.
-- `doc/ramp_generator_layout.png`: the generator core as drawn.
+- `doc/img/generator_layout.png`: the generator core as drawn (`make plot-layout`, one of the `make plots` figures).
