@@ -75,10 +75,12 @@ save vdda ramp0 cmp0 cmp60 cmp120 cmp180 cmp240
 
 * SIGNAL SCALE
 * Two short runs up to the signal ramp place the top step at 240 mV, since FD capacitance and
-* follower gain move with the corner.
+* follower gain move with the corner. They only set the charge, so they run at a coarser step and
+* tolerance than the measured run.
 let charge = 8.4e-18
+option reltol=1e-4
 repeat 2
-  tran 0.1n 2200n 0 0.2n
+  tran 1n 2200n 0 2n
   meas tran scale_reset avg v(xc240.xcolumn.col) from=300n to=500n
   meas tran scale_signal avg v(xc240.xcolumn.col) from=2150n to=2200n
   let charge = charge * 0.24 / (scale_reset - scale_signal)
@@ -86,6 +88,7 @@ repeat 2
   reset
 end
 
+option reltol=1e-5
 tran 0.1n 4840n 0 0.2n
 
 let supply = v(vdda)[0]

@@ -116,7 +116,7 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 | channel | command (`adc/channel_bench.py`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 19.2 min in the last clean-clone CI run, with every core busy (gain 4 s, trim 2 min, dark line 3.7 min, line 12.4 to 13.2 min) |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
-| transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 10.5 min |
+| transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 5.5 to 6.5 min |
 | kick | deck | one column and the lumped 310, reset and signal samples: trip levels, bias movement | 73 s |
 | swap | deck and `adc/swap.py` | generator, bus, lumped bright column and one column: step on each receiving ramp, dummy match over the span | 4 min |
 | rin_path | deck | one selector and comparator, each ramp stepped over the span: resistance from the ramp pin to the coupling capacitor, from 10 nA pushed in and pulled out | 2 s |

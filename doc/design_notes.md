@@ -272,6 +272,8 @@ The line decks spent most of their time on the 100 MHz clock, whose every edge w
 - `make` printed no ten-column table. `adc/channel_table.py` parsed the figures from the line that `signoff sim` prints, which is cut short after about twenty figures ("and N more"). It now reads the bench's own log.
 - The last three runs gave the same dark code (1976 with OVF, the release fault of the section above) and the same eleven comparator edges, which agree within 0.27 ns between the two KLU runs and within 0.44 ns between the sparse run and KLU at 1e-4. These edges belong to a column that sits at its trip level, the most sensitive case. The line decks run at reltol 1e-4.
 
+- The transfer bench spent about half of its time in the two runs that scale the signal charge, which ran at the measured run's 0.2 ns step and reltol 1e-5. They now run at a 2 ns step and reltol 1e-4, and the measured run keeps its settings. Between two `signoff sim` runs of the bench at the three corners on this tree, before and after, the delay change stayed at 0.0192, 0.0517 and 0.0144 against 0.0192, 0.0517 and 0.0142 clock at tt, slow and fast, every crossing error moved by at most 0.0004 clock, and the wall time per corner fell from 669 to 746 s to 328 to 392 s with six runs sharing the cores. With the measured run at a 0.5 ns step as well, the delay change read 0.0255 and 0.0272 clock at tt and fast, so that step stays at 0.2 ns.
+
 ## Count margin
 
 The placement now aims the middle of each column's samples at the middle of a clock, and it follows the dark line's falls as traced rather than their straight lines. Figures below are from the channel bench run with each corner's signoff header outside CI (schematic cells, extracted generator).
