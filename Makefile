@@ -87,6 +87,12 @@ build/cosim/%.so: tb/cosim/%.v $$($$*_RTL)
 	@test -s build/cosim/$*.d/$*.so || { cat build/cosim/$*.d/vlnggen.log; exit 1; }
 	cp build/cosim/$*.d/$*.so $@
 
+# OPENROAD FLOW
+# The logic through the stock flow, then its violations and its slacks at the slow and fast corners.
+.PHONY: flow
+flow:
+	python3 -m flow.run
+
 # LOGIC BENCHES
 build/tb/%: tb/%.sv $(RTL)
 	@mkdir -p $(@D)

@@ -397,3 +397,52 @@ The dummy-match row stays out of reach. Its worst figure is now at the bottom of
 - Two d_cosim instances in one ngspice run crash with a segmentation fault, whether they load one library, two copies of it or two different designs. The channel logic is therefore one wrapper, with the sequencer, the ten test columns and the bright column of the bank inside.
 - ngspice's Verilator shim reads each port bit with a 32-bit shift, so a port can carry at most 32 bits. The wrapper's outputs are split into words of at most 27 bits, and vlnggen reorders them by width. The channel bench reads the order from the built header instead of assuming it.
 - The first logic bench hung. Its reset was low from time zero, so the asynchronous reset saw no edge and the counter stayed unknown. The bench now drives the reset high, then low.
+
+## Logic through the OpenROAD flow
+
+The flow places `channel_logic` (`rtl/channel_logic.sv`), one sequencer and eight columns of column_logic as a column block holds them. Every column control, code and flag leaves on its own port, and the sequencer's column strobes stay inside. After repair the block has 382 registers and about 3,900 cells on a 26,000 um^2 core at 40% utilization. The bench `flow` (`python3 -m flow.run`, also `make flow`) runs the stock flow on sky130hd from an empty `build/flow` on at most three cores, then the platform's KLayout DRC on the final GDS, and then times the final database in one openroad session per corner. Each session loads that corner's Liberty alone, extracts parasitics afresh with the platform's rules and sets the 5% derates before it reads the slacks.
+
+| Figure | What it counts |
+|---|---|
+| `violations` | violations left by the detailed router (its log, checked against its DRC report), markers of the KLayout DRC deck, and nets that fail `check_antennas` on the final database |
+| `setup_slack_ns` | worst `report_worst_slack -max` of the two corners |
+| `hold_slack_ns` | worst `report_worst_slack -min` of the two corners |
+
+The constraints are in `flow/channel_logic.sdc`:
+
+| Item | Constraint |
+|---|---|
+| clk | 10 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| derates | 0.95 early and 1.05 late, on cells and nets |
+| rst_n, ms_en | input delay 0.1 to 2.0 ns, from registers on the same clock |
+| cmp | no hold check, and at most 1.0 ns from the pin to the first synchroniser stage |
+| outputs | output delay 0 to 2.0 ns into 10 fF |
+| inputs | driven by sky130_fd_sc_hd__buf_4 |
+
+The bound on CMP keeps every column's wire within a tenth of a clock, so the synchroniser keeps nearly the whole period to settle.
+
+| Flow corner | Liberty | Specification corner |
+|---|---|---|
+| slow | ss_n40C_1v60 | ss, 1.62 V, -20 C |
+| fast | ff_100C_1v95 | ff, 1.98 V, 85 C |
+
+### Failures met
+
+- With ss_100C_1v60 as the slow library the flow closed at +0.245 ns of setup slack, but the same layout timed at ss_n40C_1v60 gave -1.334 ns. At 1.60 V these cells are slower cold than hot, and the specification's slow corner is cold, so the flow now repairs and times the cold library. The fast side barely moves: the worst hold slack of that layout was 0.119 ns with ff_n40C_1v95 and 0.114 ns with ff_100C_1v95.
+- The platform maps full adders onto the kit's fa cells, whose carry takes about 1 ns at the cold slow corner. Without the adder map the worst slack before placement went from -3.03 to -1.95 ns, and the config now leaves it out.
+- Synthesis against the slow library gave -1.98 ns against -2.26 ns before placement, but -1.05 ns against -1.02 ns after routing, so it was dropped. A tighter ABC target, Yosys's `-noshare` and `-noabc` changed nothing: the flow hands ABC the SDC's period (10) in ps, so ABC already maps for the least delay.
+- The flow's operator swapping (`SWAP_ARITH_OPERATORS`) needs hierarchical synthesis, which kept the sequencer's 32-bit integer arithmetic unfolded (-11 ns at floorplan). It was dropped.
+- Four columns in place of eight left 16 met3 spacing violations between right-edge pins and the power grid, which the router did not clear in 27 iterations. The block keeps eight columns.
+- Setup is still missed at the slow corner by about 1 ns. The worst path runs in every column from the `ramp_id` register through the `window[ramp_id]` multiplexer, the arming and stop terms and the carry of the code adder into `code[12]`, about 15 gates deep, and the flow's repair stops near -1 ns after sizing and buffering. Closing it takes a change in column_logic, which this flow leaves to the logic's owners. The row `setup_slack` stays open.
+
+### Figures
+
+`signoff sim signoff/channel.toml flow`, eight columns, on a machine shared with other jobs:
+
+| Row | Limit | Figure |
+|---|---|---|
+| flow_violations | 0 | 0 |
+| setup_slack | 0 ns | -1.0188 ns (slow) |
+| hold_slack | 0 ns | 0.1109 ns (fast) |
+
+The flow took 9.5 minutes of wall time and 20 minutes of CPU time on three cores on a quiet machine, and 21 minutes of wall time with the machine's load average near 9. Detailed routing takes most of it.
