@@ -8,11 +8,12 @@ export DESIGN_NICKNAME = channel_logic
 export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/channel_logic.sv $(PROJECT_DIR)/rtl/sequencer.sv $(PROJECT_DIR)/rtl/column_logic.sv
 export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/channel_logic.sdc
 
+# SYNTHESIS
 # The kit's full-adder cells take about 1 ns a carry at the slow corner. Without the adder map ABC
 # builds the code adders from gates.
 export ADDER_MAP_FILE :=
-export SDC_FILE = $(FLOW_DIR)/channel_logic.sdc
 
 # WORK FOLDERS
 export WORK_HOME ?= $(PROJECT_DIR)/build/flow

@@ -437,12 +437,12 @@ The bound on CMP keeps every column's wire within a tenth of a clock, so the syn
 
 ### Figures
 
-`signoff sim signoff/channel.toml flow`, eight columns, on a machine shared with other jobs:
+`signoff sim signoff/channel.toml flow`, eight columns, run twice with the same figures:
 
-| Row | Limit | Figure |
-|---|---|---|
-| flow_violations | 0 | 0 |
-| setup_slack | 0 ns | -1.0188 ns (slow) |
-| hold_slack | 0 ns | 0.1109 ns (fast) |
+| Row | Limit | Figure | slow | fast |
+|---|---|---|---|---|
+| flow_violations | 0 | 0 (route 0, KLayout DRC 0, antenna nets 0) | | |
+| setup_slack | 0 ns | -1.0188 ns | -1.0188 | 0.7675 |
+| hold_slack | 0 ns | 0.1109 ns | 0.2172 | 0.1109 |
 
-The flow took 9.5 minutes of wall time and 20 minutes of CPU time on three cores on a quiet machine, and 21 minutes of wall time with the machine's load average near 9. Detailed routing takes most of it.
+The flow's share of cores follows `nproc`, at most three. signoff sets OMP_NUM_THREADS to 1 for its benches, so `nproc` gives one core there, and the flow with its DRC took 1,433 s of wall time and 1,450 s of CPU time (24 minutes for the whole bench). Run directly (`make flow`) on three cores, the flow took 9.5 minutes of wall time and 20 minutes of CPU time. Detailed routing takes most of it.
