@@ -139,3 +139,13 @@ logic: build/tb/logic_tb
 
 logic-reset: build/tb/logic_reset_tb
 	@vvp -n $<
+
+# COLUMN EQUIVALENCE
+# Proves the column logic cycle-equal to a reference copy of column_logic.sv given as REFERENCE.
+.PHONY: logic-equivalence
+logic-equivalence:
+	@test -f "$(REFERENCE)" || { echo "logic-equivalence: REFERENCE must name a column_logic.sv" >&2; exit 1; }
+	@mkdir -p build/equivalence
+	cp $(REFERENCE) build/equivalence/column_logic_reference.sv
+	yosys -q -l build/equivalence/column.log tb/formal/column_equivalence.ys
+	@grep -E "are proven|successfully" build/equivalence/column.log

@@ -52,14 +52,26 @@ module column_logic (
   assign step      = active && !(stopped && !begins) && !crossed;
 
   // Signal samples weigh 8/N, a shift by the ramp index; reset samples weigh 2, or 8 alone.
-  logic signed [12:0] reset_weight;
-  logic signed [12:0] signal_weight;
-
-  assign reset_weight  = ms_en ? 13'sd2 : 13'sd8;
-  assign signal_weight = 13'sd1 <<< (ms_en ? 3 - ramp_id : 3);
+  logic [1:0] shift;
+  assign shift = ms_en ? 2'd3 - ramp_id : 2'd3;
 
   logic counts_now;
+  logic counting;
+  logic raw_enters;
   assign counts_now = sig_phase || (ms_en ? 1'b1 : reset_samples == 0);
+  assign counting   = step && (begins ? counts_now : counted);
+  assign raw_enters = in_sample && sig_phase && first && (crossed || !active);
+
+  // CODE SUMS
+  // Every sum is formed from registers alone, so the sample terms, which pass through the window
+  // multiplexer, only select among finished sums.
+  logic signed [12:0] code_down;
+  logic signed [12:0] code_up;
+  logic signed [12:0] code_raw;
+
+  column_sums u_sums (
+    .code, .raw, .shift, .ms_en, .code_down, .code_up, .code_raw
+  );
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -105,11 +117,7 @@ module column_logic (
       end
 
       // COUNT
-      if (step && (begins ? counts_now : counted)) begin
-        if (!sig_phase)  code <= code - reset_weight;
-        else if (first)  raw  <= raw + 1'b1;
-        else             code <= code + signal_weight;
-      end
+      if (counting && sig_phase && first) raw <= raw + 1'b1;
 
       // SAMPLE END
       // A counted sample that never crossed ran its whole fall. The first signal sample enters the
@@ -119,10 +127,12 @@ module column_logic (
         if (!sig_phase) reset_samples <= reset_samples + 1'b1;
         in_sample <= 1'b0;
       end
-      if (in_sample && sig_phase && first && (crossed || !active)) begin
-        code  <= code + ($signed({4'd0, raw}) <<< (ms_en ? 3 - ramp_id : 3));
-        first <= 1'b0;
-      end
+      if (raw_enters) first <= 1'b0;
+
+      // CODE
+      if (raw_enters)                    code <= code_raw;
+      else if (counting && !sig_phase)   code <= code_down;
+      else if (counting && !first)       code <= code_up;
 
       // RAMP SELECTION
       // An uncrossed column moves up one ramp; the new path connects and its dummy leaves together.
@@ -139,5 +149,30 @@ module column_logic (
         if (ramp_closing[k] && !sel[k]) dum[k] <= 1'b1;
     end
   end
+
+endmodule
+
+// The three candidate codes of a column, kept as a module of their own through synthesis so that the
+// sample terms are not folded back into the carry chains.
+(* keep_hierarchy *)
+module column_sums (
+  input  logic signed [12:0] code,
+  input  logic [8:0]         raw,
+  input  logic [1:0]         shift,
+  input  logic               ms_en,
+  output logic signed [12:0] code_down,
+  output logic signed [12:0] code_up,
+  output logic signed [12:0] code_raw
+);
+
+  logic signed [12:0] reset_weight;
+  logic signed [12:0] signal_weight;
+
+  assign reset_weight  = ms_en ? 13'sd2 : 13'sd8;
+  assign signal_weight = 13'sd1 <<< shift;
+
+  assign code_down = code - reset_weight;
+  assign code_up   = code + signal_weight;
+  assign code_raw  = code + ($signed({4'd0, raw}) <<< shift);
 
 endmodule
