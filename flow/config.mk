@@ -10,6 +10,11 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/channel_logic.sv $(PROJECT_DIR)/rtl/se
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/channel_logic.sdc
 
+# COLUMNS
+# Two of the block's eight columns are placed, which keeps detailed routing within the bench's time
+# on one core. The columns are identical, and the SDC loads the strobe ports with the other six.
+export VERILOG_TOP_PARAMS = COLUMNS 2
+
 # SYNTHESIS
 # The kit's full-adder cells take about 1 ns a carry at the slow corner. Without the adder map ABC
 # builds the code adders from gates.
@@ -30,6 +35,11 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.1
+
+# PINS
+# Pins on the left and right edges run on met3 beside the power grid, where the router left spacing
+# violations.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # CORES
 # At most three cores, because the flow runs beside the channel's benches.

@@ -18,11 +18,16 @@ module channel_logic #(
   output logic [COLUMNS-1:0]      eq,
   output logic [13*COLUMNS-1:0]   code,
   output logic [2*COLUMNS-1:0]    ramp_id,
-  output logic [COLUMNS-1:0]      ovf
+  output logic [COLUMNS-1:0]      ovf,
+  output logic [3:0]              ramp_closing, // strobes, also to the columns that are not placed
+  output logic [3:0]              window,
+  output logic [3:0]              equalise,
+  output logic                    line_start,
+  output logic                    preset,
+  output logic                    park,
+  output logic                    sig_phase,
+  output logic                    decide
 );
-
-  logic [3:0] ramp_closing, window, equalise;
-  logic line_start, preset, park, sig_phase, decide;
 
   sequencer u_sequencer (
     .clk, .rst_n, .ramp_rst, .ramp_closing, .ramp_run, .window, .equalise, .az, .pixrst, .tx, .rs,
