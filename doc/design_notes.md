@@ -400,7 +400,7 @@ The dummy-match row stays out of reach. Its worst figure is now at the bottom of
 
 ## Logic through the OpenROAD flow
 
-The flow places `channel_logic` (`rtl/channel_logic.sv`), one sequencer and eight columns of column_logic as a column block holds them. Every column control, code and flag leaves on its own port, and the sequencer's column strobes stay inside. After repair the block has 382 registers and about 3,900 cells on a 26,000 um^2 core at 40% utilization. The bench `flow` (`python3 -m flow.run`, also `make flow`) runs the stock flow on sky130hd from an empty `build/flow` on at most three cores, then the platform's KLayout DRC on the final GDS, and then times the final database in one openroad session per corner. Each session loads that corner's Liberty alone, extracts parasitics afresh with the platform's rules and sets the 5% derates before it reads the slacks.
+The flow places `channel_logic` (`rtl/channel_logic.sv`) with one sequencer and two of the eight columns of column_logic that a column block holds. Every column control, code and flag leaves on its own port. The sequencer's strobes reach both columns and also leave on ports that carry the input load of the other six columns. The bench `flow` (`python3 -m flow.run`, also `make flow`) runs the stock flow on sky130hd from an empty `build/flow` on at most three cores, then the platform's KLayout DRC on the final GDS, and then times the final database in one openroad session per corner. Each session loads that corner's Liberty alone, extracts parasitics afresh with the platform's rules and sets the 5% derates before it reads the slacks. After repair the block has 124 registers and 1,635 cells (taps included, fill left out) on a 24,500 um^2 core, which is sized for 40% utilization and holds 49% after repair.
 
 | Figure | What it counts |
 |---|---|
@@ -417,6 +417,7 @@ The constraints are in `flow/channel_logic.sdc`:
 | rst_n, ms_en | input delay 0.1 to 2.0 ns, from registers on the same clock |
 | cmp | no hold check, and at most 1.0 ns from the pin to the first synchroniser stage |
 | outputs | output delay 0 to 2.0 ns into 10 fF |
+| strobe outputs | output delay 0 to 2.0 ns into 80 fF |
 | inputs | driven by sky130_fd_sc_hd__buf_4 |
 
 The bound on CMP keeps every column's wire within a tenth of a clock, so the synchroniser keeps nearly the whole period to settle.
@@ -426,23 +427,47 @@ The bound on CMP keeps every column's wire within a tenth of a clock, so the syn
 | slow | ss_n40C_1v60 | ss, 1.62 V, -20 C |
 | fast | ff_100C_1v95 | ff, 1.98 V, 85 C |
 
+### Two placed columns
+
+The columns are identical and no path runs from one column to another, so the two placed columns carry every column path of the block. The strobe ports stand for the six columns that are not placed. In a synthesis with one column, the largest input load on a strobe was 12 fF (`park`, with the sequencer's own gates), so each strobe port carries 80 fF, against at most 72 fF for six columns. In the database of run 2 below, timed again at the slow corner, the strobe ports keep 4.4 ns of slack and a strobe reaches the placed columns' registers with 4.1 ns to spare.
+
+Note that rst_n and ms_en reach two columns instead of eight. In an eight-column run of the same RTL (the stock flow started directly on one core, beside two other flows, timed with the bench's timing script but without the KLayout DRC), the worst path from ms_en kept 0.68 ns of slack at slow against 0.93 ns with two columns. That run had 0 route violations, setup slack 0.2432 ns at slow and 0.8033 ns at fast, and hold slack 0.1096 ns at fast, so the block also closes with every column in place. It took 13 minutes 50 seconds on one core, which is too long for the bench.
+
+### Column code sums
+
+The column forms its three candidate codes (reset sample counting down, signal sample counting up, first signal sample entering with its weight) from registers alone, in the module `column_sums`, which synthesis keeps as it is. The arming, stop and window terms then only select among finished sums. We showed the change cycle-equal to the column it replaced in three ways:
+
+- `make -s logic` reports `failures = 0` and `make -s logic-reset` reports `unknown_outputs = 0`.
+- Yosys proves the new column equal to the one of commit 104e335, with the registers matched by name and every matched pair proved by induction from reset on. Command: `git show 104e335:rtl/column_logic.sv > build/column_logic_committed.sv` and `make -s logic-equivalence REFERENCE=build/column_logic_committed.sv`. Result: 50 `$equiv` cells, all proven. With the planted fault `unarmed_stop` applied to the new column the same proof leaves one cell unproven.
+- The planted fault `tests/faults/unarmed_stop.patch` applies to the new file with `patch -p1 --dry-run` (one line offset, as before), and in a scratch copy with the fault applied `make -s logic` reports `failures = 2`.
+
 ### Failures met
 
 - With ss_100C_1v60 as the slow library the flow closed at +0.245 ns of setup slack, but the same layout timed at ss_n40C_1v60 gave -1.334 ns. At 1.60 V these cells are slower cold than hot, and the specification's slow corner is cold, so the flow now repairs and times the cold library. The fast side barely moves: the worst hold slack of that layout was 0.119 ns with ff_n40C_1v95 and 0.114 ns with ff_100C_1v95.
 - The platform maps full adders onto the kit's fa cells, whose carry takes about 1 ns at the cold slow corner. Without the adder map the worst slack before placement went from -3.03 to -1.95 ns, and the config now leaves it out.
 - Synthesis against the slow library gave -1.98 ns against -2.26 ns before placement, but -1.05 ns against -1.02 ns after routing, so it was dropped. A tighter ABC target, Yosys's `-noshare` and `-noabc` changed nothing: the flow hands ABC the SDC's period (10) in ps, so ABC already maps for the least delay.
 - The flow's operator swapping (`SWAP_ARITH_OPERATORS`) needs hierarchical synthesis, which kept the sequencer's 32-bit integer arithmetic unfolded (-11 ns at floorplan). It was dropped.
-- Four columns in place of eight left 16 met3 spacing violations between right-edge pins and the power grid, which the router did not clear in 27 iterations. The block keeps eight columns.
-- Setup is still missed at the slow corner by about 1 ns. The worst path runs in every column from the `ramp_id` register through the `window[ramp_id]` multiplexer, the arming and stop terms and the carry of the code adder into `code[12]`, about 15 gates deep, and the flow's repair stops near -1 ns after sizing and buffering. Closing it takes a change in column_logic, which this flow leaves to the logic's owners. The row `setup_slack` stays open.
+- Setup was missed at the slow corner by 1.0188 ns with eight columns. The worst path ran in every column from the `ramp_id` register through the `window[ramp_id]` multiplexer, the arming and stop terms and the carry of the code adder into `code[12]`, about 15 gates deep, and the flow's repair stopped near -1 ns. With the code sums formed from registers (above), the same path keeps 1.22 ns at slow in the database of run 2.
+- Four columns in place of eight left 16 met3 spacing violations between right-edge pins and the power grid, which the router did not clear in 27 iterations. The config now keeps pins off the left and right edges.
+- The eight-column bench took 24 minutes on one core, almost all of it in detailed routing. The new column brought eight columns to 13 minutes 50 seconds, and two columns to 7 minutes 9 seconds (each started directly on one core while the machine also ran other flows and ngspice). Pin access takes 73 s before global routing and 84 s again in detailed routing. At 55% utilization two columns took 8 minutes 41 seconds, longer than at 40%, so the config keeps 40%.
 
 ### Figures
 
-`signoff sim signoff/channel.toml flow`, eight columns, run twice with the same figures:
+`signoff sim signoff/channel.toml flow`, two placed columns, run twice with the same figures at each corner:
 
-| Row | Limit | Figure | slow | fast |
+| Row | Limit | Run 1 | Run 2 | slow | fast |
+|---|---|---|---|---|---|
+| flow_violations | 0 | 0 | 0 | | |
+| setup_slack | 0 ns | 0.2655 ns | 0.2655 ns | 0.2655 | 0.8089 |
+| hold_slack | 0 ns | 0.1523 ns | 0.1523 ns | 0.3500 | 0.1523 |
+
+Both runs had 0 route violations, 0 KLayout DRC markers and 0 antenna nets. The worst setup path is the 1 ns bound from a CMP pin to its synchroniser. The worst hold path runs from ms_en into a column's DUM register at the fast corner.
+
+The flow's share of cores follows `nproc`, at most three. signoff sets OMP_NUM_THREADS to 1 for its benches, so `nproc` gives one core there, and the bench took:
+
+| Run | Flow and DRC, wall | Flow and DRC, CPU | Whole bench, wall | Whole bench, CPU |
 |---|---|---|---|---|
-| flow_violations | 0 | 0 (route 0, KLayout DRC 0, antenna nets 0) | | |
-| setup_slack | 0 ns | -1.0188 ns | -1.0188 | 0.7675 |
-| hold_slack | 0 ns | 0.1109 ns | 0.2172 | 0.1109 |
+| 1 | 380 s | 388 s | 384 s | 394 s |
+| 2 | 395 s | 404 s | 400 s | 410 s |
 
-The flow's share of cores follows `nproc`, at most three. signoff sets OMP_NUM_THREADS to 1 for its benches, so `nproc` gives one core there, and the flow with its DRC took 1,433 s of wall time and 1,450 s of CPU time (24 minutes for the whole bench). Run directly (`make flow`) on three cores, the flow took 9.5 minutes of wall time and 20 minutes of CPU time. Detailed routing takes most of it.
+The flow's own times are those the bench prints, and the bench's are from `/usr/bin/time` around `signoff sim`. Other work on the machine lengthens these times. With two other flows and five ngspice runs beside it, the flow of the same configuration, started directly on one core, took 7 minutes 9 seconds without its DRC.
