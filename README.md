@@ -56,7 +56,7 @@ A released dummy returns on the edge on which RST closes on its ramp. The compar
 
 ## Results
 
-Figures of runs of this tree outside CI on 2026-12-24. The channel rows come from the channel bench run with each corner's signoff header (`python3 -m adc.channel_bench` with the `SIGNOFF_*` variables that `signoff sim` sets), every other row from `signoff sim signoff/channel.toml BENCH --corner CORNER`, and the slope mismatch from `signoff sim signoff/ramp_generator.toml ramps --samples 30`. The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A `.ci/run` on a clean clone of this tree, with `../shared` beside it and an empty HOME, took 24 minutes on 8 cores (1,461 s, and 1,507 and 1,510 s in two earlier clean-clone runs of the same circuits) and gave the same channel figures. It ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the items of `signoff/pending` failing, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds). The channel bench took 19.2 CPU-minutes a corner there (18.4 to 19.5 in the earlier runs), close to the 20 that the plan budgets, because every core is busy.
+Figures of runs of this tree outside CI on 2026-12-24. The channel rows come from the channel bench run with each corner's signoff header (`python3 -m adc.channel_bench` with the `SIGNOFF_*` variables that `signoff sim` sets), the flow rows from `signoff sim signoff/channel.toml flow` (it times its own slow and fast library corners), every other row from `signoff sim signoff/channel.toml BENCH --corner CORNER`, and the slope mismatch from `signoff sim signoff/ramp_generator.toml ramps --samples 30`. The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A `.ci/run` on a clean clone of this tree, with `../shared` beside it and an empty HOME, took 24 minutes on 8 cores (1,461 s, and 1,507 and 1,510 s in two earlier clean-clone runs of the same circuits) and gave the same channel figures. It ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the items of `signoff/pending` failing, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds). The channel bench took 19.2 CPU-minutes a corner there (18.4 to 19.5 in the earlier runs), close to the 20 that the plan budgets, because every core is busy.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -86,7 +86,9 @@ Figures of runs of this tree outside CI on 2026-12-24. The channel rows come fro
 | Dark COL movement beside 310 overexposed columns, two lines | 0.1 mV | 0.078 | 0.046 | 0.152 | missed at fast |
 | Generator DRC, LVS (extracted layout) | clean, match | clean, match | | | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
-| Dark noise ratio, model agreement, boundary steps, flow | | | | | not built yet |
+| Routed logic, two placed columns: violations (flow) | 0 | 0 | | | met |
+| Routed logic: worst setup and hold slack, 5% derate (flow) | 0 ns, 0 ns | | 0.2655, 0.3500 | 0.8089, 0.1523 | met |
+| Dark noise ratio, model agreement, boundary steps | | | | | not built yet |
 
 At fast, 0.117 mV of the overexposed figure is the dark column's own movement with every neighbour dark, as the bench pixel's FD leaks at 85 C, and the image adds 0.035 mV. The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring. Each VSTART strap ends in a 20 pF MIM beside it.
 
@@ -99,6 +101,7 @@ At fast, 0.117 mV of the overexposed figure is the dark column's own movement wi
 | `make` | builds the netlists, the layout, the lumped columns and the d_cosim model, runs the channel bench at typical (about 15 to 19 CPU-minutes, depending on what else runs), and prints the ten columns and the rows' table |
 | `make test` | what CI runs: the Python tests, then `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml` side by side |
 | `make logic` | the self-checking logic bench in Icarus |
+| `make logic-equivalence REFERENCE=FILE` | Yosys proof that `rtl/column_logic.sv` is cycle-equal to another copy of it, such as one taken from an earlier revision |
 | `make crossings` | the shortest benches of the generator, comparator, selector and follower at the four crossings of `benches/crossings.toml`, outside CI |
 | `make plots` | the datasheet's plots from one channel run folder (`RUN=`, by default the one that `signoff run signoff/channel.toml` leaves) and the drawn generator |
 | `make schematics` | the four cells as figures, through xschem's own PNG export under `xvfb-run` |
@@ -126,6 +129,7 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 | recovery | deck | a sample after a tripped one against one after a settled one, at -2 and +2 mV of offset | 4 s |
 | logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with CMP held high across each reset gap and every returning dummy checked against RST | 2 s |
 | logic_reset | Icarus | outputs still unknown after reset | 1.5 s |
+| flow | command (`flow/run.py`) | the sequencer and two of a block's eight columns through the stock OpenROAD flow on sky130hd, the platform's KLayout DRC, then each corner's Liberty alone on the final database: violations, worst setup and hold slack | 6.6 to 6.8 min on one core |
 
 ## Documents
 
