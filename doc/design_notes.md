@@ -397,3 +397,72 @@ The dummy-match row stays out of reach. Its worst figure is now at the bottom of
 - Two d_cosim instances in one ngspice run crash with a segmentation fault, whether they load one library, two copies of it or two different designs. The channel logic is therefore one wrapper, with the sequencer, the ten test columns and the bright column of the bank inside.
 - ngspice's Verilator shim reads each port bit with a 32-bit shift, so a port can carry at most 32 bits. The wrapper's outputs are split into words of at most 27 bits, and vlnggen reorders them by width. The channel bench reads the order from the built header instead of assuming it.
 - The first logic bench hung. Its reset was low from time zero, so the asynchronous reset saw no edge and the counter stayed unknown. The bench now drives the reset high, then low.
+
+## Model
+
+The model (`adc/model.py`) gives a column's code and the noise of that code from a few measured parameters. It counts every sample the way the logic does, so the same equations serve the dark-code check, the noise ratio and the boundary steps.
+
+### Code
+
+- A sample crosses (start - trip) / slope + delay clocks after its ramp's release. Start and slope belong to the sample's own fall, taken as the straight line through clocks 2 and 27 of the fall and carried back to the release edge. Trip is the ramp level at which the preamp's input difference comes back to the level that auto-zero stored, and delay runs from there to the CMP edge.
+- The logic counts the crossing rounded up to a whole clock, at least 1 and at most the length of the fall (the ideal channel's rule in `adc/predict.py`).
+- The code is the weighted sum of the counts. With MS_EN high the four reset samples on ramp 4 count -2 each and the N signal samples on the chosen ramp count 8/N each. With MS_EN low the one reset sample and the one signal sample on ramp 1 count -8 and +8.
+- The residual offset after CDS is the signal trip less the reset trip.
+
+### Noise
+
+- Sample i decides on the noise n(t_i) at t_i = (release_i + c0) x 10 ns. The releases are clocks 50, 82, 114 and 146 for the reset samples and 228 + kD for the signal samples, and c0 is the model's mean crossing of the dark column. The code's noise is the sum of w_i n(t_i).
+- The weights sum to zero, so the code's variance is -2 times the sum over pairs i < j of w_i w_j D(t_j - t_i), with D(tau) the integral of S(f) (1 - cos 2 pi f tau). This is the integral of S(f) |H(f)|^2, H(f) = sum of w_i exp(-j 2 pi f t_i), written pair by pair, and it stays finite for flicker.
+- S(f) is referred to FD: a white level S_w, and a flicker level K f^-alpha through one pole at 2B/pi. White noise is independent from sample to sample, because the preamp settles within the 320 ns between samples (architecture, Preamp settling), so its D is S_w B at every lag. The flicker's D is integrated on a log grid from 1e-4 Hz to 1e4 poles at 100 points a decade, each segment exactly for a density linear across it, with closed forms for both tails.
+- The dark noise ratio is the rms of the dark code (eight signal and four reset samples on ramp 4) over that of one CDS pair with MS_EN low, both in counts. White noise alone gives sqrt(24/128) = 0.433.
+- S_w, K and alpha are fitted together to the input-referred density of the noise bench's circuit, by relative least squares, from 100 Hz up to the floor (the lowest density within 3 dB of the peak gain). B is the band-weighted density less the fitted flicker, integrated over the whole sweep, over S_w. It therefore holds the noise that the later stages add near the band edge.
+- As a check the bench also integrates the simulated spectrum itself, point by point, with the same weights (`dark_noise_ratio_spectrum`).
+
+### Boundary step
+
+At a boundary of B clocks (24, 48 or 96) between ramp k below and ramp k - 1 above, the input sits where the first fall of ramp k crosses at exactly B clocks. Just below the boundary the column averages its N samples on ramp k, and just above it its N/2 samples on ramp k - 1, each crossing on its own fall (start and slope through clocks 2 and B + 2 of that fall). The step is the difference of the two averaged codes, in LSB, with each code averaged over the input's position within one clock. A count ceil(c) averages to c + 1 over that position, so the step is the difference of the two sets' mean crossings, exactly and without sampling the position. Equal ramps give 0, and the step is positive when the code rises across the boundary. The reset samples are the same on both sides and drop out.
+
+### Benches
+
+| Bench | Runs | Prints | CPU time |
+|---|---|---|---|
+| model | the noise bench's circuit in `.noise` (default solver); the channel bench's gain table and IREF trim on its own load; the generator alone on that load through the line's RST and RUN pattern (ramp 4's twelve falls); one dark column with the generator, the bright lumped column and the logic (d_cosim), MS_EN high | `dark_noise_ratio`, `dark_code_error_lsb`, the fitted spectrum, the twelve falls, the column's trips and delay, each sample's crossing in the transistors and in the model | 6.0, 6.0 and 6.3 min at tt, slow and fast (generator 135 to 147 s, dark line 137 to 153 s, trim 68 to 95 s) |
+| steps | one signal phase of the generator with the ramps bench's lumped load, after one proportional IREF step, per mismatch sample | `step_24_lsb`, `step_48_lsb`, `step_96_lsb` and the starts and slopes that set them | 16 to 22 s a sample |
+
+The column's trips and delay are read from the comparator's own nodes in the dark conversion that the model is compared with, not from a separate block run. The trip that a column stores at auto-zero depends on the parked pedestal and on the 320 auto-zeroed inputs on ramp 4, which only a line run holds. The comparison therefore checks the counting, the weights and the generator-alone falls against the logic's code, while the crossing level itself comes from the transistors.
+
+### Figures
+
+`signoff sim signoff/channel.toml model --corner tt,slow,fast -j 2` and `signoff sim signoff/channel.toml steps --corner tt --samples 30 -j 1`, this tree, outside CI. The noise comes from the schematic follower and comparator. The dark conversion holds the schematic column and the extracted generator, and the steps come from the extracted generator. The noise and the ratio are model figures from a `.noise` estimate.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| White level (nV/rtHz at FD) | 51.4 | 42.6 | 62.6 |
+| Flicker at 1 kHz (nV/rtHz) | 1117 | 1171 | 1086 |
+| Flicker exponent | 0.928 | 0.927 | 0.933 |
+| Fit residual, rms (%) | 6.7 | 8.3 | 5.6 |
+| White bandwidth B (MHz) | 12.0 | 9.2 | 15.8 |
+| One CDS pair, model (uV) | 290 | 234 | 379 |
+| One CDS pair, spectrum as simulated (uV) | 284 | 227 | 374 |
+| Flicker over white variance, one pair | 0.32 | 0.63 | 0.16 |
+| Dark noise ratio, model (row 0.50, stretch 0.45) | 0.481 | 0.512 | 0.460 |
+| Dark noise ratio, spectrum as simulated | 0.485 | 0.522 | 0.461 |
+| Dark code, transistors and model | 0 and 0 | 0 and 0 | 0 and 0 |
+| Model agreement (LSB, row 1) | 0 | 0 | 0 |
+| Worst crossing, model against transistors (clock) | 0.041 | 0.108 | 0.101 |
+| Dark crossing c0 (clock) | 7.57 | 9.89 | 7.74 |
+| Delay from preamp balance to CMP (clock) | 1.05 | 2.34 | 0.11 |
+| Residual offset after CDS (mV) | -0.004 | -0.004 | -0.077 |
+
+| Boundary | 24 | 48 | 96 |
+|---|---|---|---|
+| Step sigma over 30 seeds at tt (LSB, row 0.7) | 0.084 | 0.108 | 0.172 |
+| Worst sample (LSB) | -0.159 | -0.226 | -0.340 |
+| Step without mismatch (LSB, `--samples 0`) | -0.012 | -0.028 | -0.037 |
+
+### Failures met
+
+- The dark noise ratio is 0.512 at slow (-20 C) against the 0.50 row, and it misses the 0.45 stretch at every corner. The kit's flicker in the follower and comparator falls as f^-0.93 here, not f^-1.2, so much of it lies near a megahertz, where it adds to every sample alone as white noise does, and the 8 + 4 average keeps about 0.38 of a pair's flicker variance. At slow the pair's flicker variance is 0.63 of its white variance, and it must fall by about a quarter (or the white noise rise) to bring the ratio to 0.50. The noise bench's own split, which counts only the excess under the floor's frequency as flicker, calls the same spectrum 17.7% flicker.
+- The first fit took the floor as the white level and fitted a power law to the excess below it. The exponent came out under 1, so the law carried on through the floor, whose own flicker then counted twice. The model's CDS pair read 261 uV at tt against 284 uV from the spectrum. White and flicker are now fitted together, and the white variance comes from the band-weighted spectrum.
+- White noise through a single pole at the noise bandwidth correlated neighbouring reset samples by about e^-6.4 and gave 0.4336 instead of 0.433 for white noise alone. The model takes white noise as independent between samples, as the settling budget states.
+- The dark code is 0 in both the model and the transistors at every corner, so the agreement row does not yet tell a model that counts well from one whose crossings sit well inside a clock. The crossings themselves agree within 0.11 clock.
