@@ -278,7 +278,7 @@ def main():
     print("white_density_nv = %.2f" % (1e9 * math.sqrt(spectrum.white)))
     print("flicker_density_1khz_nv = %.2f" % (1e9 * math.sqrt(spectrum.flicker_density(1e3))))
     print("flicker_exponent = %.4f" % spectrum.exponent)
-    print("flicker_fit_rms_pct = %.2f" % (100 * (math.exp(residual) - 1)))
+    print("flicker_fit_rms_pct = %.2f" % (100 * residual))
     print("white_bandwidth_mhz = %.3f" % (spectrum.bandwidth * 1e-6))
     print("cds_noise_uv = %.2f" % (single * 1e6))
     print("cds_noise_spectrum_uv = %.2f" % (1e6 * math.sqrt(pair["white"] + pair["flicker"])))

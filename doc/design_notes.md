@@ -440,7 +440,7 @@ The column's trips and delay are read from the comparator's own nodes in the dar
 | White level (nV/rtHz at FD) | 51.4 | 42.6 | 62.6 |
 | Flicker at 1 kHz (nV/rtHz) | 1117 | 1171 | 1086 |
 | Flicker exponent | 0.928 | 0.927 | 0.933 |
-| Fit residual, rms (%) | 6.7 | 8.3 | 5.6 |
+| Fit residual, rms of the relative error (%) | 6.5 | 8.0 | 5.5 |
 | White bandwidth B (MHz) | 12.0 | 9.2 | 15.8 |
 | One CDS pair, model (uV) | 290 | 234 | 379 |
 | One CDS pair, spectrum as simulated (uV) | 284 | 227 | 374 |
