@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy
 
@@ -350,3 +350,44 @@ def boundary_step(signal_falls, boundary):
     low = mean_code(signal_falls[below], trip, predict.LSB_COUNTS // len(signal_falls[below]))
     high = mean_code(signal_falls[above], trip, predict.LSB_COUNTS // len(signal_falls[above]))
     return (high - low) / predict.LSB_COUNTS
+
+
+# NOISE AGAINST THE NUMBER OF SAMPLES
+
+SIGNAL_SAMPLES = (1, 2, 4, 8)
+RAMP_OF = {8: 4, 4: 3, 2: 2, 1: 1}
+
+
+def sample_plan(samples):
+    """MS_EN high with a given number of signal samples, the four reset samples included."""
+    if samples not in RAMP_OF:
+        raise ModelError(f"a column takes 1, 2, 4 or 8 signal samples, not {samples!r}")
+    return plan(RAMP_OF[samples], True)
+
+
+def sample_ratio(spectrum, crossing, samples):
+    """Code noise with N signal samples and the four reset samples over that of one CDS pair.
+
+    Every sample decides at the dark crossing. N = 1 is a column on ramp 1 with MS_EN high, whose one
+    signal sample still meets four reset samples, so its ratio is below 1.
+    """
+    code = code_variance(spectrum, sample_plan(samples), crossing)
+    pair = code_variance(spectrum, plan(1, False), crossing)
+    return math.sqrt(code / pair)
+
+
+def white_ratio(samples):
+    """The same ratio for white noise alone: sqrt((1/N + 1/4) / 2), from the sums of squared weights."""
+    code = sum(sample.weight ** 2 for sample in sample_plan(samples))
+    pair = sum(sample.weight ** 2 for sample in plan(1, False))
+    return math.sqrt(code / pair)
+
+
+def flicker_share(spectrum, crossing):
+    """Flicker variance of one CDS pair over its white variance."""
+    if spectrum.flicker == 0:
+        return 0.0
+    samples = plan(1, False)
+    flicker = code_variance(replace(spectrum, white=0.0), samples, crossing)
+    white = spectrum.white * spectrum.bandwidth * sum(sample.weight ** 2 for sample in samples)
+    return flicker / white

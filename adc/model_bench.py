@@ -5,14 +5,30 @@ import sys
 from pathlib import Path
 
 from adc import channel_bench, model, noise, predict, rawfile
-from adc.trim import CPU_SECONDS, ROOT, TrimError, run_ngspice, trim_iref
+from adc.trim import CPU_SECONDS, ROOT, TrimError, run_ngspice
 
 CLOCK = model.CLOCK
+LEAD = 50e-9                    # logic reset state before clock 0 of the line
+CONTROL_DELAY = 150e-12         # middle of a control edge after its clock edge, as d_cosim and its bridge drive it
+CONTROL_EDGE = 100e-12
 AZ_OPEN = 40
+PIXRST_END = 16
+PEDESTAL = (12, 26)
+RAMP_RESET = 46
 RESET_CONVERSION_END = 178
+TRANSFER = (180, 190)
+EQ_EARLY = 14                   # clocks before the first signal release
+PRESET = (3, 7)                 # a column's paths and dummies all on
+PARK = (11, 27)                 # a column's paths open, dummies on
 FALL_EARLY = 2                  # clocks after a release, past the reset switch's kick
 FALL_LATE = 27                  # last clock of ramp 4's fall but one
+RETURN_TIME = 3e-9              # a ramp back at VSTART after RST closes
+IREF_GUESS = 3.4e-6
+IREF_LEAK = 10e6                # the IREF source's parallel resistance, spice/iref.spice
+RAMP_SOURCE = 100               # ohm, replayed ramp into the bus
 NOISE_DECK = ROOT / "benches/noise.sp"
+CELLS = ("ramp_generator", "comparator", "pixel_follower", "ramp_selector",
+         "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4")
 
 
 class BenchError(RuntimeError):
@@ -51,11 +67,120 @@ def check_inputs(header, netlist, cells, process=None):
             raise BenchError("%s in %s holds no kit device" % (cell, netlist))
 
 
+# LINE PATTERN
+# The sequencer's and column logic's outputs for a column that stays on ramp 4 with MS_EN high,
+# clock by clock. Clock -1 stands for the logic's reset state before the line.
+
+def falling(cycle, ramp):
+    """Whether a ramp falls in a clock of the line's conversions."""
+    if channel_bench.RESET_CONVERSION <= cycle < RESET_CONVERSION_END:
+        return (cycle - channel_bench.RESET_CONVERSION) % 32 < 28
+    if cycle >= channel_bench.SIGNAL:
+        duration = predict.DURATION[ramp]
+        return (cycle - channel_bench.SIGNAL) % duration < duration - predict.RESET_CLOCKS
+    return False
+
+
+def running(cycle, ramp):
+    return PEDESTAL[0] <= cycle < PEDESTAL[1] or falling(cycle, ramp)
+
+
+def holding(cycle, ramp):
+    """RST of a ramp: closed before the pedestal, open through the hold, closed again from clock 46."""
+    if cycle < PEDESTAL[0]:
+        return True
+    if PEDESTAL[1] <= cycle < channel_bench.RESET_CONVERSION:
+        return cycle >= RAMP_RESET
+    return not running(cycle, ramp)
+
+
+def released(cycle, ramp):
+    return RAMP_RESET <= cycle < channel_bench.LINE and falling(cycle, ramp) and not falling(cycle - 1, ramp)
+
+
+def equalising(cycle, ramp=4):
+    first_signal = channel_bench.SIGNAL
+    if cycle in (first_signal - EQ_EARLY, first_signal - EQ_EARLY + 1):
+        return True
+    if cycle + 4 == first_signal or cycle + 3 == first_signal:
+        return False
+    return released(cycle + 4, ramp) or released(cycle + 3, ramp)
+
+
+def column_control(name, cycle):
+    """Level of one of a ramp-4 column's controls in a clock."""
+    reset = cycle < 0
+    preset = PRESET[0] <= cycle < PRESET[1]
+    park = PARK[0] <= cycle < PARK[1]
+    if name == "az":
+        return reset or cycle < AZ_OPEN
+    if name == "pixrst":
+        return reset or cycle < PIXRST_END
+    if name == "tx":
+        return TRANSFER[0] <= cycle < TRANSFER[1]
+    if name == "rs":
+        return True
+    if name == "eq":
+        return not reset and equalising(cycle)
+    if name == "sel4":
+        return not park
+    if name in ("sel1", "sel2", "sel3"):
+        return reset or preset
+    if name in ("dum1", "dum2", "dum3"):
+        return True
+    if name == "dum4":
+        return reset or preset or park
+    raise BenchError("no column control %s" % name)
+
+
+COLUMN_CONTROLS = ("az", "pixrst", "tx", "rs", "eq", "sel1", "sel2", "sel3", "sel4", "dum1", "dum2", "dum3", "dum4")
+
+
+def clock_edge(cycle):
+    return LEAD + cycle * CLOCK
+
+
+def source(node, level, last):
+    """PWL source of a control that follows level(cycle) from the reset state to clock last."""
+    state = bool(level(-1))
+    points = [(0.0, state)]
+    for cycle in range(0, last + 1):
+        now = bool(level(cycle))
+        if now != state:
+            middle = clock_edge(cycle) + CONTROL_DELAY
+            points += [(middle - CONTROL_EDGE / 2, state), (middle + CONTROL_EDGE / 2, now)]
+            state = now
+    text = " ".join("%.6e %s" % (t, "{vdd}" if high else "0") for t, high in points)
+    return "v%s %s 0 pwl(%s)" % (node, node, text)
+
+
+def column_sources(last):
+    return [source(name, lambda cycle, name=name: column_control(name, cycle), last) for name in COLUMN_CONTROLS]
+
+
+def generator_sources(last):
+    lines = []
+    for ramp in (1, 2, 3, 4):
+        lines.append(source("rst%d_a" % ramp, lambda cycle, ramp=ramp: holding(cycle, ramp), last))
+        lines.append(source("run%d_a" % ramp, lambda cycle, ramp=ramp: running(cycle, ramp), last))
+        for name in ("rst", "run"):
+            lines.append("xbuf_%s%d %s%d_a 0 0 vdd vdd %s%d sky130_fd_sc_hd__buf_4" % ((name, ramp) * 3))
+    return lines
+
+
 # NOISE SPECTRUM
 
 def noise_deck(header, netlist):
-    """The noise bench's own circuit, with the corner's models and cells."""
-    lines = NOISE_DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    """The noise bench's circuit on the channel's own bias bank, with the corner's models and cells.
+
+    The noise bench biases its column from single diodes, whose flicker the 20-diode bank of every
+    channel run does not have.
+    """
+    text = NOISE_DECK.read_text().replace("$ROOT", str(ROOT))
+    bias = "xbias vdd 0 vbl vcl vbn vbp bias_gen"
+    if text.count(bias) != 1:
+        raise BenchError("%s does not hold its bias line %r exactly once" % (NOISE_DECK, bias))
+    lines = text.replace(bias, "xbias vdd 0 vbl vcl vbn vbp bias_bank").splitlines()
     return "\n".join([lines[0], "", ".include %s" % header, ".include %s" % netlist] + lines[1:]) + "\n"
 
 
@@ -75,91 +200,61 @@ def measured_spectrum(header, netlist, workdir, crossing):
 
 # GENERATOR ALONE
 
-GENERATOR_DECK = """Ramp generator through one line on the channel's load
+GENERATOR_DECK = """Ramp generator through one line on the conversion's column load
 
 .include {header}
 .include {netlist}
+.include {root}/build/lumped/column_x310.spice
+.include {root}/spice/column.spice
+.include {root}/spice/pixel.spice
+.include {root}/spice/bias.spice
 .include {root}/spice/vstart.spice
 .include {root}/spice/iref.spice
 .include {root}/spice/ramp_bus.spice
-{includes}
-.option reltol=1e-5 gmin=1e-15
+.option reltol=1e-4 gmin=1e-14 klu
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {{vdd}}
+vboost vboost 0 {{vdd + 0.8}}
+xbias vdd 0 vbl vcl vbn vbp bias_bank
 xvstart vstart1 vstart2 vstart3 vstart4 0 vstart_ref
 xiref vdd iref 0 iref_src current={iref:.9e}
 
-* GENERATOR, BUS AND COLUMN LOADS
+* GENERATOR AND BUS
 xgen vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1 rst2 rst3 rst4 run1 run2 run3 run4 gen1 gen2 gen3 gen4 ramp_generator
-xbus gen1 gen2 gen3 gen4 far1 far2 far3 far4 0 ramp_bus
-{load}
+xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus
+
+* COLUMN LOAD
+* The 311 columns of the conversion on ramp 4 with the line's controls. They are dark through the
+* reset conversion, as the bright bank is there, and bright from the transfer on, so no column
+* crosses in the signal phase.
+xload_pixel vdd 0 load_fd pixrst tx vboost pixel_x310 qsig={bright:.6e} ttx={ttx:.6e}
+xload vdd vdd 0 load_fd rs az sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp load_cmp eq column_x310
+xone_pixel vdd 0 one_fd pixrst tx vboost pixel qsig={bright:.6e} ttx={ttx:.6e}
+xone vdd vdd 0 one_fd rs az sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp one_cmp eq column
 
 * CONTROLS
-* Clock {first} of the line falls at {start_ns:.1f} ns, once the load's columns have settled.
 {controls}
 
 .control
-save far1 far2 far3 far4
-tran 0.5n {end:.6e}
-write generator.raw
+save ramp1 ramp2 ramp3 ramp4 iref
+tran 1n {end:.6e} 0 {max_step}
+write {name}.raw
 .endc
 .end
 """
+GENERATOR_MAX_STEP = "5n"
 
 
-def falling(cycle, ramp):
-    """Whether a ramp falls in a clock of the line, as the sequencer drives it."""
-    if channel_bench.RESET_CONVERSION <= cycle < RESET_CONVERSION_END:
-        return (cycle - channel_bench.RESET_CONVERSION) % 32 < 28
-    if cycle >= channel_bench.SIGNAL:
-        duration = predict.DURATION[ramp]
-        return (cycle - channel_bench.SIGNAL) % duration < duration - predict.RESET_CLOCKS
-    return False
-
-
-def line_time(cycle, start):
-    return start + (cycle - model.RESET_RELEASES[0]) * CLOCK
-
-
-def control_lines(start, last):
-    """RST and RUN of each ramp from clock 46 to the end of the line, through the kit's buffers."""
-    lines = []
-    for ramp in (1, 2, 3, 4):
-        run = [(0.0, 0)]
-        state = 0
-        for cycle in range(46, last + 1):
-            now = 1 if falling(cycle, ramp) else 0
-            if now != state:
-                when = line_time(cycle, start)
-                run += [(when - 50e-12, state), (when + 50e-12, now)]
-                state = now
-        for name, invert in (("run", False), ("rst", True)):
-            points = " ".join("%.6e %s" % (t, "{vdd}" if (level ^ invert) else "0") for t, level in run)
-            lines += ["v%s%d %s%d_in 0 pwl(%s)" % (name, ramp, name, ramp, points),
-                      "r%s%d %s%d_in %s%d_src 100" % (name, ramp, name, ramp, name, ramp),
-                      "xbuf_%s%d %s%d_src 0 0 vdd vdd %s%d sky130_fd_sc_hd__buf_4" % (name, ramp, name, ramp, name, ramp)]
-    return "\n".join(lines)
-
-
-def generator_falls(header, netlist, workdir, iref, bright):
-    """Start and slope of ramp 4's twelve falls of a line, generator and lumped columns alone."""
-    start = channel_bench.TRIM_RELEASE
-    last = channel_bench.LINE
-    deck = GENERATOR_DECK.format(
-        header=header, netlist=netlist, root=ROOT, iref=iref, load=channel_bench.trim_load(bright),
-        includes="\n".join(".include %s" % path for path in channel_bench.trim_files()),
-        controls=control_lines(start, last), first=model.RESET_RELEASES[0], start_ns=start * 1e9,
-        end=line_time(last + 1, start))
-    run_ngspice(deck, workdir, "generator")
-    waves = rawfile.read(workdir / "generator.raw")
-    releases = list(model.RESET_RELEASES) + [channel_bench.SIGNAL + 32 * k for k in range(8)]
-    falls = [straight_fall(waves, "v(far4)", line_time(cycle, start)) for cycle in releases]
-    return falls[:4], falls[4:]
+def generator_deck(header, netlist, iref, bright, last, name):
+    controls = generator_sources(last) + column_sources(last)
+    return GENERATOR_DECK.format(header=header, netlist=netlist, root=ROOT, iref=iref, bright=bright,
+                                 ttx=(TRANSFER[1] - TRANSFER[0]) * CLOCK, controls="\n".join(controls),
+                                 end=clock_edge(last + 1), max_step=GENERATOR_MAX_STEP, name=name)
 
 
 def straight_fall(waves, node, release):
-    """A fall as the straight line through two of its points, carried back to the release edge."""
+    """A fall as the straight line through two of its points, carried back to its clock edge."""
     early = waves.at(node, release + FALL_EARLY * CLOCK)
     late = waves.at(node, release + FALL_LATE * CLOCK)
     slope = (early - late) / (FALL_LATE - FALL_EARLY)
@@ -168,7 +263,116 @@ def straight_fall(waves, node, release):
     return model.Fall(early + FALL_EARLY * slope, slope)
 
 
-# TRANSISTOR CONVERSION
+def trimmed_iref(slope, guess, iref_node, target=1e-3):
+    """IREF for the target slope, from one run at the guess.
+
+    The mirror takes the source's current less what its parallel resistance draws, and the slope
+    follows the mirror's current.
+    """
+    for name, value in (("slope", slope), ("guess", guess), ("iref node", iref_node)):
+        model.number(name, value, positive=True)
+    leak = iref_node / IREF_LEAK
+    if not guess > leak:
+        raise BenchError("IREF of %.3g A is all drawn by the source's own resistance" % guess)
+    return leak + (guess - leak) * target / slope
+
+
+def trim(header, netlist, workdir, bright):
+    """IREF from ramp 1's first reset fall, one run of the line's start at a fixed guess."""
+    first = model.RESET_RELEASES[0]
+    last = first + FALL_LATE + 1
+    run_ngspice(generator_deck(header, netlist, IREF_GUESS, bright, last, "trim"), workdir, "trim")
+    waves = rawfile.read(workdir / "trim.raw")
+    fall = straight_fall(waves, "v(ramp1)", clock_edge(first))
+    return trimmed_iref(fall.slope, IREF_GUESS, waves.at("v(iref)", clock_edge(first))), fall.slope
+
+
+def line_releases():
+    return list(model.RESET_RELEASES) + [channel_bench.SIGNAL + 32 * k for k in range(8)]
+
+
+def generator_line(header, netlist, workdir, iref, bright):
+    """Ramp 4 of one line: its level at the auto-zero instant, and each fall's straight line and
+    the level that it leaves from."""
+    last = channel_bench.LINE - 1
+    run_ngspice(generator_deck(header, netlist, iref, bright, last, "generator"), workdir, "generator")
+    waves = rawfile.read(workdir / "generator.raw")
+    stored = waves.at("v(ramp4)", clock_edge(AZ_OPEN) - 1e-9)
+    falls = [straight_fall(waves, "v(ramp4)", clock_edge(cycle)) for cycle in line_releases()]
+    holds = [waves.at("v(ramp4)", clock_edge(cycle) - 0.5e-9) for cycle in line_releases()]
+    others = [straight_fall(waves, "v(ramp%d)" % ramp, clock_edge(model.RESET_RELEASES[0])).slope for ramp in (1, 2, 3)]
+    return stored, falls, holds, others
+
+
+# COMPARATOR BLOCK
+
+BLOCK_DECK = """Comparator and follower at the dark level on ramp 4 as the generator drives it
+
+.include {header}
+.include {netlist}
+.include {root}/spice/column.spice
+.include {root}/spice/pixel.spice
+.include {root}/spice/bias.spice
+.include {root}/spice/ramp_bus.spice
+.option reltol=1e-4 gmin=1e-14
+
+* SUPPLIES AND BIASES
+vdd vdd 0 {{vdd}}
+vboost vboost 0 {{vdd + 0.8}}
+xbias vdd 0 vbl vcl vbn vbp bias_bank
+
+* RAMPS
+* Ramp 4 rests at the generator's level of the auto-zero instant until RST closes, then follows
+* the generator's straight falls from the level that each leaves. Ramps 1 to 3 carry the
+* dummies alone and rest at ramp 4's first level.
+vramp4 ramp4_src 0 pwl({ramp})
+rramp4 ramp4_src gen4 {resistance}
+vrest rest 0 {rest:.6f}
+rrest1 rest gen1 {resistance}
+rrest2 rest gen2 {resistance}
+rrest3 rest gen3 {resistance}
+xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus
+
+* COLUMN
+xpixel vdd 0 fd pixrst tx vboost pixel qsig=0 ttx={ttx:.6e}
+xcolumn vdd vdd 0 fd rs az sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp eq column
+
+* CONTROLS
+{controls}
+
+.control
+save ramp4 cmp xcolumn.xcomparator.gr xcolumn.xcomparator.gc
+tran 1n {end:.6e} 0 2n
+write block.raw
+.endc
+.end
+"""
+
+
+def ramp_points(stored, falls, holds):
+    """PWL of ramp 4: the stored level, then each straight fall and the level before it."""
+    points = [(0.0, stored), (clock_edge(RAMP_RESET) + CONTROL_DELAY, stored),
+              (clock_edge(RAMP_RESET) + CONTROL_DELAY + RETURN_TIME, holds[0])]
+    following = holds[1:] + holds[-1:]
+    for cycle, fall, hold, after in zip(line_releases(), falls, holds, following):
+        begin = clock_edge(cycle) + CONTROL_DELAY
+        end = clock_edge(cycle + 28) + CONTROL_DELAY
+        points += [(begin, hold),
+                   (begin + CONTROL_EDGE, fall.start - fall.slope * (CONTROL_DELAY + CONTROL_EDGE) / CLOCK),
+                   (end, fall.start - fall.slope * (end - clock_edge(cycle)) / CLOCK),
+                   (end + RETURN_TIME, after)]
+    for (t0, _), (t1, _) in zip(points, points[1:]):
+        if not t1 > t0:
+            raise BenchError("the replayed ramp does not move forward in time at %.3f ns" % (t1 * 1e9))
+    return " ".join("%.9e %.9f" % point for point in points)
+
+
+def block_deck(header, netlist, stored, falls, holds):
+    last = line_releases()[-1] + 28
+    return BLOCK_DECK.format(header=header, netlist=netlist, root=ROOT, ramp=ramp_points(stored, falls, holds),
+                             resistance=RAMP_SOURCE, rest=holds[0], ttx=(TRANSFER[1] - TRANSFER[0]) * CLOCK,
+                             controls="\n".join(column_sources(last)), end=clock_edge(last + 1))
+
 
 def balance_crossing(waves, instance, stored, release, stop):
     """Time at which a comparator's input difference falls back through its auto-zero level."""
@@ -177,42 +381,54 @@ def balance_crossing(waves, instance, stored, release, stop):
     first = max(int(times.searchsorted(release)), 1)
     last = int(times.searchsorted(stop))
     difference = waves[plus] - waves[minus] - stored
-    for k in range(first, last + 1):
+    for k in range(first, min(last + 1, len(times))):
         if difference[k - 1] > 0 >= difference[k]:
             share = difference[k - 1] / (difference[k - 1] - difference[k])
             return times[k - 1] + share * (times[k] - times[k - 1])
     raise BenchError("%s never came back to its auto-zero balance after %.1f ns" % (instance, release * 1e9))
 
 
-def column_figures(waves, vdd):
-    """Crossings, trip levels and delays of the one converting column.
+def sample_figures(waves, instance, cmp, ramp, edge, vdd):
+    """Crossing, trip level and delay of each of the twelve samples of a dark column on ramp 4.
 
-    The trip of each sample is the ramp at the instant that the preamp's input difference comes back
-    to the level that auto-zero stored, and its delay runs from there to the CMP edge.
+    edge(cycle) is a clock edge's time in the run. The trip is the ramp at the instant that the
+    preamp's input difference comes back to the level that auto-zero stored, and the delay runs
+    from there to the CMP edge.
     """
-    instance, cmp = "xcolumn0", "v(cmp0)"
     plus, minus = ("v(%s.%s)" % (instance, node) for node in channel_bench.COMPARATOR_INPUTS)
-    az_end = channel_bench.edge(AZ_OPEN) - 1e-9
+    az_end = edge(AZ_OPEN) - 1e-9
     stored = waves.at(plus, az_end) - waves.at(minus, az_end)
-    releases = list(channel_bench.RESET_RELEASES) + channel_bench.releases(4)
     rows = []
-    for cycle in releases:
-        crossing = channel_bench.first_rise(waves, cmp, cycle, 28, vdd / 2)
-        if crossing is None:
-            raise BenchError("the column did not cross in the sample released at clock %d" % cycle)
-        release = channel_bench.edge(cycle)
-        balance = balance_crossing(waves, instance, stored, release, release + crossing * CLOCK)
-        rows.append(dict(crossing=crossing, trip=waves.at("v(ramp4)", balance),
-                         delay=crossing - (balance - release) / CLOCK))
-    return rows
+    for cycle in line_releases():
+        release = edge(cycle)
+        found = waves.rises(cmp, vdd / 2, release, edge(cycle + 28))
+        if not found:
+            raise BenchError("%s did not cross in the sample released at clock %d" % (instance, cycle))
+        balance = balance_crossing(waves, instance, stored, release, found[0])
+        rows.append(dict(crossing=(found[0] - release) / CLOCK, trip=waves.at(ramp, balance),
+                         edge_level=waves.at(ramp, found[0]), delay=(found[0] - balance) / CLOCK))
+    return rows, waves.at(ramp, az_end)
 
 
-def measured_column(rows):
+def block_column(rows, block_stored, generator_stored):
+    """The model's column: trips relative to the level stored at auto-zero, carried onto the
+    generator's own stored level, and the mean delay."""
+    if len(rows) != len(line_releases()):
+        raise BenchError("the block gave %d samples, not %d" % (len(rows), len(line_releases())))
     resets, signals = rows[:4], rows[4:]
-    return model.Column(reset_trip=sum(r["trip"] for r in resets) / len(resets),
-                        signal_trip=sum(r["trip"] for r in signals) / len(signals),
+    reset = sum(r["trip"] for r in resets) / len(resets) - block_stored
+    signal = sum(r["trip"] for r in signals) / len(signals) - block_stored
+    return model.Column(reset_trip=generator_stored + reset, signal_trip=generator_stored + signal,
                         delay=sum(r["delay"] for r in rows) / len(rows))
 
+
+def comparator_block(header, netlist, workdir, stored, falls, holds, vdd):
+    run_ngspice(block_deck(header, netlist, stored, falls, holds), workdir, "block")
+    waves = rawfile.read(workdir / "block.raw")
+    return sample_figures(waves, "xcolumn", "v(cmp)", "v(ramp4)", clock_edge, vdd)
+
+
+# TRANSISTOR CONVERSION
 
 def transistor_conversion(header, netlist, workdir, iref, bright, bias, vdd):
     outputs = ROOT / "build/cosim/channel_cosim.d/channel_cosim_obj_dir/outputs.h"
@@ -220,7 +436,8 @@ def transistor_conversion(header, netlist, workdir, iref, bright, bias, vdd):
     log, waves = channel_bench.run_channel(header, netlist, workdir, iref, [(0.0, 0.0)], bright, ports,
                                            channel_bench.LINE + 1, bias, "dark")
     word = channel_bench.logic_words(log, 1)[0]
-    return word, column_figures(waves, vdd)
+    rows, stored = sample_figures(waves, "xcolumn0", "v(cmp0)", "v(ramp4)", channel_bench.edge, vdd)
+    return word, rows, stored
 
 
 # RUN
@@ -236,8 +453,6 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
-    cells = ("ramp_generator", "comparator", "pixel_follower", "ramp_selector",
-             "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4")
     cosim = ROOT / "build/cosim/channel_cosim.so"
     needed = [cosim, NOISE_DECK] + channel_bench.lumped_files()
     missing = [str(path) for path in needed if not path.exists()]
@@ -248,21 +463,26 @@ def main():
     vdd = channel_bench.vdd_value()
 
     try:
-        check_inputs(header, netlist, cells, os.environ.get("SIGNOFF_PROCESS"))
+        check_inputs(header, netlist, CELLS, os.environ.get("SIGNOFF_PROCESS"))
+
+        # BLOCK RUNS
         table = channel_bench.gain_table(header, netlist, workdir)
         bright = channel_bench.charge_for((channel_bench.BRIGHT_TARGET - 7) * 1e-3, table)
-        iref, slopes = trim_iref(header, netlist, workdir, load=channel_bench.trim_load(bright),
-                                 includes=channel_bench.trim_files(), release=channel_bench.TRIM_RELEASE)
-        bias = channel_bench.bias_point(header, workdir)
-        reset_falls, signal_falls = generator_falls(header, netlist, workdir, iref, bright)
-
-        (code, ramp, overflow), rows = transistor_conversion(header, netlist, workdir, iref, bright, bias, vdd)
-        column = measured_column(rows)
-        predicted, predicted_overflow = model.code(column, reset_falls, signal_falls)
+        iref, trim_slope = trim(header, netlist, workdir, bright)
+        stored, falls, holds, other_slopes = generator_line(header, netlist, workdir, iref, bright)
+        block_rows, block_stored = comparator_block(header, netlist, workdir, stored, falls, holds, vdd)
+        column = block_column(block_rows, block_stored, stored)
+        reset_falls, signal_falls = falls[:4], falls[4:]
         crossings = model.crossings(column, reset_falls, signal_falls)
         c0 = sum(crossings) / len(crossings)
         spectrum, residual, pair, tabulated_ratio = measured_spectrum(header, netlist, workdir, c0)
         dark, single = model.noise_figures(spectrum, c0)
+        ratios = {n: model.sample_ratio(spectrum, c0, n) for n in model.SIGNAL_SAMPLES}
+        predicted, predicted_overflow = model.code(column, reset_falls, signal_falls)
+
+        # COMPARED WITH
+        bias = channel_bench.bias_point(header, workdir)
+        (code, ramp, overflow), rows, line_stored = transistor_conversion(header, netlist, workdir, iref, bright, bias, vdd)
     except (BenchError, TrimError, model.ModelError, noise.NoiseError, rawfile.RawError, ValueError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         print_cpu()
@@ -283,11 +503,19 @@ def main():
     print("cds_noise_uv = %.2f" % (single * 1e6))
     print("cds_noise_spectrum_uv = %.2f" % (1e6 * math.sqrt(pair["white"] + pair["flicker"])))
     print("dark_noise_uv = %.2f" % (dark * 1e6))
+    print("flicker_over_white_pair = %.4f" % model.flicker_share(spectrum, c0))
+    for n in model.SIGNAL_SAMPLES:
+        print("dark_noise_ratio_n%d = %.4f" % (n, ratios[n]))
+        print("white_noise_ratio_n%d = %.4f" % (n, model.white_ratio(n)))
     print("dark_noise_ratio_spectrum = %.4f" % tabulated_ratio)
     print("dark_noise_ratio = %.4f" % (dark / single))
 
     # RAMPS
     print("iref_ua = %.4f" % (iref * 1e6))
+    print("trim_guess_slope_mv_per_clk = %.5f" % (trim_slope * 1e3))
+    for ramp_number, slope in zip((1, 2, 3), other_slopes):
+        print("ramp%d_first_slope_mv_per_clk = %.5f" % (ramp_number, slope * 1e3))
+    print("stored_ramp_mv = %.4f" % (stored * 1e3))
     for n, fall in enumerate(reset_falls):
         print("reset_fall_%d_start_mv = %.4f" % (n, fall.start * 1e3))
         print("reset_fall_%d_slope_mv_per_clk = %.5f" % (n, fall.slope * 1e3))
@@ -296,16 +524,22 @@ def main():
         print("signal_fall_%d_slope_mv_per_clk = %.5f" % (n, fall.slope * 1e3))
 
     # COLUMN
-    print("reset_trip_depth_mv = %.4f" % (1e3 * (reset_falls[0].start - column.reset_trip)))
+    print("reset_trip_depth_mv = %.4f" % (1e3 * (stored - column.reset_trip)))
+    print("signal_trip_depth_mv = %.4f" % (1e3 * (stored - column.signal_trip)))
+    print("edge_depth_mv = %.4f" % (1e3 * (block_stored - sum(r["edge_level"] for r in block_rows) / len(block_rows))))
     print("offset_mv = %.4f" % (1e3 * column.offset))
     print("delay_clocks = %.4f" % column.delay)
-    print("delay_spread_clocks = %.4f" % (max(r["delay"] for r in rows) - min(r["delay"] for r in rows)))
+    print("delay_spread_clocks = %.4f" % (max(r["delay"] for r in block_rows) - min(r["delay"] for r in block_rows)))
+    print("c0_model = %.4f" % c0)
+
+    # CODE
     for n, (row, crossing) in enumerate(zip(rows, crossings)):
         print("crossing_%d = %.4f" % (n, row["crossing"]))
         print("model_crossing_%d = %.4f" % (n, crossing))
     print("crossing_error_clocks = %.4f" % max(abs(r["crossing"] - c) for r, c in zip(rows, crossings)))
-
-    # CODE
+    print("transistor_stored_ramp_mv = %.4f" % (1e3 * line_stored))
+    print("transistor_trip_depth_mv = %.4f" % (1e3 * (line_stored - sum(r["trip"] for r in rows[:4]) / 4)))
+    print("transistor_delay_clocks = %.4f" % (sum(r["delay"] for r in rows) / len(rows)))
     print("transistor_dark_code = %d" % code)
     print("model_dark_code = %d" % predicted)
     print("dark_code_error_lsb = %.4f" % (abs(predicted - code) / predict.LSB_COUNTS))

@@ -9,7 +9,8 @@ from adc.trim import ROOT, TrimError, run_ngspice
 CLOCK = model.CLOCK
 SIGNAL = model.SIGNAL
 RELEASE = 200e-9                # clock 228 of the line in the run
-IREF_GUESS = 2.85e-6
+IREF_GUESS = 3.4e-6
+MAX_STEP = "5n"                 # the falls are straight, so a longer step changes no figure
 FALL_EARLY = 2
 
 DECK = """Ramp falls of one signal phase for the boundary steps
@@ -43,7 +44,7 @@ save far1 far2 far3 far4
 * TRIM
 * One proportional step on ramp 1's first fall. The steps are ratios of slopes and differences of
 * starts, so the 0.3% that the source's 10 MOhm leaves does not matter.
-tran 0.5n {trim_end:.6e}
+tran 0.5n {trim_end:.6e} 0 {max_step}
 meas tran trim_a when v(far1)=0.99 fall=1
 meas tran trim_b when v(far1)=0.965 fall=1
 let slope_first = 25 / ((trim_b - trim_a) / 10n)
@@ -54,7 +55,7 @@ alterparam iref = $&iref_trimmed
 reset
 
 * SIGNAL PHASE
-tran 0.5n {end:.6e}
+tran 0.5n {end:.6e} 0 {max_step}
 write steps.raw
 .endc
 .end
@@ -120,7 +121,7 @@ def main():
     last = SIGNAL + 255
     deck = DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), root=ROOT,
                        iref=IREF_GUESS, controls=control_lines(last),
-                       trim_end=RELEASE + 50 * CLOCK, end=phase_time(last + 1))
+                       trim_end=RELEASE + 50 * CLOCK, end=phase_time(last + 1), max_step=MAX_STEP)
     try:
         check_inputs(header, netlist, ("ramp_generator", "sky130_fd_sc_hd__buf_4"), os.environ.get("SIGNOFF_PROCESS"))
         run_ngspice(deck, workdir, "steps")

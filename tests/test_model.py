@@ -176,6 +176,42 @@ class Noise(unittest.TestCase):
         self.assertAlmostEqual(model.code_variance(spectrum, slipped, 7.0) / right, 4, places=6)
 
 
+class SampleCount(unittest.TestCase):
+
+    def test_white_limit(self):
+        spectrum = Spectrum(white=(80e-9) ** 2, flicker=0.0, exponent=1.0, bandwidth=5e6)
+        for samples in (1, 2, 4, 8):
+            expected = math.sqrt((1 / samples + 0.25) / 2)
+            self.assertAlmostEqual(model.white_ratio(samples), expected, places=12)
+            self.assertAlmostEqual(model.sample_ratio(spectrum, 7.0, samples), expected, places=6)
+        self.assertAlmostEqual(model.sample_ratio(spectrum, 7.0, 8), model.dark_noise_ratio(spectrum, 7.0), places=12)
+
+    def test_flicker_keeps_more_with_fewer_samples(self):
+        spectrum = Spectrum(white=(50e-9) ** 2, flicker=(1.1e-6) ** 2 * 1e3 ** 0.93, exponent=0.93, bandwidth=12e6)
+        ratios = [model.sample_ratio(spectrum, 7.5, n) for n in (1, 2, 4, 8)]
+        self.assertTrue(all(a > b for a, b in zip(ratios, ratios[1:])))
+        for samples, ratio in zip((1, 2, 4, 8), ratios):
+            self.assertGreater(ratio, model.white_ratio(samples))
+
+    def test_no_other_counts(self):
+        for samples in (0, 3, 16, None):
+            with self.assertRaises(ModelError):
+                model.sample_plan(samples)
+
+
+class FlickerShare(unittest.TestCase):
+
+    def test_white_alone(self):
+        self.assertEqual(model.flicker_share(Spectrum(white=1e-15, flicker=0.0, exponent=1.0, bandwidth=5e6), 7.0), 0.0)
+
+    def test_random_walk_by_hand(self):
+        # K/f^2 over one pair 178 clocks apart: 64 x 2 pi^2 K T over the white 128 S_w B
+        k, white, band = 1e-9, 1e-14, 1e7
+        spectrum = Spectrum(white=white, flicker=k, exponent=2.0, bandwidth=band * 1e3)
+        expected = 2 * math.pi ** 2 * k * 178 * model.CLOCK * 64 / (128 * white * band * 1e3)
+        self.assertAlmostEqual(model.flicker_share(spectrum, 6.0) / expected, 1, delta=2e-3)
+
+
 class Fit(unittest.TestCase):
 
     WHITE = (80e-9) ** 2

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import numpy
 
-from adc import model, rawfile
-from adc.model_bench import (BenchError, balance_crossing, check_inputs, falling, measured_column, noise_deck,
-                             straight_fall)
+from adc import model, model_bench, rawfile
+from adc import model_bench as mb
+from adc.model_bench import (BenchError, balance_crossing, check_inputs, falling, noise_deck, straight_fall)
 
 CLOCK = model.CLOCK
 
@@ -62,13 +62,145 @@ class Falls(unittest.TestCase):
             straight_fall(rawfile.Waveforms(time, {"v(far4)": 1.0 + time}), "v(far4)", 100e-9)
 
 
-class ColumnParameters(unittest.TestCase):
+class Pedestal(unittest.TestCase):
 
-    def test_means(self):
-        rows = [dict(trip=0.992, delay=1.0)] * 4 + [dict(trip=0.9915, delay=2.0)] * 8
-        column = measured_column(rows)
+    def test_pedestal_and_ramp_reset(self):
+        self.assertEqual([mb.running(c, 4) for c in (11, 12, 25, 26, 49, 50)], [False, True, True, False, False, True])
+        self.assertEqual([mb.holding(c, 4) for c in (-1, 11, 12, 25, 45, 46, 49, 50, 78)],
+                         [True, True, False, False, False, True, True, False, True])
+
+    def test_equaliser_of_ramp_four(self):
+        high = [c for c in range(484) if mb.equalising(c)]
+        self.assertEqual(high[:10], [46, 47, 78, 79, 110, 111, 142, 143, 214, 215])
+        self.assertEqual(high[10:12], [256, 257])
+        self.assertEqual(high[-2:], [448, 449])
+        self.assertNotIn(224, high)
+
+    def test_column_controls(self):
+        control = mb.column_control
+        self.assertEqual([control("sel4", c) for c in (-1, 10, 11, 26, 27)], [True, True, False, False, True])
+        self.assertEqual([control("dum4", c) for c in (-1, 0, 3, 6, 7, 11, 26, 27)],
+                         [True, False, True, True, False, True, True, False])
+        self.assertEqual([control("sel1", c) for c in (-1, 0, 3, 7)], [True, False, True, False])
+        self.assertEqual([control("az", c) for c in (-1, 39, 40)], [True, True, False])
+        self.assertEqual([control("tx", c) for c in (179, 180, 189, 190)], [False, True, True, False])
+        with self.assertRaises(BenchError):
+            control("sel5", 0)
+
+
+class Sources(unittest.TestCase):
+
+    def edges(self, line):
+        values = line[line.index("(") + 1:-1].split()
+        return [(float(t), level) for t, level in zip(values[::2], values[1::2])]
+
+    def test_edges_after_the_clock(self):
+        points = self.edges(mb.source("az", lambda c: mb.column_control("az", c), 60))
+        self.assertEqual(points[0], (0.0, "{vdd}"))
+        self.assertEqual(len(points), 3)
+        middle = (points[1][0] + points[2][0]) / 2
+        self.assertAlmostEqual(middle, mb.clock_edge(40) + mb.CONTROL_DELAY, places=15)
+        self.assertEqual((points[1][1], points[2][1]), ("{vdd}", "0"))
+
+    def test_generator_runs_through_the_pedestal(self):
+        text = "\n".join(mb.generator_sources(60))
+        run4 = next(line for line in text.splitlines() if line.startswith("vrun4_a "))
+        rises = [t for (t, a), (_, b) in zip(self.edges(run4), self.edges(run4)[1:]) if a == "0" and b == "{vdd}"]
+        self.assertEqual(len(rises), 2)
+        self.assertLess(rises[0], mb.clock_edge(12) + 1e-9)
+        self.assertGreater(rises[1], mb.clock_edge(50))
+
+
+class Trim(unittest.TestCase):
+
+    def test_leak_is_kept(self):
+        # 0.6 V on the source's 10 Mohm draws 60 nA, which stays as the mirror's current scales
+        current = mb.trimmed_iref(0.99e-3, 3.4e-6, 0.6)
+        self.assertAlmostEqual(current, 60e-9 + 3.34e-6 / 0.99, delta=1e-15)
+
+    def test_slope_above_target_lowers_iref(self):
+        self.assertLess(mb.trimmed_iref(1.01e-3, 3.4e-6, 0.6), 3.4e-6)
+        self.assertGreater(mb.trimmed_iref(0.99e-3, 3.4e-6, 0.6), 3.4e-6)
+
+    def test_garbled_inputs_fail(self):
+        with self.assertRaises(model.ModelError):
+            mb.trimmed_iref(-1e-3, 3.4e-6, 0.6)
+        with self.assertRaises(model.ModelError):
+            mb.trimmed_iref(None, 3.4e-6, 0.6)
+        with self.assertRaises(BenchError):
+            mb.trimmed_iref(1e-3, 50e-9, 0.6)
+
+
+class ReplayedRamp(unittest.TestCase):
+
+    def falls(self):
+        falls = [model.Fall(1.0023 + 1e-5 * k, 0.985e-3 if k < 4 else 0.997e-3) for k in range(12)]
+        holds = [0.9998 - 1e-6 * k for k in range(12)]
+        return falls, holds
+
+    def test_levels(self):
+        falls, holds = self.falls()
+        values = [float(v) for v in mb.ramp_points(0.9961, falls, holds).split()]
+        times, levels = numpy.array(values[::2]), numpy.array(values[1::2])
+        self.assertTrue(numpy.all(numpy.diff(times) > 0))
+        self.assertAlmostEqual(float(numpy.interp(mb.clock_edge(40), times, levels)), 0.9961, places=9)
+        for k, cycle in enumerate(mb.line_releases()):
+            middle = mb.clock_edge(cycle) + 14 * CLOCK
+            self.assertAlmostEqual(float(numpy.interp(middle, times, levels)), falls[k].start - 14 * falls[k].slope, places=9)
+            self.assertAlmostEqual(float(numpy.interp(mb.clock_edge(cycle), times, levels)), holds[k], places=9)
+
+    def test_wrong_count_fails(self):
+        falls, holds = self.falls()
+        with self.assertRaises(BenchError):
+            mb.block_column([dict(trip=0.996, delay=1.0)] * 11, 0.9961, 0.9961)
+
+
+class BlockColumn(unittest.TestCase):
+
+    def test_trips_follow_the_stored_level(self):
+        rows = [dict(trip=0.9950, delay=1.0)] * 4 + [dict(trip=0.9945, delay=2.0)] * 8
+        column = mb.block_column(rows, 0.9960, 0.9970)
+        self.assertAlmostEqual(column.reset_trip, 0.9960, places=12)
+        self.assertAlmostEqual(column.signal_trip, 0.9955, places=12)
         self.assertAlmostEqual(column.offset, -0.0005, places=12)
         self.assertAlmostEqual(column.delay, (4 + 16) / 12, places=12)
+        lower = mb.block_column(rows, 0.9960, 0.9950)
+        self.assertAlmostEqual(lower.reset_trip - column.reset_trip, -0.002, places=12)
+
+
+class SampleFigures(unittest.TestCase):
+
+    def waves(self, depth=0.004, delay=1.5):
+        """A dark column on straight falls from 1.0 V: the preamp balances depth below the stored level
+        and CMP rises delay clocks later."""
+        time = numpy.arange(0.0, mb.clock_edge(484), 0.25e-9)
+        ramp = numpy.full_like(time, 0.999)
+        cmp = numpy.zeros_like(time)
+        for cycle in mb.line_releases():
+            release = mb.clock_edge(cycle)
+            inside = (time >= release) & (time < release + 28 * CLOCK)
+            ramp[inside] = 1.0 - 1e-3 * (time[inside] - release) / CLOCK
+            crossing = release + (1.0 - (0.999 - depth)) / 1e-3 * CLOCK + delay * CLOCK
+            cmp[(time >= crossing) & (time < release + 28 * CLOCK)] = 1.8
+        difference = numpy.where(time > mb.clock_edge(mb.AZ_OPEN), ramp - 0.999 + depth, 0.0)
+        return rawfile.Waveforms(time, {"v(ramp4)": ramp, "v(cmp)": cmp, "v(x.xcomparator.gr)": difference,
+                                        "v(x.xcomparator.gc)": numpy.zeros_like(time)})
+
+    def test_known_trip_and_delay(self):
+        rows, stored = mb.sample_figures(self.waves(), "x", "v(cmp)", "v(ramp4)", mb.clock_edge, 1.8)
+        self.assertAlmostEqual(stored, 0.999, places=9)
+        self.assertEqual(len(rows), 12)
+        for row in rows:
+            self.assertAlmostEqual(row["trip"], 0.995, delta=2e-7)
+            self.assertAlmostEqual(row["delay"], 1.5, delta=0.05)
+            self.assertAlmostEqual(row["crossing"], 6.5, delta=0.05)
+            self.assertAlmostEqual(row["edge_level"], 0.9935, delta=5e-5)
+
+    def test_no_crossing_fails(self):
+        waves = self.waves()
+        waves.vectors["v(cmp)"] = numpy.zeros_like(waves.time)
+        with self.assertRaises(BenchError):
+            mb.sample_figures(waves, "x", "v(cmp)", "v(ramp4)", mb.clock_edge, 1.8)
 
 
 class Inputs(unittest.TestCase):
@@ -108,6 +240,23 @@ class NoiseDeck(unittest.TestCase):
         self.assertTrue(lines[0].startswith("Input-referred noise"))
         self.assertEqual(lines[2:4], [".include /h.spice", ".include /n.spice"])
         self.assertFalse(any("$ROOT" in line for line in lines))
+
+    def test_channel_bias_bank(self):
+        lines = noise_deck("/h.spice", "/n.spice").splitlines()
+        self.assertIn("xbias vdd 0 vbl vcl vbn vbp bias_bank", lines)
+        self.assertFalse(any(line.split()[-1:] == ["bias_gen"] for line in lines if line.startswith("x")))
+
+    def test_deck_without_its_bias_line_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        deck = folder / "noise.sp"
+        deck.write_text("Title\nxbias vdd 0 vbl vcl vbn vbp other_bias\n.end\n")
+        original = model_bench.NOISE_DECK
+        model_bench.NOISE_DECK = deck
+        try:
+            with self.assertRaisesRegex(BenchError, "bias"):
+                noise_deck("/h.spice", "/n.spice")
+        finally:
+            model_bench.NOISE_DECK = original
 
 
 if __name__ == "__main__":
