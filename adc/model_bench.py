@@ -8,7 +8,8 @@ from adc import channel_bench, model, noise, predict, rawfile
 from adc.trim import CPU_SECONDS, ROOT, TrimError, run_ngspice
 
 CLOCK = model.CLOCK
-LEAD = 50e-9                    # logic reset state before clock 0 of the line
+LEAD = channel_bench.FIRST_EDGE
+LOGIC_RESET = 1.25e-9           # middle of the edge on which the logic's reset state reaches the controls
 CONTROL_DELAY = 150e-12         # middle of a control edge after its clock edge, as d_cosim and its bridge drive it
 CONTROL_EDGE = 100e-12
 AZ_OPEN = 40
@@ -141,9 +142,13 @@ def clock_edge(cycle):
 
 
 def source(node, level, last):
-    """PWL source of a control that follows level(cycle) from the reset state to clock last."""
+    """PWL source of a control that follows level(cycle) from the reset state to clock last.
+
+    Every control starts low and takes the logic's reset state at 1 ns, as in the conversion, whose
+    ramps therefore start from the same operating point and pull the same charge from VSTART.
+    """
     state = bool(level(-1))
-    points = [(0.0, state)]
+    points = [(0.0, False), (LOGIC_RESET - CONTROL_EDGE / 2, False), (LOGIC_RESET + CONTROL_EDGE / 2, state)]
     for cycle in range(0, last + 1):
         now = bool(level(cycle))
         if now != state:
@@ -220,6 +225,9 @@ xbias vdd 0 vbl vcl vbn vbp bias_bank
 xvstart vstart1 vstart2 vstart3 vstart4 0 vstart_ref
 xiref vdd iref 0 iref_src current={iref:.9e}
 
+* BIAS START
+{bias_start}
+
 * GENERATOR AND BUS
 xgen vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1 rst2 rst3 rst4 run1 run2 run3 run4 gen1 gen2 gen3 gen4 ramp_generator
 xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus
@@ -246,9 +254,22 @@ write {name}.raw
 GENERATOR_MAX_STEP = "5n"
 
 
-def generator_deck(header, netlist, iref, bright, last, name):
+def bias_start(bias):
+    """The conversion's bias start: kit switches hold each line at its operating point until 1 us
+    before the line."""
+    release = channel_bench.SETTLE - 1e-6
+    lines = ["vbias_hold bias_hold 0 pwl(0 {vdd + 0.8} %.6e {vdd + 0.8} %.6e 0)" % (release, release + 1e-9)]
+    for line in channel_bench.BIAS_LINES:
+        model.number("bias line %s" % line, bias.get(line), positive=True)
+        lines += ["v%s_start %s_start 0 %.6f" % (line, line, bias[line]),
+                  "x%s_start %s_start bias_hold %s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1" % (line, line, line)]
+    return "\n".join(lines)
+
+
+def generator_deck(header, netlist, iref, bright, bias, last, name):
     controls = generator_sources(last) + column_sources(last)
     return GENERATOR_DECK.format(header=header, netlist=netlist, root=ROOT, iref=iref, bright=bright,
+                                 bias_start=bias_start(bias),
                                  ttx=(TRANSFER[1] - TRANSFER[0]) * CLOCK, controls="\n".join(controls),
                                  end=clock_edge(last + 1), max_step=GENERATOR_MAX_STEP, name=name)
 
@@ -277,11 +298,11 @@ def trimmed_iref(slope, guess, iref_node, target=1e-3):
     return leak + (guess - leak) * target / slope
 
 
-def trim(header, netlist, workdir, bright):
+def trim(header, netlist, workdir, bright, bias):
     """IREF from ramp 1's first reset fall, one run of the line's start at a fixed guess."""
     first = model.RESET_RELEASES[0]
     last = first + FALL_LATE + 1
-    run_ngspice(generator_deck(header, netlist, IREF_GUESS, bright, last, "trim"), workdir, "trim")
+    run_ngspice(generator_deck(header, netlist, IREF_GUESS, bright, bias, last, "trim"), workdir, "trim")
     waves = rawfile.read(workdir / "trim.raw")
     fall = straight_fall(waves, "v(ramp1)", clock_edge(first))
     return trimmed_iref(fall.slope, IREF_GUESS, waves.at("v(iref)", clock_edge(first))), fall.slope
@@ -291,11 +312,11 @@ def line_releases():
     return list(model.RESET_RELEASES) + [channel_bench.SIGNAL + 32 * k for k in range(8)]
 
 
-def generator_line(header, netlist, workdir, iref, bright):
+def generator_line(header, netlist, workdir, iref, bright, bias):
     """Ramp 4 of one line: its level at the auto-zero instant, and each fall's straight line and
     the level that it leaves from."""
     last = channel_bench.LINE - 1
-    run_ngspice(generator_deck(header, netlist, iref, bright, last, "generator"), workdir, "generator")
+    run_ngspice(generator_deck(header, netlist, iref, bright, bias, last, "generator"), workdir, "generator")
     waves = rawfile.read(workdir / "generator.raw")
     stored = waves.at("v(ramp4)", clock_edge(AZ_OPEN) - 1e-9)
     falls = [straight_fall(waves, "v(ramp4)", clock_edge(cycle)) for cycle in line_releases()]
@@ -320,6 +341,7 @@ BLOCK_DECK = """Comparator and follower at the dark level on ramp 4 as the gener
 vdd vdd 0 {{vdd}}
 vboost vboost 0 {{vdd + 0.8}}
 xbias vdd 0 vbl vcl vbn vbp bias_bank
+{bias_start}
 
 * RAMPS
 * Ramp 4 rests at the generator's level of the auto-zero instant until RST closes, then follows
@@ -367,10 +389,11 @@ def ramp_points(stored, falls, holds):
     return " ".join("%.9e %.9f" % point for point in points)
 
 
-def block_deck(header, netlist, stored, falls, holds):
+def block_deck(header, netlist, stored, falls, holds, bias):
     last = line_releases()[-1] + 28
     return BLOCK_DECK.format(header=header, netlist=netlist, root=ROOT, ramp=ramp_points(stored, falls, holds),
                              resistance=RAMP_SOURCE, rest=holds[0], ttx=(TRANSFER[1] - TRANSFER[0]) * CLOCK,
+                             bias_start=bias_start(bias),
                              controls="\n".join(column_sources(last)), end=clock_edge(last + 1))
 
 
@@ -422,8 +445,8 @@ def block_column(rows, block_stored, generator_stored):
                         delay=sum(r["delay"] for r in rows) / len(rows))
 
 
-def comparator_block(header, netlist, workdir, stored, falls, holds, vdd):
-    run_ngspice(block_deck(header, netlist, stored, falls, holds), workdir, "block")
+def comparator_block(header, netlist, workdir, stored, falls, holds, bias, vdd):
+    run_ngspice(block_deck(header, netlist, stored, falls, holds, bias), workdir, "block")
     waves = rawfile.read(workdir / "block.raw")
     return sample_figures(waves, "xcolumn", "v(cmp)", "v(ramp4)", clock_edge, vdd)
 
@@ -468,9 +491,10 @@ def main():
         # BLOCK RUNS
         table = channel_bench.gain_table(header, netlist, workdir)
         bright = channel_bench.charge_for((channel_bench.BRIGHT_TARGET - 7) * 1e-3, table)
-        iref, trim_slope = trim(header, netlist, workdir, bright)
-        stored, falls, holds, other_slopes = generator_line(header, netlist, workdir, iref, bright)
-        block_rows, block_stored = comparator_block(header, netlist, workdir, stored, falls, holds, vdd)
+        bias = channel_bench.bias_point(header, workdir)
+        iref, trim_slope = trim(header, netlist, workdir, bright, bias)
+        stored, falls, holds, other_slopes = generator_line(header, netlist, workdir, iref, bright, bias)
+        block_rows, block_stored = comparator_block(header, netlist, workdir, stored, falls, holds, bias, vdd)
         column = block_column(block_rows, block_stored, stored)
         reset_falls, signal_falls = falls[:4], falls[4:]
         crossings = model.crossings(column, reset_falls, signal_falls)
@@ -481,7 +505,6 @@ def main():
         predicted, predicted_overflow = model.code(column, reset_falls, signal_falls)
 
         # COMPARED WITH
-        bias = channel_bench.bias_point(header, workdir)
         (code, ramp, overflow), rows, line_stored = transistor_conversion(header, netlist, workdir, iref, bright, bias, vdd)
     except (BenchError, TrimError, model.ModelError, noise.NoiseError, rawfile.RawError, ValueError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from adc import model, model_bench, rawfile
+from adc import channel_bench, model, model_bench, rawfile
 from adc import model_bench as mb
 from adc.model_bench import (BenchError, balance_crossing, check_inputs, falling, noise_deck, straight_fall)
 
@@ -96,11 +96,18 @@ class Sources(unittest.TestCase):
 
     def test_edges_after_the_clock(self):
         points = self.edges(mb.source("az", lambda c: mb.column_control("az", c), 60))
-        self.assertEqual(points[0], (0.0, "{vdd}"))
-        self.assertEqual(len(points), 3)
-        middle = (points[1][0] + points[2][0]) / 2
-        self.assertAlmostEqual(middle, mb.clock_edge(40) + mb.CONTROL_DELAY, places=15)
-        self.assertEqual((points[1][1], points[2][1]), ("{vdd}", "0"))
+        self.assertEqual([level for _, level in points], ["0", "0", "{vdd}", "{vdd}", "0"])
+        self.assertAlmostEqual((points[1][0] + points[2][0]) / 2, mb.LOGIC_RESET, places=15)
+        self.assertAlmostEqual((points[3][0] + points[4][0]) / 2, mb.clock_edge(40) + mb.CONTROL_DELAY, places=15)
+
+    def test_first_edge_as_in_the_conversion(self):
+        self.assertEqual(mb.clock_edge(0), channel_bench.edge(0))
+
+    def test_bias_start(self):
+        text = mb.bias_start({"vbl": 0.62, "vcl": 0.74, "vbn": 0.72, "vbp": 0.45})
+        self.assertIn("vvbn_start vbn_start 0 0.720000", text)
+        with self.assertRaises(model.ModelError):
+            mb.bias_start({"vbl": 0.62, "vcl": 0.74, "vbn": 0.72})
 
     def test_generator_runs_through_the_pedestal(self):
         text = "\n".join(mb.generator_sources(60))
