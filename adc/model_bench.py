@@ -22,7 +22,7 @@ EQ_EARLY = 14                   # clocks before the first signal release
 PRESET = (3, 7)                 # a column's paths and dummies all on
 PARK = (11, 27)                 # a column's paths open, dummies on
 FALL_EARLY = 2                  # clocks after a release, past the reset switch's kick
-FALL_LATE = 27                  # last clock of ramp 4's fall but one
+FALL_LATE = 24                  # before the first selection instant, where the bright columns leave ramp 4
 RETURN_TIME = 3e-9              # a ramp back at VSTART after RST closes
 IREF_GUESS = 3.4e-6
 IREF_LEAK = 10e6                # the IREF source's parallel resistance, spice/iref.spice
@@ -108,11 +108,27 @@ def equalising(cycle, ramp=4):
     return released(cycle + 4, ramp) or released(cycle + 3, ramp)
 
 
-def column_control(name, cycle):
-    """Level of one of a ramp-4 column's controls in a clock."""
+# A bright column leaves each ramp at its selection instant (phase counts 26, 50 and 98) and its dummy
+# returns to the ramp that it left on the edge on which RST closes there.
+MOVES = {3: (254, 278, 288), 2: (278, 326, 352), 1: (326, None, None)}  # arrival, departure, dummy's return
+RAMP_4_DUMMY_RETURN = 256
+
+
+def moving_ramp(cycle):
+    """Ramp of a bright column in a clock."""
+    for ramp in (1, 2, 3):
+        if cycle >= MOVES[ramp][0]:
+            return ramp
+    return 4
+
+
+def column_control(name, cycle, moves=False):
+    """Level of one of a column's controls in a clock: a dark column that stays on ramp 4, or with
+    moves, a bright one that moves up at every selection instant."""
     reset = cycle < 0
     preset = PRESET[0] <= cycle < PRESET[1]
     park = PARK[0] <= cycle < PARK[1]
+    ramp = moving_ramp(cycle) if moves else 4
     if name == "az":
         return reset or cycle < AZ_OPEN
     if name == "pixrst":
@@ -122,15 +138,16 @@ def column_control(name, cycle):
     if name == "rs":
         return True
     if name == "eq":
-        return not reset and equalising(cycle)
-    if name == "sel4":
-        return not park
-    if name in ("sel1", "sel2", "sel3"):
-        return reset or preset
+        return not reset and equalising(cycle, ramp)
+    if name in ("sel1", "sel2", "sel3", "sel4"):
+        if reset or preset:
+            return True
+        return not park and int(name[-1]) == ramp
     if name in ("dum1", "dum2", "dum3"):
-        return True
+        arrival, _, back = MOVES[int(name[-1])]
+        return not (moves and arrival <= cycle and (back is None or cycle < back))
     if name == "dum4":
-        return reset or preset or park
+        return reset or preset or park or (moves and cycle >= RAMP_4_DUMMY_RETURN)
     raise BenchError("no column control %s" % name)
 
 
@@ -159,8 +176,9 @@ def source(node, level, last):
     return "v%s %s 0 pwl(%s)" % (node, node, text)
 
 
-def column_sources(last):
-    return [source(name, lambda cycle, name=name: column_control(name, cycle), last) for name in COLUMN_CONTROLS]
+def column_sources(last, prefix="", moves=False):
+    return [source(prefix + name, lambda cycle, name=name: column_control(name, cycle, moves), last)
+            for name in COLUMN_CONTROLS]
 
 
 def generator_sources(last):
@@ -233,11 +251,12 @@ xgen vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1 rst2 rst3 rst4 run1 run2 ru
 xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus
 
 * COLUMN LOAD
-* The 311 columns of the conversion on ramp 4 with the line's controls. They are dark through the
-* reset conversion, as the bright bank is there, and bright from the transfer on, so no column
-* crosses in the signal phase.
+* The conversion's 311 columns with the line's controls, dark through the reset conversion and bright
+* from the transfer on, so that none crosses in the signal phase. The lumped 310 move up at every
+* selection instant as the bright bank does, and the one column stays on ramp 4 as the converting one.
 xload_pixel vdd 0 load_fd pixrst tx vboost pixel_x310 qsig={bright:.6e} ttx={ttx:.6e}
-xload vdd vdd 0 load_fd rs az sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp load_cmp eq column_x310
+xload vdd vdd 0 load_fd rs az bright_sel1 bright_sel2 bright_sel3 bright_sel4 bright_dum1 bright_dum2 bright_dum3
++ bright_dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp load_cmp bright_eq column_x310
 xone_pixel vdd 0 one_fd pixrst tx vboost pixel qsig={bright:.6e} ttx={ttx:.6e}
 xone vdd vdd 0 one_fd rs az sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp one_cmp eq column
 
@@ -267,7 +286,7 @@ def bias_start(bias):
 
 
 def generator_deck(header, netlist, iref, bright, bias, last, name):
-    controls = generator_sources(last) + column_sources(last)
+    controls = generator_sources(last) + column_sources(last) + column_sources(last, "bright_", moves=True)
     return GENERATOR_DECK.format(header=header, netlist=netlist, root=ROOT, iref=iref, bright=bright,
                                  bias_start=bias_start(bias),
                                  ttx=(TRANSFER[1] - TRANSFER[0]) * CLOCK, controls="\n".join(controls),

@@ -87,6 +87,18 @@ class Pedestal(unittest.TestCase):
         with self.assertRaises(BenchError):
             control("sel5", 0)
 
+    def test_bright_column_moves_up(self):
+        def changes(name):
+            return [c for c in range(484) if mb.column_control(name, c, True) != mb.column_control(name, c - 1, True)]
+        self.assertEqual(changes("sel4"), [11, 27, 254])
+        self.assertEqual(changes("sel3"), [0, 3, 7, 254, 278])
+        self.assertEqual(changes("sel1"), [0, 3, 7, 326])
+        self.assertEqual(changes("dum4"), [0, 3, 7, 11, 27, 256])
+        self.assertEqual(changes("dum3"), [254, 288])
+        self.assertEqual(changes("dum2"), [278, 352])
+        self.assertEqual(changes("dum1"), [326])
+        self.assertEqual(changes("eq")[-2:], [214, 216])
+
 
 class Sources(unittest.TestCase):
 
