@@ -49,15 +49,50 @@ build/netlist/%.spice: cells/%.sch
 # LAYOUT
 # The generator core, drawn by one klayout.db script. $(PYTHON_EXE) is the Python that carries klayout.
 PYTHON_EXE ?= python3
-.PHONY: layout layout-png
+.PHONY: layout
 layout: build/gds/ramp_generator.gds
 
 build/gds/ramp_generator.gds: layout/ramp_generator.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/ramp_generator.py $@
 
-layout-png: build/gds/ramp_generator.gds
-	$(PYTHON_EXE) layout/render.py $< doc/ramp_generator_layout.png
+# DATASHEET PLOTS
+# Each plot reads one run folder, by default the one that signoff run signoff/channel.toml leaves
+# (RUN=... for another). python3 reaches the klayout module through the machine image's site path.
+RUN ?= build/signoff/channel/spec
+.PHONY: plots plot-ramps plot-codes plot-layout
+plots: plot-ramps plot-codes plot-layout
+
+plot-ramps:
+	python3 -m plots.ramps $(RUN) doc/img/line_ramps.png
+
+plot-codes:
+	python3 -m plots.codes $(RUN) doc/img/code_error.png
+
+plot-layout: build/gds/ramp_generator.gds
+	python3 -m plots.layout $< doc/img/generator_layout.png
+
+# SCHEMATIC FIGURES
+# xschem's own PNG export, under a virtual X server (xvfb-run, from the Debian package xvfb).
+.PHONY: schematics
+schematics:
+	for cell in $(CELLS); do python3 -m plots.schematic cells/$$cell.sch doc/img/schematic_$$cell.png || exit 1; done
+
+# NETLIST COMPARE
+# The cell netlists of this tree against those of another revision (REF), device by device, after a
+# schematic is redrawn.
+REF ?= main
+.PHONY: netlist-compare
+netlist-compare: $(NETLISTS)
+	@rm -rf build/netlist_ref && mkdir -p build/netlist_ref/cells $(HOME)/.xschem
+	for cell in $(CELLS); do \
+	  git show $(REF):cells/$$cell.sch > build/netlist_ref/cells/$$cell.sch || exit 1; \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/netlist_ref build/netlist_ref/cells/$$cell.sch || exit 1; \
+	done
+	status=0; for cell in $(CELLS); do \
+	  python3 -m adc.netlist_compare build/netlist_ref/$$cell.spice build/netlist/$$cell.spice || status=1; \
+	done; exit $$status
 
 # LUMPED COLUMNS
 # The other 310 columns of the channel as one column and one pixel with every device 310-fold, the
