@@ -234,7 +234,7 @@ GENERATOR_DECK = """Ramp generator through one line on the conversion's column l
 .include {root}/spice/vstart.spice
 .include {root}/spice/iref.spice
 .include {root}/spice/ramp_bus.spice
-.option reltol=1e-4 gmin=1e-14 klu
+.option reltol={reltol} gmin=1e-14 klu
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {{vdd}}
@@ -271,6 +271,11 @@ write {name}.raw
 .end
 """
 GENERATOR_MAX_STEP = "5n"
+GENERATOR_RELTOL = 1e-4
+# The trim reads one slope, which this looser tolerance leaves the same to 1e-5. The line keeps
+# 1e-4, because ramp 4 floats from clock 27 to 46 and its level there moves by 0.1 mV with any
+# solver setting.
+TRIM_RELTOL = 1e-3
 
 
 def bias_start(bias):
@@ -285,12 +290,12 @@ def bias_start(bias):
     return "\n".join(lines)
 
 
-def generator_deck(header, netlist, iref, bright, bias, last, name):
+def generator_deck(header, netlist, iref, bright, bias, last, name, reltol=GENERATOR_RELTOL):
     controls = generator_sources(last) + column_sources(last) + column_sources(last, "bright_", moves=True)
     return GENERATOR_DECK.format(header=header, netlist=netlist, root=ROOT, iref=iref, bright=bright,
                                  bias_start=bias_start(bias),
                                  ttx=(TRANSFER[1] - TRANSFER[0]) * CLOCK, controls="\n".join(controls),
-                                 end=clock_edge(last + 1), max_step=GENERATOR_MAX_STEP, name=name)
+                                 end=clock_edge(last + 1), max_step=GENERATOR_MAX_STEP, reltol=reltol, name=name)
 
 
 def straight_fall(waves, node, release):
@@ -321,7 +326,7 @@ def trim(header, netlist, workdir, bright, bias):
     """IREF from ramp 1's first reset fall, one run of the line's start at a fixed guess."""
     first = model.RESET_RELEASES[0]
     last = first + FALL_LATE + 1
-    run_ngspice(generator_deck(header, netlist, IREF_GUESS, bright, bias, last, "trim"), workdir, "trim")
+    run_ngspice(generator_deck(header, netlist, IREF_GUESS, bright, bias, last, "trim", TRIM_RELTOL), workdir, "trim")
     waves = rawfile.read(workdir / "trim.raw")
     fall = straight_fall(waves, "v(ramp1)", clock_edge(first))
     return trimmed_iref(fall.slope, IREF_GUESS, waves.at("v(iref)", clock_edge(first))), fall.slope
@@ -334,7 +339,7 @@ def line_releases():
 def generator_line(header, netlist, workdir, iref, bright, bias):
     """Ramp 4 of one line: its level at the auto-zero instant, and each fall's straight line and
     the level that it leaves from."""
-    last = channel_bench.LINE - 1
+    last = line_releases()[-1] + FALL_LATE + 1
     run_ngspice(generator_deck(header, netlist, iref, bright, bias, last, "generator"), workdir, "generator")
     waves = rawfile.read(workdir / "generator.raw")
     stored = waves.at("v(ramp4)", clock_edge(AZ_OPEN) - 1e-9)
@@ -472,11 +477,38 @@ def comparator_block(header, netlist, workdir, stored, falls, holds, bias, vdd):
 
 # TRANSISTOR CONVERSION
 
+CONVERSION_DECK = ROOT / "benches/model_dark.sp"
+
+
+def conversion_inputs(header, netlist, workdir, iref, bright, ports, bias):
+    """Inputs of the one-column dark conversion: the column in the logic's first slot, the other
+    nine slots idle."""
+    model.number("IREF", iref, positive=True)
+    model.number("bright charge", bright, positive=True)
+    files = [header, netlist, ROOT / "build/lumped/column_x310.spice"]
+    files += [ROOT / ("spice/%s.spice" % name) for name in ("column", "pixel", "bias", "ramp_bus", "vstart", "iref")]
+    lines = [".include %s" % path for path in files]
+    lines += ["", ".param iref=%.9e bright_charge=%.6e" % (iref, bright)]
+    for line in channel_bench.BIAS_LINES:
+        model.number("bias line %s" % line, bias.get(line), positive=True)
+        lines.append(".param %s_start=%.6f" % (line, bias[line]))
+    comparators = ["cmpd0"] + ["idle"] * (channel_bench.SLOTS - 1) + ["bank_cmpd"]
+    lines += ["", "alogic [clk rst_n ms_en %s] [%s] channel_logic"
+              % (" ".join(comparators), " ".join(channel_bench.output_nodes(ports))),
+              '.model channel_logic d_cosim(simulation="%s/channel_cosim.so" delay=100p)' % workdir]
+    return "\n".join(lines) + "\n"
+
+
 def transistor_conversion(header, netlist, workdir, iref, bright, bias, vdd):
     outputs = ROOT / "build/cosim/channel_cosim.d/channel_cosim_obj_dir/outputs.h"
     ports = channel_bench.output_ports(outputs.read_text())
-    log, waves = channel_bench.run_channel(header, netlist, workdir, iref, [(0.0, 0.0)], bright, ports,
-                                           channel_bench.LINE + 1, bias, "dark")
+    (workdir / "inputs.spice").write_text(conversion_inputs(header, netlist, workdir, iref, bright, ports, bias))
+    log = run_ngspice(CONVERSION_DECK.read_text(), workdir, "dark")
+    raw = workdir / "channel.raw"
+    if not raw.exists():
+        raise BenchError("the dark conversion wrote no raw file")
+    raw.replace(workdir / "dark.raw")
+    waves = rawfile.read(workdir / "dark.raw")
     word = channel_bench.logic_words(log, 1)[0]
     rows, stored = sample_figures(waves, "xcolumn0", "v(cmp0)", "v(ramp4)", channel_bench.edge, vdd)
     return word, rows, stored
@@ -496,7 +528,7 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
 
     cosim = ROOT / "build/cosim/channel_cosim.so"
-    needed = [cosim, NOISE_DECK] + channel_bench.lumped_files()
+    needed = [cosim, NOISE_DECK, CONVERSION_DECK] + channel_bench.lumped_files()
     missing = [str(path) for path in needed if not path.exists()]
     if missing:
         print("model bench: %s missing (make build)" % ", ".join(missing), file=sys.stderr)

@@ -1,3 +1,4 @@
+import re
 import tempfile
 import unittest
 from pathlib import Path
@@ -280,3 +281,49 @@ class NoiseDeck(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ConversionDeck(unittest.TestCase):
+
+    PORTS = ["columns_d", "controls", "columns_a", "columns_b", "columns_c"]
+    BIAS = dict(vbl=0.62, vcl=0.74, vbn=0.72, vbp=0.45)
+
+    def inputs(self, **changes):
+        values = dict(header="/h.spice", netlist="/n.spice", workdir="/run", iref=3.4e-6, bright=2.2e-15,
+                      ports=self.PORTS, bias=self.BIAS)
+        values.update(changes)
+        return mb.conversion_inputs(**values)
+
+    def test_one_column_in_the_first_slot(self):
+        logic = next(line for line in self.inputs().splitlines() if line.startswith("alogic"))
+        self.assertIn("[clk rst_n ms_en cmpd0 %s bank_cmpd]" % " ".join(["idle"] * 9), logic)
+        self.assertNotIn("column_x9", self.inputs())
+        self.assertIn('simulation="/run/channel_cosim.so"', self.inputs())
+
+    def test_deck_uses_every_input(self):
+        text = self.inputs()
+        deck = mb.CONVERSION_DECK.read_text()
+        names = re.findall(r"\b(\w+)=\S+", " ".join(line for line in text.splitlines() if line.startswith(".param")))
+        self.assertEqual(sorted(names), sorted(["iref", "bright_charge", "vbl_start", "vcl_start", "vbn_start", "vbp_start"]))
+        for name in names:
+            self.assertIn("{%s}" % name, deck)
+        self.assertIn(".param vbp_start=0.450000", text)
+
+    def test_deck_saves_what_the_bench_reads(self):
+        saved = next(line for line in mb.CONVERSION_DECK.read_text().splitlines() if line.startswith("save ")).split()[1:]
+        needed = ["v(ramp4)", "v(cmp0)"] + ["v(xcolumn0.%s)" % node for node in channel_bench.COMPARATOR_INPUTS]
+        self.assertEqual(sorted(saved), sorted(needed))
+
+    def test_deck_timing_matches_the_bench(self):
+        deck = mb.CONVERSION_DECK.read_text()
+        self.assertIn(".param clock=10n settle=%gu" % (channel_bench.SETTLE * 1e6), deck)
+        self.assertIn(".param first_edge={settle + %dn}" % round((channel_bench.FIRST_EDGE - channel_bench.SETTLE) * 1e9), deck)
+        self.assertIn(".csparam line_end={first_edge + %d*clock}" % (channel_bench.LINE + 1), deck)
+
+    def test_garbled_inputs_fail(self):
+        with self.assertRaises(model.ModelError):
+            self.inputs(iref=None)
+        with self.assertRaises(model.ModelError):
+            self.inputs(bright=-1e-15)
+        with self.assertRaisesRegex(model.ModelError, "vbp"):
+            self.inputs(bias=dict(vbl=0.62, vcl=0.74, vbn=0.72))
