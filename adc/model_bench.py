@@ -223,7 +223,7 @@ def measured_spectrum(header, netlist, workdir, crossing):
 
 # GENERATOR ALONE
 
-GENERATOR_DECK = """Ramp generator through one line on the conversion's column load
+GENERATOR_DECK = """Ramp generator through the start of a line on the conversion's column load
 
 .include {header}
 .include {netlist}
@@ -234,7 +234,7 @@ GENERATOR_DECK = """Ramp generator through one line on the conversion's column l
 .include {root}/spice/vstart.spice
 .include {root}/spice/iref.spice
 .include {root}/spice/ramp_bus.spice
-.option reltol={reltol} gmin=1e-14 klu
+.option reltol=1e-3 gmin=1e-14 klu
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {{vdd}}
@@ -271,11 +271,6 @@ write {name}.raw
 .end
 """
 GENERATOR_MAX_STEP = "5n"
-GENERATOR_RELTOL = 1e-4
-# The trim reads one slope, which this looser tolerance leaves the same to 1e-5. The line keeps
-# 1e-4, because ramp 4 floats from clock 27 to 46 and its level there moves by 0.1 mV with any
-# solver setting.
-TRIM_RELTOL = 1e-3
 
 
 def bias_start(bias):
@@ -290,12 +285,12 @@ def bias_start(bias):
     return "\n".join(lines)
 
 
-def generator_deck(header, netlist, iref, bright, bias, last, name, reltol=GENERATOR_RELTOL):
+def generator_deck(header, netlist, iref, bright, bias, last, name):
     controls = generator_sources(last) + column_sources(last) + column_sources(last, "bright_", moves=True)
     return GENERATOR_DECK.format(header=header, netlist=netlist, root=ROOT, iref=iref, bright=bright,
                                  bias_start=bias_start(bias),
                                  ttx=(TRANSFER[1] - TRANSFER[0]) * CLOCK, controls="\n".join(controls),
-                                 end=clock_edge(last + 1), max_step=GENERATOR_MAX_STEP, reltol=reltol, name=name)
+                                 end=clock_edge(last + 1), max_step=GENERATOR_MAX_STEP, name=name)
 
 
 def straight_fall(waves, node, release):
@@ -323,10 +318,13 @@ def trimmed_iref(slope, guess, iref_node, target=1e-3):
 
 
 def trim(header, netlist, workdir, bright, bias):
-    """IREF from ramp 1's first reset fall, one run of the line's start at a fixed guess."""
+    """IREF from ramp 1's first reset fall, one run of the line's start at a fixed guess.
+
+    The run reads one slope, which reltol 1e-3 gives as 1e-4 does to five digits.
+    """
     first = model.RESET_RELEASES[0]
     last = first + FALL_LATE + 1
-    run_ngspice(generator_deck(header, netlist, IREF_GUESS, bright, bias, last, "trim", TRIM_RELTOL), workdir, "trim")
+    run_ngspice(generator_deck(header, netlist, IREF_GUESS, bright, bias, last, "trim"), workdir, "trim")
     waves = rawfile.read(workdir / "trim.raw")
     fall = straight_fall(waves, "v(ramp1)", clock_edge(first))
     return trimmed_iref(fall.slope, IREF_GUESS, waves.at("v(iref)", clock_edge(first))), fall.slope
@@ -336,16 +334,16 @@ def line_releases():
     return list(model.RESET_RELEASES) + [channel_bench.SIGNAL + 32 * k for k in range(8)]
 
 
-def generator_line(header, netlist, workdir, iref, bright, bias):
-    """Ramp 4 of one line: its level at the auto-zero instant, and each fall's straight line and
-    the level that it leaves from."""
-    last = line_releases()[-1] + FALL_LATE + 1
-    run_ngspice(generator_deck(header, netlist, iref, bright, bias, last, "generator"), workdir, "generator")
-    waves = rawfile.read(workdir / "generator.raw")
-    stored = waves.at("v(ramp4)", clock_edge(AZ_OPEN) - 1e-9)
-    falls = [straight_fall(waves, "v(ramp4)", clock_edge(cycle)) for cycle in line_releases()]
-    holds = [waves.at("v(ramp4)", clock_edge(cycle) - 0.5e-9) for cycle in line_releases()]
-    others = [straight_fall(waves, "v(ramp%d)" % ramp, clock_edge(model.RESET_RELEASES[0])).slope for ramp in (1, 2, 3)]
+def line_falls(waves, edge):
+    """Ramp 4 of one line: its level at the auto-zero instant, each fall's straight line and the
+    level that it leaves from, and the first reset slope of ramps 1 to 3.
+
+    edge(cycle) is a clock edge's time in the run.
+    """
+    stored = waves.at("v(ramp4)", edge(AZ_OPEN) - 1e-9)
+    falls = [straight_fall(waves, "v(ramp4)", edge(cycle)) for cycle in line_releases()]
+    holds = [waves.at("v(ramp4)", edge(cycle) - 0.5e-9) for cycle in line_releases()]
+    others = [straight_fall(waves, "v(ramp%d)" % ramp, edge(model.RESET_RELEASES[0])).slope for ramp in (1, 2, 3)]
     return stored, falls, holds, others
 
 
@@ -457,15 +455,15 @@ def sample_figures(waves, instance, cmp, ramp, edge, vdd):
     return rows, waves.at(ramp, az_end)
 
 
-def block_column(rows, block_stored, generator_stored):
+def block_column(rows, block_stored, line_stored):
     """The model's column: trips relative to the level stored at auto-zero, carried onto the
-    generator's own stored level, and the mean delay."""
+    level that the conversion stored, and the mean delay."""
     if len(rows) != len(line_releases()):
         raise BenchError("the block gave %d samples, not %d" % (len(rows), len(line_releases())))
     resets, signals = rows[:4], rows[4:]
     reset = sum(r["trip"] for r in resets) / len(resets) - block_stored
     signal = sum(r["trip"] for r in signals) / len(signals) - block_stored
-    return model.Column(reset_trip=generator_stored + reset, signal_trip=generator_stored + signal,
+    return model.Column(reset_trip=line_stored + reset, signal_trip=line_stored + signal,
                         delay=sum(r["delay"] for r in rows) / len(rows))
 
 
@@ -499,7 +497,8 @@ def conversion_inputs(header, netlist, workdir, iref, bright, ports, bias):
     return "\n".join(lines) + "\n"
 
 
-def transistor_conversion(header, netlist, workdir, iref, bright, bias, vdd):
+def transistor_conversion(header, netlist, workdir, iref, bright, bias):
+    """The logic's code word of the dark column and the run's waves."""
     outputs = ROOT / "build/cosim/channel_cosim.d/channel_cosim_obj_dir/outputs.h"
     ports = channel_bench.output_ports(outputs.read_text())
     (workdir / "inputs.spice").write_text(conversion_inputs(header, netlist, workdir, iref, bright, ports, bias))
@@ -508,10 +507,7 @@ def transistor_conversion(header, netlist, workdir, iref, bright, bias, vdd):
     if not raw.exists():
         raise BenchError("the dark conversion wrote no raw file")
     raw.replace(workdir / "dark.raw")
-    waves = rawfile.read(workdir / "dark.raw")
-    word = channel_bench.logic_words(log, 1)[0]
-    rows, stored = sample_figures(waves, "xcolumn0", "v(cmp0)", "v(ramp4)", channel_bench.edge, vdd)
-    return word, rows, stored
+    return channel_bench.logic_words(log, 1)[0], rawfile.read(workdir / "dark.raw")
 
 
 # RUN
@@ -539,12 +535,18 @@ def main():
     try:
         check_inputs(header, netlist, CELLS, os.environ.get("SIGNOFF_PROCESS"))
 
-        # BLOCK RUNS
+        # TRANSISTOR CONVERSION
+        # The generator, the bright lumped column and the dark column converting one line. Its ramp 4
+        # gives the model its falls, and its logic the code that the model is compared with.
         table = channel_bench.gain_table(header, netlist, workdir)
         bright = channel_bench.charge_for((channel_bench.BRIGHT_TARGET - 7) * 1e-3, table)
         bias = channel_bench.bias_point(header, workdir)
         iref, trim_slope = trim(header, netlist, workdir, bright, bias)
-        stored, falls, holds, other_slopes = generator_line(header, netlist, workdir, iref, bright, bias)
+        (code, ramp, overflow), waves = transistor_conversion(header, netlist, workdir, iref, bright, bias)
+        stored, falls, holds, other_slopes = line_falls(waves, channel_bench.edge)
+        rows, _ = sample_figures(waves, "xcolumn0", "v(cmp0)", "v(ramp4)", channel_bench.edge, vdd)
+
+        # COLUMN AND NOISE
         block_rows, block_stored = comparator_block(header, netlist, workdir, stored, falls, holds, bias, vdd)
         column = block_column(block_rows, block_stored, stored)
         reset_falls, signal_falls = falls[:4], falls[4:]
@@ -554,9 +556,6 @@ def main():
         dark, single = model.noise_figures(spectrum, c0)
         ratios = {n: model.sample_ratio(spectrum, c0, n) for n in model.SIGNAL_SAMPLES}
         predicted, predicted_overflow = model.code(column, reset_falls, signal_falls)
-
-        # COMPARED WITH
-        (code, ramp, overflow), rows, line_stored = transistor_conversion(header, netlist, workdir, iref, bright, bias, vdd)
     except (BenchError, TrimError, model.ModelError, noise.NoiseError, rawfile.RawError, ValueError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         print_cpu()
@@ -611,8 +610,7 @@ def main():
         print("crossing_%d = %.4f" % (n, row["crossing"]))
         print("model_crossing_%d = %.4f" % (n, crossing))
     print("crossing_error_clocks = %.4f" % max(abs(r["crossing"] - c) for r, c in zip(rows, crossings)))
-    print("transistor_stored_ramp_mv = %.4f" % (1e3 * line_stored))
-    print("transistor_trip_depth_mv = %.4f" % (1e3 * (line_stored - sum(r["trip"] for r in rows[:4]) / 4)))
+    print("transistor_trip_depth_mv = %.4f" % (1e3 * (stored - sum(r["trip"] for r in rows[:4]) / 4)))
     print("transistor_delay_clocks = %.4f" % (sum(r["delay"] for r in rows) / len(rows)))
     print("transistor_dark_code = %d" % code)
     print("model_dark_code = %d" % predicted)

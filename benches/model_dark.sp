@@ -86,7 +86,7 @@ acmp0 [cmp0] [cmpd0] to_logic
 aselect0 [sel1_0 sel2_0 sel3_0 sel4_0 dum1_0 dum2_0 dum3_0 dum4_0 eq0] [sel1_0_a sel2_0_a sel3_0_a sel4_0_a dum1_0_a dum2_0_a dum3_0_a dum4_0_a eq0_a] to_analog
 
 .control
-save v(ramp4) v(cmp0) v(xcolumn0.xcomparator.gr) v(xcolumn0.xcomparator.gc)
+save v(ramp1) v(ramp2) v(ramp3) v(ramp4) v(cmp0) v(xcolumn0.xcomparator.gr) v(xcolumn0.xcomparator.gc)
 * The 4 ns step moves no crossing by 0.01 clock against the channel decks' 2 ns.
 tran 1n $&line_end 0 4n
 write channel.raw

@@ -311,7 +311,7 @@ class ConversionDeck(unittest.TestCase):
 
     def test_deck_saves_what_the_bench_reads(self):
         saved = next(line for line in mb.CONVERSION_DECK.read_text().splitlines() if line.startswith("save ")).split()[1:]
-        needed = ["v(ramp4)", "v(cmp0)"] + ["v(xcolumn0.%s)" % node for node in channel_bench.COMPARATOR_INPUTS]
+        needed = ["v(ramp%d)" % ramp for ramp in (1, 2, 3, 4)] + ["v(cmp0)"] + ["v(xcolumn0.%s)" % node for node in channel_bench.COMPARATOR_INPUTS]
         self.assertEqual(sorted(saved), sorted(needed))
 
     def test_deck_timing_matches_the_bench(self):
@@ -327,3 +327,46 @@ class ConversionDeck(unittest.TestCase):
             self.inputs(bright=-1e-15)
         with self.assertRaisesRegex(model.ModelError, "vbp"):
             self.inputs(bias=dict(vbl=0.62, vcl=0.74, vbn=0.72))
+
+
+class LineFalls(unittest.TestCase):
+
+    def waves(self, slopes=(1.0e-3, 1.001e-3, 0.999e-3, 0.985e-3)):
+        """Four ramps resting at 1.0 V and falling on straight lines from 1.0025 V at each of ramp 4's
+        releases, ramp 4 held 4 mV lower until clock 46."""
+        time = numpy.arange(0.0, mb.clock_edge(484), 0.25e-9)
+        vectors = {}
+        for ramp, slope in zip((1, 2, 3, 4), slopes):
+            level = numpy.full_like(time, 1.0)
+            for cycle in mb.line_releases():
+                release = mb.clock_edge(cycle)
+                inside = (time >= release) & (time < release + 28 * CLOCK)
+                level[inside] = 1.0025 - slope * (time[inside] - release) / CLOCK
+            if ramp == 4:
+                level[time < mb.clock_edge(46)] = 0.996
+            vectors["v(ramp%d)" % ramp] = level
+        return rawfile.Waveforms(time, vectors)
+
+    def test_known_falls(self):
+        stored, falls, holds, others = mb.line_falls(self.waves(), mb.clock_edge)
+        self.assertAlmostEqual(stored, 0.996, places=12)
+        self.assertEqual(len(falls), 12)
+        self.assertEqual(len(holds), 12)
+        for fall, hold in zip(falls, holds):
+            self.assertAlmostEqual(fall.start, 1.0025, places=9)
+            self.assertAlmostEqual(fall.slope, 0.985e-3, places=12)
+            self.assertAlmostEqual(hold, 1.0, places=12)
+        for slope, expected in zip(others, (1.0e-3, 1.001e-3, 0.999e-3)):
+            self.assertAlmostEqual(slope, expected, places=12)
+
+    def test_flat_ramp_fails(self):
+        waves = self.waves()
+        waves.vectors["v(ramp2)"] = numpy.full_like(waves.time, 1.0)
+        with self.assertRaisesRegex(BenchError, "ramp2"):
+            mb.line_falls(waves, mb.clock_edge)
+
+    def test_missing_ramp_fails(self):
+        waves = self.waves()
+        del waves.vectors["v(ramp3)"]
+        with self.assertRaisesRegex(rawfile.RawError, "ramp3"):
+            mb.line_falls(waves, mb.clock_edge)
