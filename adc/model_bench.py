@@ -438,7 +438,8 @@ def sample_figures(waves, instance, cmp, ramp, edge, vdd):
 
     edge(cycle) is a clock edge's time in the run. The trip is the ramp at the instant that the
     preamp's input difference comes back to the level that auto-zero stored, and the delay runs
-    from there to the CMP edge.
+    from there to the CMP edge. The balance is sought through the whole fall, because the delay is
+    under 0.1 clock at fast and CMP can lead the balance.
     """
     plus, minus = ("v(%s.%s)" % (instance, node) for node in channel_bench.COMPARATOR_INPUTS)
     az_end = edge(AZ_OPEN) - 1e-9
@@ -449,7 +450,7 @@ def sample_figures(waves, instance, cmp, ramp, edge, vdd):
         found = waves.rises(cmp, vdd / 2, release, edge(cycle + 28))
         if not found:
             raise BenchError("%s did not cross in the sample released at clock %d" % (instance, cycle))
-        balance = balance_crossing(waves, instance, stored, release, found[0])
+        balance = balance_crossing(waves, instance, stored, release, edge(cycle + 28))
         rows.append(dict(crossing=(found[0] - release) / CLOCK, trip=waves.at(ramp, balance),
                          edge_level=waves.at(ramp, found[0]), delay=(found[0] - balance) / CLOCK))
     return rows, waves.at(ramp, az_end)

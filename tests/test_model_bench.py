@@ -216,6 +216,14 @@ class SampleFigures(unittest.TestCase):
             self.assertAlmostEqual(row["crossing"], 6.5, delta=0.05)
             self.assertAlmostEqual(row["edge_level"], 0.9935, delta=5e-5)
 
+    def test_cmp_leading_the_balance(self):
+        for delay in (-0.4, 0.4):
+            rows, _ = mb.sample_figures(self.waves(delay=delay), "x", "v(cmp)", "v(ramp4)", mb.clock_edge, 1.8)
+            for row in rows:
+                self.assertAlmostEqual(row["trip"], 0.995, delta=2e-7)
+                self.assertAlmostEqual(row["delay"], delay, delta=0.05)
+                self.assertAlmostEqual(row["crossing"], 5.0 + delay, delta=0.05)
+
     def test_no_crossing_fails(self):
         waves = self.waves()
         waves.vectors["v(cmp)"] = numpy.zeros_like(waves.time)
