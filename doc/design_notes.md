@@ -424,45 +424,69 @@ At a boundary of B clocks (24, 48 or 96) between ramp k below and ramp k - 1 abo
 
 ### Benches
 
-| Bench | Runs | Prints | CPU time |
+| Bench | Runs | Prints | CPU time a corner |
 |---|---|---|---|
-| model | the noise bench's circuit in `.noise` (default solver); the channel bench's gain table and IREF trim on its own load; the generator alone on that load through the line's RST and RUN pattern (ramp 4's twelve falls); one dark column with the generator, the bright lumped column and the logic (d_cosim), MS_EN high | `dark_noise_ratio`, `dark_code_error_lsb`, the fitted spectrum, the twelve falls, the column's trips and delay, each sample's crossing in the transistors and in the model | 6.0, 6.0 and 6.3 min at tt, slow and fast (generator 135 to 147 s, dark line 137 to 153 s, trim 68 to 95 s) |
-| steps | one signal phase of the generator with the ramps bench's lumped load, after one proportional IREF step, per mismatch sample | `step_24_lsb`, `step_48_lsb`, `step_96_lsb` and the starts and slopes that set them | 16 to 22 s a sample |
+| model | the noise bench's circuit on the channel's bias bank in `.noise` (default solver); the channel bench's gain table; the IREF trim, one run of the generator alone on the conversion's load to the first reset fall at a fixed guess, then one proportional step; one dark column with the generator, the bright lumped column and the logic (d_cosim), MS_EN high (`benches/model_dark.sp`); the follower and comparator alone on ramp 4 replayed from that conversion | `dark_noise_ratio`, `dark_code_error_lsb`, the fitted spectrum, the twelve falls, the column's trips and delay, each sample's crossing in the transistors and in the model | 1.85, 1.86 and 1.98 min at tt, slow and fast (conversion 88 to 96 s, block 10 to 11 s, trim 8 to 9 s, gain table 2 s) |
+| steps | one signal phase of the generator with the ramps bench's lumped load, after one proportional IREF step, per mismatch sample | `step_24_lsb`, `step_48_lsb`, `step_96_lsb` and the starts and slopes that set them | 6.7 to 9.0 s a sample, 3.6 min for 30 |
 
-The column's trips and delay are read from the comparator's own nodes in the dark conversion that the model is compared with, not from a separate block run. The trip that a column stores at auto-zero depends on the parked pedestal and on the 320 auto-zeroed inputs on ramp 4, which only a line run holds. The comparison therefore checks the counting, the weights and the generator-alone falls against the logic's code, while the crossing level itself comes from the transistors.
+The model takes ramp 4's falls and the level that it holds at the auto-zero instant from the dark conversion itself. The column's trips and delay come from the block run, whose ramp replays those falls, so they do not come from the comparator that the model is compared with. The trips are taken relative to the level that auto-zero stored, and the conversion's own stored level is added back, because that level depends on the parked pedestal and on the 320 auto-zeroed inputs on ramp 4, which only a line run holds. The comparison therefore checks the counting, the weights and the block's trip and delay against the logic's code.
+
+The delay from the preamp's balance to the CMP edge is under 0.1 clock at fast, and CMP can lead the balance. The balance is therefore sought through the whole fall, and the delay can be negative.
 
 ### Figures
 
-`signoff sim signoff/channel.toml model --corner tt,slow,fast -j 2` and `signoff sim signoff/channel.toml steps --corner tt --samples 30 -j 1`, this tree, outside CI. The noise comes from the schematic follower and comparator. The dark conversion holds the schematic column and the extracted generator, and the steps come from the extracted generator. The noise and the ratio are model figures from a `.noise` estimate.
+`signoff sim signoff/channel.toml model --corner tt,slow,fast -j 3` and `signoff sim signoff/channel.toml steps --corner tt --samples 30 -j 3` on this tree on 2026-12-24, outside CI. The noise comes from the schematic follower and comparator on the channel's bias bank. The dark conversion and the block run hold the schematic column, the conversion holds the extracted generator, and the steps come from the extracted generator. The noise and the ratios are model figures from a `.noise` estimate.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| White level (nV/rtHz at FD) | 51.4 | 42.6 | 62.6 |
-| Flicker at 1 kHz (nV/rtHz) | 1117 | 1171 | 1086 |
-| Flicker exponent | 0.928 | 0.927 | 0.933 |
-| Fit residual, rms of the relative error (%) | 6.5 | 8.0 | 5.5 |
-| White bandwidth B (MHz) | 12.0 | 9.2 | 15.8 |
-| One CDS pair, model (uV) | 290 | 234 | 379 |
-| One CDS pair, spectrum as simulated (uV) | 284 | 227 | 374 |
-| Flicker over white variance, one pair | 0.32 | 0.63 | 0.16 |
-| Dark noise ratio, model (row 0.50, stretch 0.45) | 0.481 | 0.512 | 0.460 |
-| Dark noise ratio, spectrum as simulated | 0.485 | 0.522 | 0.461 |
-| Dark code, transistors and model | 0 and 0 | 0 and 0 | 0 and 0 |
+| White level (nV/rtHz at FD) | 67.8 | 60.8 | 77.3 |
+| Flicker at 1 kHz (nV/rtHz) | 752 | 767 | 756 |
+| Flicker exponent | 1.044 | 1.025 | 1.062 |
+| Fit residual, rms of the relative error (%) | 3.7 | 4.1 | 3.3 |
+| White bandwidth B (MHz) | 7.9 | 5.8 | 11.1 |
+| One CDS pair, model (uV) | 278 | 217 | 370 |
+| One CDS pair, spectrum as simulated (uV) | 277 | 217 | 369 |
+| Flicker over white variance, one pair | 0.054 | 0.101 | 0.028 |
+| Dark noise ratio, model (row 0.50, stretch 0.45) | 0.448 | 0.460 | 0.441 |
+| Dark noise ratio, spectrum as simulated | 0.451 | 0.464 | 0.443 |
+| Dark code, transistors and model (counts) | 0 and 0 | 0 and 0 | 4 and 4 |
 | Model agreement (LSB, row 1) | 0 | 0 | 0 |
-| Worst crossing, model against transistors (clock) | 0.041 | 0.108 | 0.101 |
-| Dark crossing c0 (clock) | 7.57 | 9.89 | 7.74 |
-| Delay from preamp balance to CMP (clock) | 1.05 | 2.34 | 0.11 |
-| Residual offset after CDS (mV) | -0.004 | -0.004 | -0.077 |
+| Worst crossing, model against transistors (clock) | 0.087 | 0.071 | 0.091 |
+| Dark crossing c0 (clock) | 7.30 | 9.14 | 8.13 |
+| Delay from preamp balance to CMP, block (clock) | 1.01 | 2.33 | 0.04 |
+| Residual offset after CDS (mV) | -0.004 | -0.003 | -0.077 |
 
 | Boundary | 24 | 48 | 96 |
 |---|---|---|---|
 | Step sigma over 30 seeds at tt (LSB, row 0.7) | 0.084 | 0.108 | 0.172 |
-| Worst sample (LSB) | -0.159 | -0.226 | -0.340 |
+| Worst sample (LSB) | -0.158 | -0.226 | -0.339 |
 | Step without mismatch (LSB, `--samples 0`) | -0.012 | -0.028 | -0.037 |
+
+The CPU times above were taken with the machine's other work at a load of about 2 to 3 on 8 cores. With a load near 7 the same decks took up to a third longer at the same number of time points (the dark conversion at tt took 95 to 103 s in three runs at a moderate load and 130 s in a busy one, at 8,152 time points each).
+
+### Solver settings and cost
+
+The bench took 4.2 to 4.3 CPU-minutes a corner after the merge (dark conversion 137 to 147 s, generator-alone line 72 to 81 s, trim 19 to 25 s). Every setting below was compared with the previous one on the same inputs at tt.
+
+| Run | Setting tried | Change against the previous setting | Kept |
+|---|---|---|---|
+| dark conversion | 4 ns step (was 2 ns) | crossings 0.007 clock, trips 0.008 mV, stored level 0.005 mV, a quarter less time | yes |
+| dark conversion | 5 ns step | crossings 0.017 clock | no |
+| dark conversion | 10 ns step | one crossing moved by a whole clock, and the run took longer | no |
+| dark conversion | reltol 1e-3 | stored level 0.34 mV | no |
+| dark conversion | device bypass | trips 0.094 mV | no |
+| trim | reltol 1e-3 (was 1e-4) | slope the same to five digits | yes |
+| block | 4 ns step | trips 0.047 mV | no |
+| generator-alone line | 4 or 10 ns step, or reltol 3e-4 | falls under 1 uV, but the stored level 0.10 to 0.25 mV | no |
+
+The generator-alone line gave the same twelve falls of ramp 4 as the dark conversion at every corner, within 1 uV in start and 0.01% in slope, so the model now takes them from the conversion and the line run was dropped. Its level at the auto-zero instant differed from the conversion's by 0.02 to 0.09 mV, as the solver settings above also move it, and the worst crossing error fell from 0.18 to 0.09 clock at tt once the model took the conversion's own level.
 
 ### Failures met
 
-- The dark noise ratio is 0.512 at slow (-20 C) against the 0.50 row, and it misses the 0.45 stretch at every corner. The kit's flicker in the follower and comparator falls as f^-0.93 here, not f^-1.2, so much of it lies near a megahertz, where it adds to every sample alone as white noise does, and the 8 + 4 average keeps about 0.38 of a pair's flicker variance. At slow the pair's flicker variance is 0.63 of its white variance, and it must fall by about a quarter (or the white noise rise) to bring the ratio to 0.50. The noise bench's own split, which counts only the excess under the floor's frequency as flicker, calls the same spectrum 17.7% flicker.
+- The merge turned the channel and dark lines into plain decks that read their inputs from a file, and the model bench still called the old deck writer. The bench now has its own one-column deck, filled the same way, with the column in the logic's first slot and the other nine slots idle.
+- At fast the delay from the preamp's balance to CMP is 0.01 to 0.08 clock sample by sample. In a trial with a smaller comparator input pair, CMP led the balance by up to 0.1 clock, and the bench failed because it sought the balance only up to the CMP edge. The balance is now sought through the whole fall.
+- Ramp 4 floats from clock 27 to 46, after the paths share their charge with it. Its level at the auto-zero instant moves by 0.1 mV or more with any change of step or tolerance, while the falls move by under 1 uV. The model therefore takes that level from the run that it is compared with.
+- With the noise bench's single-diode biases the dark noise ratio was 0.481, 0.512 and 0.460 at tt, slow and fast, above the row at slow. On the channel's bias bank, with 20 diodes at 20 uA, the ratio is 0.448, 0.460 and 0.441. The 0.45 stretch is missed at slow and met narrowly at tt.
 - The first fit took the floor as the white level and fitted a power law to the excess below it. The exponent came out under 1, so the law carried on through the floor, whose own flicker then counted twice. The model's CDS pair read 261 uV at tt against 284 uV from the spectrum. White and flicker are now fitted together, and the white variance comes from the band-weighted spectrum.
 - White noise through a single pole at the noise bandwidth correlated neighbouring reset samples by about e^-6.4 and gave 0.4336 instead of 0.433 for white noise alone. The model takes white noise as independent between samples, as the settling budget states.
-- The dark code is 0 in both the model and the transistors at every corner, so the agreement row does not yet tell a model that counts well from one whose crossings sit well inside a clock. The crossings themselves agree within 0.11 clock.
+- At tt and slow the dark code is 0 in both the model and the transistors, so the agreement row only tells a model that counts well from one whose crossings sit well inside a clock. At fast both give 4 counts (half an LSB).
