@@ -473,3 +473,96 @@ The flow's share of cores follows `nproc`, at most three. signoff sets OMP_NUM_T
 | 2 | 395 s | 404 s | 400 s | 410 s |
 
 The flow's own times are those the bench prints, and the bench's are from `/usr/bin/time` around `signoff sim`. Other work on the machine lengthens these times. With two other flows and five ngspice runs beside it, the flow of the same configuration, started directly on one core, took 7 minutes 9 seconds without its DRC.
+
+## Model
+
+The model (`adc/model.py`) gives a column's code and the noise of that code from a few measured parameters. It counts every sample the way the logic does, so the same equations serve the dark-code check, the noise ratio and the boundary steps.
+
+### Code
+
+- A sample crosses (start - trip) / slope + delay clocks after its ramp's release. Start and slope belong to the sample's own fall, taken as the straight line through clocks 2 and 27 of the fall and carried back to the release edge. Trip is the ramp level at which the preamp's input difference comes back to the level that auto-zero stored, and delay runs from there to the CMP edge.
+- The logic counts the crossing rounded up to a whole clock, at least 1 and at most the length of the fall (the ideal channel's rule in `adc/predict.py`).
+- The code is the weighted sum of the counts. With MS_EN high the four reset samples on ramp 4 count -2 each and the N signal samples on the chosen ramp count 8/N each. With MS_EN low the one reset sample and the one signal sample on ramp 1 count -8 and +8.
+- The residual offset after CDS is the signal trip less the reset trip.
+
+### Noise
+
+- Sample i decides on the noise n(t_i) at t_i = (release_i + c0) x 10 ns. The releases are clocks 50, 82, 114 and 146 for the reset samples and 228 + kD for the signal samples, and c0 is the model's mean crossing of the dark column. The code's noise is the sum of w_i n(t_i).
+- The weights sum to zero, so the code's variance is -2 times the sum over pairs i < j of w_i w_j D(t_j - t_i), with D(tau) the integral of S(f) (1 - cos 2 pi f tau). This is the integral of S(f) |H(f)|^2, H(f) = sum of w_i exp(-j 2 pi f t_i), written pair by pair, and it stays finite for flicker.
+- S(f) is referred to FD: a white level S_w, and a flicker level K f^-alpha through one pole at 2B/pi. White noise is independent from sample to sample, because the preamp settles within the 320 ns between samples (architecture, Preamp settling), so its D is S_w B at every lag. The flicker's D is integrated on a log grid from 1e-4 Hz to 1e4 poles at 100 points a decade, each segment exactly for a density linear across it, with closed forms for both tails.
+- The dark noise ratio is the rms of the dark code (eight signal and four reset samples on ramp 4) over that of one CDS pair with MS_EN low, both in counts. White noise alone gives sqrt(24/128) = 0.433.
+- S_w, K and alpha are fitted together to the input-referred density of the noise bench's circuit, by relative least squares, from 100 Hz up to the floor (the lowest density within 3 dB of the peak gain). B is the band-weighted density less the fitted flicker, integrated over the whole sweep, over S_w. It therefore holds the noise that the later stages add near the band edge.
+- As a check the bench also integrates the simulated spectrum itself, point by point, with the same weights (`dark_noise_ratio_spectrum`).
+
+### Boundary step
+
+At a boundary of B clocks (24, 48 or 96) between ramp k below and ramp k - 1 above, the input sits where the first fall of ramp k crosses at exactly B clocks. Just below the boundary the column averages its N samples on ramp k, and just above it its N/2 samples on ramp k - 1, each crossing on its own fall (start and slope through clocks 2 and B + 2 of that fall). The step is the difference of the two averaged codes, in LSB, with each code averaged over the input's position within one clock. A count ceil(c) averages to c + 1 over that position, so the step is the difference of the two sets' mean crossings, exactly and without sampling the position. Equal ramps give 0, and the step is positive when the code rises across the boundary. The reset samples are the same on both sides and drop out.
+
+### Benches
+
+| Bench | Runs | Prints | CPU time a corner |
+|---|---|---|---|
+| model | the noise bench's circuit on the channel's bias bank in `.noise` (default solver); the channel bench's gain table; the IREF trim, one run of the generator alone on the conversion's load to the first reset fall at a fixed guess, then one proportional step; one dark column with the generator, the bright lumped column and the logic (d_cosim), MS_EN high (`benches/model_dark.sp`); the follower and comparator alone on ramp 4 replayed from that conversion | `dark_noise_ratio`, `dark_code_error_lsb`, the fitted spectrum, the twelve falls, the column's trips and delay, each sample's crossing in the transistors and in the model | 1.85, 1.86 and 1.98 min at tt, slow and fast (conversion 88 to 96 s, block 10 to 11 s, trim 8 to 9 s, gain table 2 s) |
+| steps | one signal phase of the generator with the ramps bench's lumped load, after one proportional IREF step, per mismatch sample | `step_24_lsb`, `step_48_lsb`, `step_96_lsb` and the starts and slopes that set them | 6.7 to 9.0 s a sample, 3.6 min for 30 |
+
+The model takes ramp 4's falls and the level that it holds at the auto-zero instant from the dark conversion itself. The column's trips and delay come from the block run, whose ramp replays those falls, so they do not come from the comparator that the model is compared with. The trips are taken relative to the level that auto-zero stored, and the conversion's own stored level is added back, because that level depends on the parked pedestal and on the 320 auto-zeroed inputs on ramp 4, which only a line run holds. The comparison therefore checks the counting, the weights and the block's trip and delay against the logic's code.
+
+The delay from the preamp's balance to the CMP edge is under 0.1 clock at fast, and CMP can lead the balance. The balance is therefore sought through the whole fall, and the delay can be negative.
+
+### Figures
+
+`signoff sim signoff/channel.toml model --corner tt,slow,fast -j 3` and `signoff sim signoff/channel.toml steps --corner tt --samples 30 -j 3` on this tree on 2026-12-24, outside CI. The noise comes from the schematic follower and comparator on the channel's bias bank. The dark conversion and the block run hold the schematic column, the conversion holds the extracted generator, and the steps come from the extracted generator. The noise and the ratios are model figures from a `.noise` estimate.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| White level (nV/rtHz at FD) | 67.8 | 60.8 | 77.3 |
+| Flicker at 1 kHz (nV/rtHz) | 752 | 767 | 756 |
+| Flicker exponent | 1.044 | 1.025 | 1.062 |
+| Fit residual, rms of the relative error (%) | 3.7 | 4.1 | 3.3 |
+| White bandwidth B (MHz) | 7.9 | 5.8 | 11.1 |
+| One CDS pair, model (uV) | 278 | 217 | 370 |
+| One CDS pair, spectrum as simulated (uV) | 277 | 217 | 369 |
+| Flicker over white variance, one pair | 0.054 | 0.101 | 0.028 |
+| Dark noise ratio, model (row 0.50, stretch 0.45) | 0.448 | 0.460 | 0.441 |
+| Dark noise ratio, spectrum as simulated | 0.451 | 0.464 | 0.443 |
+| Dark code, transistors and model (counts) | 0 and 0 | 0 and 0 | 4 and 4 |
+| Model agreement (LSB, row 1) | 0 | 0 | 0 |
+| Worst crossing, model against transistors (clock) | 0.087 | 0.071 | 0.091 |
+| Dark crossing c0 (clock) | 7.30 | 9.14 | 8.13 |
+| Delay from preamp balance to CMP, block (clock) | 1.01 | 2.33 | 0.04 |
+| Residual offset after CDS (mV) | -0.004 | -0.003 | -0.077 |
+
+| Boundary | 24 | 48 | 96 |
+|---|---|---|---|
+| Step sigma over 30 seeds at tt (LSB, row 0.7) | 0.084 | 0.108 | 0.172 |
+| Worst sample (LSB) | -0.158 | -0.226 | -0.339 |
+| Step without mismatch (LSB, `--samples 0`) | -0.012 | -0.028 | -0.037 |
+
+The CPU times above were taken with the machine's other work at a load of about 2 to 3 on 8 cores. With a load near 7 the same decks took up to a third longer at the same number of time points (the dark conversion at tt took 95 to 103 s in three runs at a moderate load and 130 s in a busy one, at 8,152 time points each).
+
+### Solver settings and cost
+
+The bench took 4.2 to 4.3 CPU-minutes a corner after the merge (dark conversion 137 to 147 s, generator-alone line 72 to 81 s, trim 19 to 25 s). Every setting below was compared with the previous one on the same inputs at tt.
+
+| Run | Setting tried | Change against the previous setting | Kept |
+|---|---|---|---|
+| dark conversion | 4 ns step (was 2 ns) | crossings 0.007 clock, trips 0.008 mV, stored level 0.005 mV, a quarter less time | yes |
+| dark conversion | 5 ns step | crossings 0.017 clock | no |
+| dark conversion | 10 ns step | one crossing moved by a whole clock, and the run took longer | no |
+| dark conversion | reltol 1e-3 | stored level 0.34 mV | no |
+| dark conversion | device bypass | trips 0.094 mV | no |
+| trim | reltol 1e-3 (was 1e-4) | slope the same to five digits | yes |
+| block | 4 ns step | trips 0.047 mV | no |
+| generator-alone line | 4 or 10 ns step, or reltol 3e-4 | falls under 1 uV, but the stored level 0.10 to 0.25 mV | no |
+
+The generator-alone line gave the same twelve falls of ramp 4 as the dark conversion at every corner, within 1 uV in start and 0.01% in slope, so the model now takes them from the conversion and the line run was dropped. Its level at the auto-zero instant differed from the conversion's by 0.02 to 0.09 mV, as the solver settings above also move it, and the worst crossing error fell from 0.18 to 0.09 clock at tt once the model took the conversion's own level.
+
+### Failures met
+
+- The merge turned the channel and dark lines into plain decks that read their inputs from a file, and the model bench still called the old deck writer. The bench now has its own one-column deck, filled the same way, with the column in the logic's first slot and the other nine slots idle.
+- At fast the delay from the preamp's balance to CMP is 0.01 to 0.08 clock sample by sample. In a trial with a smaller comparator input pair, CMP led the balance by up to 0.1 clock, and the bench failed because it sought the balance only up to the CMP edge. The balance is now sought through the whole fall.
+- Ramp 4 floats from clock 27 to 46, after the paths share their charge with it. Its level at the auto-zero instant moves by 0.1 mV or more with any change of step or tolerance, while the falls move by under 1 uV. The model therefore takes that level from the run that it is compared with.
+- With the noise bench's single-diode biases the dark noise ratio was 0.481, 0.512 and 0.460 at tt, slow and fast, above the row at slow. On the channel's bias bank, with 20 diodes at 20 uA, the ratio is 0.448, 0.460 and 0.441. The 0.45 stretch is missed at slow and met narrowly at tt.
+- The first fit took the floor as the white level and fitted a power law to the excess below it. The exponent came out under 1, so the law carried on through the floor, whose own flicker then counted twice. The model's CDS pair read 261 uV at tt against 284 uV from the spectrum. White and flicker are now fitted together, and the white variance comes from the band-weighted spectrum.
+- White noise through a single pole at the noise bandwidth correlated neighbouring reset samples by about e^-6.4 and gave 0.4336 instead of 0.433 for white noise alone. The model takes white noise as independent between samples, as the settling budget states.
+- At tt and slow the dark code is 0 in both the model and the transistors, so the agreement row only tells a model that counts well from one whose crossings sit well inside a clock. At fast both give 4 counts (half an LSB).
