@@ -566,3 +566,26 @@ The generator-alone line gave the same twelve falls of ramp 4 as the dark conver
 - The first fit took the floor as the white level and fitted a power law to the excess below it. The exponent came out under 1, so the law carried on through the floor, whose own flicker then counted twice. The model's CDS pair read 261 uV at tt against 284 uV from the spectrum. White and flicker are now fitted together, and the white variance comes from the band-weighted spectrum.
 - White noise through a single pole at the noise bandwidth correlated neighbouring reset samples by about e^-6.4 and gave 0.4336 instead of 0.433 for white noise alone. The model takes white noise as independent between samples, as the settling budget states.
 - At tt and slow the dark code is 0 in both the model and the transistors, so the agreement row only tells a model that counts well from one whose crossings sit well inside a clock. At fast both give 4 counts (half an LSB).
+
+## Planted circuit faults
+
+Each fault is a patch that a `[[fault]]` entry applies to a copy of the project. The model's fault had to move the dark noise ratio above 0.50 and still let the model bench finish, since a bench that stops is no catch. We tried single sizing and device slips in scratch copies of this tree with `signoff sim signoff/channel.toml model`, schematic column and extracted generator. The ratios are model figures.
+
+| Slip | tt | slow | fast |
+|---|---|---|---|
+| none | 0.448 | 0.460 | 0.441 |
+| comparator pair M1/M2 as nfet_01v8 instead of the lvt device (kept) | | 0.560 | |
+| comparator pair M1/M2 at W=0.42 L=0.15 | 0.450 | 0.466 | 0.442 |
+| comparator C3 at 4x4 | | 0.467 | |
+| comparator C3 at 6x6 | | 0.478 | |
+| follower row switch M2 at W=0.42 | | 0.519 | |
+| follower sink M3 at L=0.15 | 0.475 | 0.496 | 0.455 |
+| follower sink M3 at L=2 | | 0.451 | |
+| follower sink M3 at W=16 | | 0.459 | |
+| follower cascode M4 at L=0.15 | 0.449 | 0.461 | 0.442 |
+| follower source follower M1 at W=0.42 L=0.15 | 0.451 | 0.466 | 0.443 |
+| follower source follower M1 at W=1 L=0.15 | 0.448 | 0.458 | 0.443 |
+
+- At slow the sink M3 gives 44% of the flicker from 1 kHz to 1 MHz at the comparator's output, the pair 15% each device and the row switch 12% (the model bench's `.noise` deck with per-device output, outside the bench). Shrinking a device barely raises its flicker, because the kit's short and narrow devices carry smaller flicker coefficients.
+- The sink at W=1, 1.2 or 0.42 with L=0.15 moves COL out of the range of the gain table, and the model bench stops before its noise run.
+- The fault kept is the pair's device flavour, a slip of the symbol picked from the library. The other circuit fault narrows the selector's path switches to W=0.42 and is caught by the RIN path row (9.3, 23.8 and 5.5 kohm become 21.2, 58.0 and 12.3 kohm at tt, slow and fast).
