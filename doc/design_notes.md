@@ -586,6 +586,6 @@ Each fault is a patch that a `[[fault]]` entry applies to a copy of the project.
 | follower source follower M1 at W=0.42 L=0.15 | 0.451 | 0.466 | 0.443 |
 | follower source follower M1 at W=1 L=0.15 | 0.448 | 0.458 | 0.443 |
 
-- At slow the sink M3 gives 44% of the flicker from 1 kHz to 1 MHz at the comparator's output, the pair 15% each device and the row switch 12% (the model bench's `.noise` deck with per-device output, outside the bench). Shrinking a device barely raises its flicker, because the kit's short and narrow devices carry smaller flicker coefficients.
+- At slow the sink M3 gives 44% of the flicker from 1 kHz to 1 MHz at the comparator's output, the pair 15% each device and the row switch 12% (the model bench's `.noise` deck with per-device output, outside the bench). Shrinking one of these devices barely raised the ratio. We did not look further into the kit's flicker parameters by bin.
 - The sink at W=1, 1.2 or 0.42 with L=0.15 moves COL out of the range of the gain table, and the model bench stops before its noise run.
 - The fault kept is the pair's device flavour, a slip of the symbol picked from the library. The other circuit fault narrows the selector's path switches to W=0.42 and is caught by the RIN path row (9.3, 23.8 and 5.5 kohm become 21.2, 58.0 and 12.3 kohm at tt, slow and fast).
