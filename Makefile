@@ -60,14 +60,17 @@ build/gds/ramp_generator.gds: layout/ramp_generator.py
 # Each plot reads one run folder, by default the one that signoff run signoff/channel.toml leaves
 # (RUN=... for another). python3 reaches the klayout module through the machine image's site path.
 RUN ?= build/signoff/channel/spec
-.PHONY: plots plot-ramps plot-codes plot-layout
-plots: plot-ramps plot-codes plot-layout
+.PHONY: plots plot-ramps plot-codes plot-noise plot-layout
+plots: plot-ramps plot-codes plot-noise plot-layout
 
 plot-ramps:
 	python3 -m plots.ramps $(RUN) doc/img/line_ramps.png
 
 plot-codes:
 	python3 -m plots.codes $(RUN) doc/img/code_error.png
+
+plot-noise:
+	python3 -m adc.plot_noise_ratio $(RUN)/model/tt doc/img/dark_noise_ratio.png
 
 plot-layout: build/gds/ramp_generator.gds
 	python3 -m plots.layout $< doc/img/generator_layout.png
