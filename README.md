@@ -116,7 +116,7 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 19.2 min in the last clean-clone CI run, with every core busy (gain 4 s, trim 2 min, dark line 3.7 min, line 12.4 to 13.2 min) |
+| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 19.2 min in the last clean-clone CI run, with every core busy (gain 4 s, trim 2 min, dark line 3.7 min, line 12.4 to 13.2 min) |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 5.5 to 6.5 min |
@@ -129,11 +129,25 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 | recovery | deck | a sample after a tripped one against one after a settled one, at -2 and +2 mV of offset | 4 s |
 | logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with CMP held high across each reset gap and every returning dummy checked against RST | 2 s |
 | logic_reset | Icarus | outputs still unknown after reset | 1.5 s |
+| model | command (`adc/model_bench.py`, `adc/model.py`) | `.noise` of follower and comparator at the trip point on the channel's bias bank, fitted as white plus flicker; the IREF trim on its own load; one dark column with the generator, the bright lumped column and the logic (d_cosim, `benches/model_dark.sp`), MS_EN high; a comparator block run on ramp 4's falls for the trips and delay. It prints `dark_noise_ratio` (eight signal and four reset samples against one CDS pair, model) with the ratios for 1, 2 and 4 samples, and `dark_code_error_lsb` (model against transistors) | 1.85 to 1.98 min |
+| steps | command (`adc/steps_bench.py`) | one signal phase of the extracted generator per mismatch sample: the code step at the 24, 48 and 96 clock boundaries from that sample's slopes and starts, in LSB | 7 to 9 s a sample |
 | flow | command (`flow/run.py`) | the sequencer and two of a block's eight columns through the stock OpenROAD flow on sky130hd, the platform's KLayout DRC, then each corner's Liberty alone on the final database: violations, worst setup and hold slack | 6.6 to 6.8 min on one core |
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and each must turn a passing item into a failing one.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| `unarmed_stop` | channel | a sample stops on CMP high without first seeing it low after the release | the logic bench |
+| `narrow_path_switch` | channel | the selector's path switches at W=0.42 instead of 1.5 | the RIN path row |
+| `standard_vt_pair` | channel | the comparator's input pair placed as nfet_01v8 instead of the lvt device | the dark noise ratio row (model bench) |
+| `ramp_unit_swapped` | ramp_generator | one unit capacitor of ramp 1 wired to the track of ramp 2 in the layout (19 and 21 units) | LVS |
 
 ## Documents
 
 - `doc/design_review.rst`: faults found in the plan and in the first channel, their fixes and the runs that cover them.
+- `doc/datasheet.md`: the channel's pins, timing and electrical characteristics over the corners.
 - `doc/design_notes.md`: design failures met so far, with cause and fix.
 - `doc/crossings.md`: the blocks' shortest benches at the crossings of the ranges.
-- `doc/img/generator_layout.png`: the generator core as drawn (`make plot-layout`, one of the `make plots` figures).
+- `doc/img/`: the datasheet's plots, made by `make plots` from one run folder (`line_ramps.png`, `code_error.png`, `dark_noise_ratio.png`, `generator_layout.png`), and the four cells' schematics (`make schematics`).
