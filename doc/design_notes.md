@@ -574,7 +574,7 @@ Each fault is a patch that a `[[fault]]` entry applies to a copy of the project.
 | Slip | tt | slow | fast |
 |---|---|---|---|
 | none | 0.448 | 0.460 | 0.441 |
-| comparator pair M1/M2 as nfet_01v8 instead of the lvt device (kept) | | 0.560 | |
+| comparator pair M1/M2 as nfet_01v8 instead of the lvt device (kept) | 0.532 | 0.560 | 0.504 |
 | comparator pair M1/M2 at W=0.42 L=0.15 | 0.450 | 0.466 | 0.442 |
 | comparator C3 at 4x4 | | 0.467 | |
 | comparator C3 at 6x6 | | 0.478 | |
