@@ -56,22 +56,25 @@ A released dummy returns on the edge on which RST closes on its ramp. The compar
 
 ## Results
 
-Figures of runs of this tree outside CI on 2026-12-24. The channel rows come from the channel bench run with each corner's signoff header (`python3 -m adc.channel_bench` with the `SIGNOFF_*` variables that `signoff sim` sets), the flow rows from `signoff sim signoff/channel.toml flow` (it times its own slow and fast library corners), every other row from `signoff sim signoff/channel.toml BENCH --corner CORNER`, and the slope mismatch from `signoff sim signoff/ramp_generator.toml ramps --samples 30`. The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figure is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A `.ci/run` on a clean clone of this tree, with `../shared` beside it and an empty HOME, took 24 minutes on 8 cores (1,461 s, and 1,507 and 1,510 s in two earlier clean-clone runs of the same circuits) and gave the same channel figures. It ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the items of `signoff/pending` failing, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds). The channel bench took 19.2 CPU-minutes a corner there (18.4 to 19.5 in the earlier runs), close to the 20 that the plan budgets, because every core is busy.
+Figures of a `.ci/run` on a clean clone of this tree on 2026-12-24, with `../shared` beside it and an empty HOME. It took 27 minutes on 8 cores (1,622 s) and ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the three rows of `signoff/pending` failing and its three faults caught, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds, its layout fault caught). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient, and the dark noise ratio and the boundary steps are model figures. The flow times its own slow and fast library corners. The channel bench took 17.4 to 17.9 CPU-minutes a corner there, and the model bench 2.6 to 2.9. `doc/datasheet.md` gives the same figures as min, typical and max.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Columns on the wrong ramp, ten converting at once | 0 | 0 | 0 | 0 | met |
 | Averaged-code error against the ideal channel | 1 LSB | 0 | 0 | 0 | met |
-| Every crossing a quarter clock from an edge | 0.25 clock | 0.316 | 0.212 | 0.362 | missed at slow |
-| Dark column above its trip level at every release (dark line) | 2 mV | 4.54 | 7.25 | 3.70 | met |
+| Every crossing a quarter clock from an edge | 0.25 clock | 0.352 | 0.216 | 0.366 | missed at slow |
+| Dark column above its trip level at every release (dark line) | 2 mV | 4.54 | 7.26 | 3.70 | met |
 | Dark-line code error, dark columns | 1 LSB | 0 | 0.375 | 0.25 | met |
 | Dark columns with OVF | 0 | 0 | 0 | 0 | met |
 | Dark crossing c0 (plan budget 3 to 10 clocks) | | 7.44 | 9.39 | 7.83 | |
-| Trip level, reset against signal (channel) | 0.1 mV | 0.025 | 0.069 | 0.018 | met |
-| Spread of the four reset trip levels (channel) | 0.05 mV | 0.003 | 0.010 | 0.005 | met |
+| Trip level, reset against signal (channel) | 0.1 mV | 0.025 | 0.067 | 0.017 | met |
+| Spread of the four reset trip levels (channel) | 0.05 mV | 0.004 | 0.011 | 0.005 | met |
 | Slope mismatch, worst of six pairs (extracted generator) | 0.3% sigma | 0.190% | | | met |
+| Code step at the 24, 48 and 96 clock boundaries (model, extracted generator) | 0.7 LSB sigma | 0.084, 0.108, 0.172 | | | met |
 | Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0017 mV | | | met, stretch met |
 | Single-sample input-referred noise (.noise estimate, slow at 85 C) | 800 uV | | 310 uV | | met |
+| Dark noise ratio, eight signal and four reset samples (model) | 0.50 (stretch 0.45) | 0.448 | 0.460 | 0.441 | met, stretch missed at slow |
+| Model against transistors, dark-input code | 1 LSB | 0 | 0 | 0 | met |
 | Column analog power, bias share included | 30 uW | 23.2 uW | | | met |
 | Auto-zero loop phase margin | 60 deg | 107.6 | 84.4 | 104.8 | met |
 | Recovery after a tripped sample, offset at -2 and +2 mV | 0.1 LSB | 0.032 | 0.026 | 0.018 | met |
@@ -88,9 +91,8 @@ Figures of runs of this tree outside CI on 2026-12-24. The channel rows come fro
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Routed logic, two placed columns: violations (flow) | 0 | 0 | | | met |
 | Routed logic: worst setup and hold slack, 5% derate (flow) | 0 ns, 0 ns | | 0.2655, 0.3500 | 0.8089, 0.1523 | met |
-| Dark noise ratio, model agreement, boundary steps | | | | | not built yet |
 
-At fast, 0.117 mV of the overexposed figure is the dark column's own movement with every neighbour dark, as the bench pixel's FD leaks at 85 C, and the image adds 0.035 mV. The generator core measures 133,490 um^2 with 8.46 pF of extracted wiring. Each VSTART strap ends in a 20 pF MIM beside it.
+At fast, 0.117 mV of the overexposed figure is the dark column's own movement with every neighbour dark, as the bench pixel's FD leaks at 85 C, and the image adds 0.035 mV. The generator core measures 133,486 um^2 with 8.46 pF of extracted wiring. Each VSTART strap ends in a 20 pF MIM beside it.
 
 ## Use
 
@@ -116,7 +118,7 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 19.2 min in the last clean-clone CI run, with every core busy (gain 4 s, trim 2 min, dark line 3.7 min, line 12.4 to 13.2 min) |
+| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 17.4 to 17.9 min in the clean-clone CI run, with every core busy (dark line 3.4 to 3.6 min) |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 5.5 to 6.5 min |
@@ -129,7 +131,7 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 | recovery | deck | a sample after a tripped one against one after a settled one, at -2 and +2 mV of offset | 4 s |
 | logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with CMP held high across each reset gap and every returning dummy checked against RST | 2 s |
 | logic_reset | Icarus | outputs still unknown after reset | 1.5 s |
-| model | command (`adc/model_bench.py`, `adc/model.py`) | `.noise` of follower and comparator at the trip point on the channel's bias bank, fitted as white plus flicker; the IREF trim on its own load; one dark column with the generator, the bright lumped column and the logic (d_cosim, `benches/model_dark.sp`), MS_EN high; a comparator block run on ramp 4's falls for the trips and delay. It prints `dark_noise_ratio` (eight signal and four reset samples against one CDS pair, model) with the ratios for 1, 2 and 4 samples, and `dark_code_error_lsb` (model against transistors) | 1.85 to 1.98 min |
+| model | command (`adc/model_bench.py`, `adc/model.py`) | `.noise` of follower and comparator at the trip point on the channel's bias bank, fitted as white plus flicker; the IREF trim on its own load; one dark column with the generator, the bright lumped column and the logic (d_cosim, `benches/model_dark.sp`), MS_EN high; a comparator block run on ramp 4's falls for the trips and delay. It prints `dark_noise_ratio` (eight signal and four reset samples against one CDS pair, model) with the ratios for 1, 2 and 4 samples, and `dark_code_error_lsb` (model against transistors) | 2.6 to 2.9 min in the clean-clone CI run |
 | steps | command (`adc/steps_bench.py`) | one signal phase of the extracted generator per mismatch sample: the code step at the 24, 48 and 96 clock boundaries from that sample's slopes and starts, in LSB | 7 to 9 s a sample |
 | flow | command (`flow/run.py`) | the sequencer and two of a block's eight columns through the stock OpenROAD flow on sky130hd, the platform's KLayout DRC, then each corner's Liberty alone on the final database: violations, worst setup and hold slack | 6.6 to 6.8 min on one core |
 

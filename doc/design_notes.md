@@ -283,6 +283,7 @@ The placement now aims the middle of each column's samples at the middle of a cl
 - The count margin was then 0.139, 0.060 and 0.197 clock against 0.25.
 - That column does not meet its own swap, though. It crosses at 97.5 ramp clocks, before it moves up at clock 98, so it crosses on ramp 2, which runs 0.35 mV above ramp 1 by then, because ramp 2 has carried the bright column's path and ramp 1 its dummy since clock 50. The placement now traces the first signal fall as an uncrossed column meets it (ramp 4, then ramp 3 from clock 26, ramp 2 from 50 and ramp 1 from 98). With it the code error is 0 LSB at all three corners and the count margin 0.316, 0.212 and 0.362 clock. At slow one column on ramp 2 (placed at 94) crosses its second sample 0.29 clock early against the traced fall, so its two samples lie 0.45 clock apart and cannot both sit a quarter clock from an edge. The row stays listed at slow after these three attempts. Meeting it needs a dummy that follows a bright column's input, so the ramps stay one waveform, and the cause of the spread between a column's samples at slow, which the dark line does not show.
 - The same runs held the logic in reset for 1.5 us before the line instead of 3 us, since the start-up solve now converges with the logic in it and the bias lines start at their operating point.
+- Since the channel line became a plain deck filled through its inputs file, the count margin reads 0.352, 0.216 and 0.366 clock (clean-clone CI run). Two channel bench runs at tt (`signoff sim signoff/channel.toml channel --corner tt`), on the tree just before that change and on the change itself, gave 0.316 and 0.352 clock with the same codes. In the plain deck the larger columns' COL steps come out 0.02 to 0.06 mV above what the placement aims at, against under 0.01 mV before, so their crossings sit up to 0.06 clock later. The two decks differ in their text only in the parameter forms and in the placements that follow from the dark line. We have not found the cause, and the row stays listed at slow.
 
 ## Follower load on its own bias line
 
@@ -566,6 +567,10 @@ The generator-alone line gave the same twelve falls of ramp 4 as the dark conver
 - The first fit took the floor as the white level and fitted a power law to the excess below it. The exponent came out under 1, so the law carried on through the floor, whose own flicker then counted twice. The model's CDS pair read 261 uV at tt against 284 uV from the spectrum. White and flicker are now fitted together, and the white variance comes from the band-weighted spectrum.
 - White noise through a single pole at the noise bandwidth correlated neighbouring reset samples by about e^-6.4 and gave 0.4336 instead of 0.433 for white noise alone. The model takes white noise as independent between samples, as the settling budget states.
 - At tt and slow the dark code is 0 in both the model and the transistors, so the agreement row only tells a model that counts well from one whose crossings sit well inside a clock. At fast both give 4 counts (half an LSB).
+
+## Receiving ramp at a selection instant
+
+At each selection instant the 310 lumped columns that move connect their paths to the receiving ramp, about two clocks after the selection edge. In the ten-column line of the clean-clone CI run of this tree (`.ci/run`, extracted generator, schematic columns) the receiving ramp dips below its fall by 95, 99 and 107 mV at tt (58 to 67 mV at slow, 135 to 144 mV at fast) at the 24, 48 and 96 clock instants, and stays more than 10 mV below it for 0.02 to 0.10 clock. Every code of the line is right at the three corners, so no column stopped on the dip. No row of the specification covers the dip, and we have not measured how far a moving column's comparator input goes past its trip level during it. A slower comparator or a larger image could turn it into a false stop, so it stays an open point.
 
 ## Planted circuit faults
 
