@@ -56,7 +56,7 @@ A released dummy returns on the edge on which RST closes on its ramp. The compar
 
 ## Results
 
-Figures of a `.ci/run` on a clean clone of this tree on 2026-12-24, with `../shared` beside it and an empty HOME. It took 27 minutes on 8 cores (1,622 s) and ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the three rows of `signoff/pending` failing and its three faults caught, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds, its layout fault caught). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient, and the dark noise ratio and the boundary steps are model figures. The flow times its own slow and fast library corners. The channel bench took 17.4 to 17.9 CPU-minutes a corner there, and the model bench 2.6 to 2.9. `doc/datasheet.md` gives the same figures as min, typical and max.
+Figures of a `.ci/run` on a clean clone of this tree on 2026-12-24, with `../shared` beside it and an empty HOME. It took 27 minutes on 8 cores (1,622 s), and a second clean-clone run, after only the documents had changed, took 31 minutes (1,873 s) and gave the same 3,296 bench figures. Each ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the three rows of `signoff/pending` failing and its three faults caught, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds, its layout fault caught). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient, and the dark noise ratio and the boundary steps are model figures. The flow times its own slow and fast library corners. The channel bench took 17.4 to 19.4 CPU-minutes a corner in these runs, and the model bench 2.6 to 3.3. The second run is past the 30 minutes that CI aims at. Its channel rows took 1,533 s against 1,369 s, and the planted model fault, which runs the model bench at the three corners one after another, 320 s against 228 s. `doc/datasheet.md` gives the same figures as min, typical and max.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -118,7 +118,7 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 17.4 to 17.9 min in the clean-clone CI run, with every core busy (dark line 3.4 to 3.6 min) |
+| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 17.4 to 19.4 min in the clean-clone CI runs, with every core busy (dark line 3.4 to 3.6 min in the first) |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 5.5 to 6.5 min |
@@ -131,7 +131,7 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 | recovery | deck | a sample after a tripped one against one after a settled one, at -2 and +2 mV of offset | 4 s |
 | logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with CMP held high across each reset gap and every returning dummy checked against RST | 2 s |
 | logic_reset | Icarus | outputs still unknown after reset | 1.5 s |
-| model | command (`adc/model_bench.py`, `adc/model.py`) | `.noise` of follower and comparator at the trip point on the channel's bias bank, fitted as white plus flicker; the IREF trim on its own load; one dark column with the generator, the bright lumped column and the logic (d_cosim, `benches/model_dark.sp`), MS_EN high; a comparator block run on ramp 4's falls for the trips and delay. It prints `dark_noise_ratio` (eight signal and four reset samples against one CDS pair, model) with the ratios for 1, 2 and 4 samples, and `dark_code_error_lsb` (model against transistors) | 2.6 to 2.9 min in the clean-clone CI run |
+| model | command (`adc/model_bench.py`, `adc/model.py`) | `.noise` of follower and comparator at the trip point on the channel's bias bank, fitted as white plus flicker; the IREF trim on its own load; one dark column with the generator, the bright lumped column and the logic (d_cosim, `benches/model_dark.sp`), MS_EN high; a comparator block run on ramp 4's falls for the trips and delay. It prints `dark_noise_ratio` (eight signal and four reset samples against one CDS pair, model) with the ratios for 1, 2 and 4 samples, and `dark_code_error_lsb` (model against transistors) | 2.6 to 3.3 min in the clean-clone CI runs |
 | steps | command (`adc/steps_bench.py`) | one signal phase of the extracted generator per mismatch sample: the code step at the 24, 48 and 96 clock boundaries from that sample's slopes and starts, in LSB | 7 to 9 s a sample |
 | flow | command (`flow/run.py`) | the sequencer and two of a block's eight columns through the stock OpenROAD flow on sky130hd, the platform's KLayout DRC, then each corner's Liberty alone on the final database: violations, worst setup and hold slack | 6.6 to 6.8 min on one core |
 

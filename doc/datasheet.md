@@ -80,7 +80,7 @@ The corners are tt at 1.80 V and 27 C, slow (ss, 1.62 V, -20 C, resistors and ca
 
 ## Electrical characteristics
 
-Min and max are over the three corners, and typical is tt. Every figure comes from the clean-clone CI run of this tree on 2026-12-24 (`.ci/run`, which runs `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml`), read from its run folders. The source column says what was simulated:
+Min and max are over the three corners, and typical is tt. Every figure comes from the clean-clone CI run of this tree on 2026-12-24 (`.ci/run`, which runs `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml`), read from its run folders. A second clean-clone run gave the same figures. The source column says what was simulated:
 
 - S+E: schematic follower, comparator and selector (xschem netlists with junction areas and estimated wire loads) with the extracted generator layout.
 - S: schematic blocks alone.
