@@ -38,21 +38,7 @@ The follower's sink is cascoded and sits on its own bias line VBL, and a clamp h
 
 ## Line timing
 
-The line takes 484 clocks. Where the sequencer differs from the first plan (the parked pedestal, the early EQ before the first signal release, the transfer pulse), `doc/design_review.rst` records why.
-
-| Clocks | What happens |
-|---|---|
-| 0 to 15 | PIXRST resets FD. AZ is closed. RST holds every ramp at VSTART. Paths and dummies are all on from clock 2 to 5 to set the dummy gates. |
-| 11 to 26 | the paths are parked: every column's path is open and all four of its dummies are on |
-| 12 to 25 | pedestal: RST opens and every ramp falls for 14 clocks with the dummy load alone |
-| 27 to 45 | the paths return to ramp 4 and share their charge with it, so it settles a fixed share of its fall under VSTART. AZ opens at 40. |
-| 46 to 49 | RST closes and the ramps return to VSTART |
-| 50 to 177 | reset conversion: four samples on the 32-clock ramp |
-| 180 to 189 | TX moves the charge to FD |
-| 214, 215 | EQ before the first signal release |
-| 228 to 483 | signal conversion |
-
-A released dummy returns on the edge on which RST closes on its ramp. The comparator stores its balance with ramp 4 below VSTART, so a dark column starts every sample 3.7 to 7.3 mV on its untripped side.
+The line takes 484 clocks, and `doc/datasheet.md` (Line timing) lists its phases. Where the sequencer differs from the first plan (the parked pedestal, the early EQ before the first signal release, the transfer pulse), `doc/design_review.rst` records why. A released dummy returns on the edge on which RST closes on its ramp. The comparator stores its balance with ramp 4 below VSTART, so a dark column starts every sample 3.7 to 7.3 mV on its untripped side.
 
 ## Results
 

@@ -53,15 +53,15 @@ One channel holds, for every column, a pixel follower with its current sink, an 
 
 | Clocks | What happens |
 |---|---|
-| 0 to 15 | PIXRST resets FD, AZ is closed, RST holds every ramp at VSTART. Paths and dummies are all on from clock 2 to 5 to set the dummy gates. |
-| 11 to 26 | the paths are parked: every path is open and all four dummies are on |
-| 12 to 25 | pedestal: the ramps fall for 14 clocks with the dummy load alone |
-| 27 to 45 | the paths return to ramp 4 and share their charge with it. AZ opens at 40. |
+| 0 to 15 | PIXRST resets FD. AZ is closed. RST holds every ramp at VSTART. Paths and dummies are all on from clock 2 to 5 to set the dummy gates. |
+| 11 to 26 | the paths are parked: every column's path is open and all four of its dummies are on |
+| 12 to 25 | pedestal: RST opens and every ramp falls for 14 clocks with the dummy load alone |
+| 27 to 45 | the paths return to ramp 4 and share their charge with it, so it settles a fixed share of its fall under VSTART. AZ opens at 40. |
 | 46 to 49 | RST closes and the ramps return to VSTART |
-| 50 to 177 | reset conversion, four samples on the 32-clock ramp |
+| 50 to 177 | reset conversion: four samples on the 32-clock ramp |
 | 180 to 189 | TX moves the charge to FD |
 | 214, 215 | EQ before the first signal release |
-| 228 to 483 | signal conversion, selection instants at 24, 48 and 96 clocks |
+| 228 to 483 | signal conversion, with the selection instants 24, 48 and 96 clocks into it |
 
 A line takes 484 clocks (4.84 us).
 
