@@ -618,30 +618,38 @@ def run_channel(header, netlist, workdir, iref, columns, bright_charge, ports, b
     return log, rawfile.read(target)
 
 
-def main(argv=None):
-    dark_only = "--dark" in (sys.argv[1:] if argv is None else argv)
+COSIM_MODEL = ROOT / "build/cosim/channel_cosim.so"
+COSIM_OUTPUTS = ROOT / "build/cosim/channel_cosim.d/channel_cosim_obj_dir/outputs.h"
+
+
+def setup(name, folder, needed):
+    """Header, netlist and work folder of a line bench, with the logic model copied in, or None once
+    a missing input has been reported."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/channel")).resolve()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", folder)).resolve()
     if not header or not netlist:
-        print("channel bench: SIGNOFF_HEADER and SIGNOFF_NETLIST are needed", file=sys.stderr)
-        return 1
-    header = str(Path(header).resolve())
-    netlist = str(Path(netlist).resolve())
-    workdir.mkdir(parents=True, exist_ok=True)
-
-    model = ROOT / "build/cosim/channel_cosim.so"
-    outputs = ROOT / "build/cosim/channel_cosim.d/channel_cosim_obj_dir/outputs.h"
-    needed = [model, outputs] + lumped_files()
-    missing = [str(path) for path in needed if not path.exists()]
+        print("%s bench: SIGNOFF_HEADER and SIGNOFF_NETLIST are needed" % name, file=sys.stderr)
+        return None
+    missing = [str(path) for path in [COSIM_MODEL, COSIM_OUTPUTS] + needed if not path.exists()]
     if missing:
-        print("channel bench: %s missing (make build)" % ", ".join(missing), file=sys.stderr)
+        print("%s bench: %s missing (make build)" % (name, ", ".join(missing)), file=sys.stderr)
+        return None
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(COSIM_MODEL, workdir / "channel_cosim.so")
+    return str(Path(header).resolve()), str(Path(netlist).resolve()), workdir
+
+
+def main(argv=None):
+    dark_only = "--dark" in (sys.argv[1:] if argv is None else argv)
+    found = setup("channel", "build/channel", lumped_files())
+    if found is None:
         return 1
-    shutil.copy(model, workdir / "channel_cosim.so")
+    header, netlist, workdir = found
     vdd = vdd_value()
 
     try:
-        ports = output_ports(outputs.read_text())
+        ports = output_ports(COSIM_OUTPUTS.read_text())
         table = gain_table(header, netlist, workdir)
         bright = charge_for((BRIGHT_TARGET - 7) * 1e-3, table)
         iref, slopes = trim_iref(header, netlist, workdir, load=trim_load(bright), includes=trim_files(),
