@@ -106,7 +106,7 @@ STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 lumped: build/lumped/column_x310.spice build/lumped/column_x10.spice build/lumped/column_x9.spice
 
 build/lumped/column_x%.spice: adc/lump.py spice/column.spice spice/pixel.spice $(NETLISTS)
-	python3 -m adc.lump -n $* --top column --top pixel -o $@ spice/column.spice spice/pixel.spice $(NETLISTS) $(STDCELLS)
+	python3 -m adc.lump -n $* --top column --top pixel --top pixel_line -o $@ spice/column.spice spice/pixel.spice $(NETLISTS) $(STDCELLS)
 
 # D_COSIM MODELS
 # vlnggen names the library after the first .v file, so each wrapper is built in its own folder.

@@ -72,9 +72,9 @@ def trim_load(bright_charge):
              "vtx_load tx_load 0 %s" % pulse_at(100e-9, 100e-9 + TRIM_TX, "{vdd}"),
              "xbias vdd 0 vbl vcl vbn vbp bias_bank"]
     for name in ("x310", "x10"):
-        lines += ["xpixel_%s vdd 0 fd_%s pixrst_load tx_load vboost pixel_%s qsig=%.6e ttx=%.6e"
+        lines += ["xpixel_%s vdd 0 fd_%s pixrst_load tx_load vboost pixel_line_%s qsig=%.6e ttx=%.6e"
                   % (name, name, name, bright_charge, TRIM_TX),
-                  "xcolumns_%s vdd vdd 0 fd_%s load_on az preset preset preset load_on"
+                  "xcolumns_%s vdd vdd 0 fd_%s load_on az az preset preset preset load_on"
                   " load_on load_on load_on preset far1 far2 far3 far4 vbl vcl vbn vbp cmp_%s load_off column_%s"
                   % (name, name, name, name)]
     return "\n".join(lines)
@@ -155,7 +155,7 @@ def gain_table(header, netlist, workdir):
     pixels, nodes, lines = [], [], []
     ttx = (TRANSFER[1] - TRANSFER[0]) * CLOCK
     for k, charge in enumerate(GAIN_CHARGES):
-        pixels += ["xpixel%d vdd 0 fd%d pixrst tx vboost pixel qsig=%.6e ttx=%.6e" % (k, k, charge, ttx),
+        pixels += ["xpixel%d vdd 0 fd%d pixrst tx vboost pixel_line qsig=%.6e ttx=%.6e" % (k, k, charge, ttx),
                    "xfollower%d vdd 0 fd%d rs vbl col%d vcl pixel_follower" % (k, k, k),
                    "ccol%d col%d 0 1.5p" % (k, k)]
         nodes.append("col%d" % k)
@@ -338,7 +338,7 @@ def placement(targets, resets, falls, table, drift):
 # CHANNEL DECK
 
 PORT_NODES = {
-    "controls": ["rst4", "rst3", "rst2", "rst1", "run4", "run3", "run2", "run1", "az", "pixrst", "tx", "rs",
+    "controls": ["rst4", "rst3", "rst2", "rst1", "run4", "run3", "run2", "run1", "az1", "az2", "pixrst", "tx", "rs",
                  "bsel4", "bsel3", "bsel2", "bsel1", "bdum4", "bdum3", "bdum2", "bdum1", "beq"],
 }
 for _word, _columns in (("columns_a", (0, 1, 2)), ("columns_b", (3, 4, 5)), ("columns_c", (6, 7, 8)), ("columns_d", (9,))):

@@ -6,7 +6,7 @@ from adc import channel_bench as channel, predict, rawfile
 from adc.trim import ROOT, TrimError, run_ngspice, trim_iref
 
 LINE = channel.LINE
-AZ_OPEN = 40
+AZ2_OPEN = 40
 DECK = ROOT / "benches/lines.sp"
 
 # IMAGE
@@ -55,13 +55,13 @@ def line_words(log, columns, lines):
 
 
 def stored_level(line):
-    """Ramp 4 just before AZ opens, volts."""
-    return line.at("v(ramp4)", channel.edge(AZ_OPEN) - 0.5e-9)
+    """Ramp 4 just before AZ2 opens, volts."""
+    return line.at("v(ramp4)", channel.edge(AZ2_OPEN) - 0.5e-9)
 
 
 def pedestal_mv(line):
-    """Ramp 4 below its VSTART strap just before AZ opens, mV."""
-    return 1e3 * (line.at("v(vstart4)", channel.edge(AZ_OPEN) - 0.5e-9) - stored_level(line))
+    """Ramp 4 below its VSTART strap just before AZ2 opens, mV."""
+    return 1e3 * (line.at("v(vstart4)", channel.edge(AZ2_OPEN) - 0.5e-9) - stored_level(line))
 
 
 def probes():
@@ -73,7 +73,7 @@ def judge(line, falls, word, probe, step, vdd, fallback_c0):
 
     A column whose comparator never crossed in the line has no reset crossing of its own, so its
     ideal code takes the dark crossing c0 that fallback_c0 gives, or where no column crossed in any
-    line, the level of ramp 4 that the comparators stored as AZ opened.
+    line, the level of ramp 4 that the comparators stored as AZ2 opened.
     """
     code, ramp, overflow = word
     node, instance = probe

@@ -12,15 +12,15 @@ LEAD = channel_bench.FIRST_EDGE
 LOGIC_RESET = 1.25e-9           # middle of the edge on which the logic's reset state reaches the controls
 CONTROL_DELAY = 150e-12         # middle of a control edge after its clock edge, as d_cosim and its bridge drive it
 CONTROL_EDGE = 100e-12
-AZ_OPEN = 40
+AZ1_OPEN = 26
+AZ2_OPEN = 40
 PIXRST_END = 16
-PEDESTAL = (12, 26)
+PEDESTAL = (28, 34)
 RAMP_RESET = 46
 RESET_CONVERSION_END = 178
 TRANSFER = (180, 190)
 EQ_EARLY = 14                   # clocks before the first signal release
 PRESET = (3, 7)                 # a column's paths and dummies all on
-PARK = (11, 27)                 # a column's paths open, dummies on
 FALL_EARLY = 2                  # clocks after a release, past the reset switch's kick
 FALL_LATE = 24                  # before the first selection instant, where the bright columns leave ramp 4
 RETURN_TIME = 3e-9              # a ramp back at VSTART after RST closes
@@ -127,10 +127,11 @@ def column_control(name, cycle, moves=False):
     moves, a bright one that moves up at every selection instant."""
     reset = cycle < 0
     preset = PRESET[0] <= cycle < PRESET[1]
-    park = PARK[0] <= cycle < PARK[1]
     ramp = moving_ramp(cycle) if moves else 4
-    if name == "az":
-        return reset or cycle < AZ_OPEN
+    if name == "az1":
+        return reset or cycle < AZ1_OPEN
+    if name == "az2":
+        return reset or cycle < AZ2_OPEN
     if name == "pixrst":
         return reset or cycle < PIXRST_END
     if name == "tx":
@@ -142,16 +143,16 @@ def column_control(name, cycle, moves=False):
     if name in ("sel1", "sel2", "sel3", "sel4"):
         if reset or preset:
             return True
-        return not park and int(name[-1]) == ramp
+        return int(name[-1]) == ramp
     if name in ("dum1", "dum2", "dum3"):
         arrival, _, back = MOVES[int(name[-1])]
         return not (moves and arrival <= cycle and (back is None or cycle < back))
     if name == "dum4":
-        return reset or preset or park or (moves and cycle >= RAMP_4_DUMMY_RETURN)
+        return reset or preset or (moves and cycle >= RAMP_4_DUMMY_RETURN)
     raise BenchError("no column control %s" % name)
 
 
-COLUMN_CONTROLS = ("az", "pixrst", "tx", "rs", "eq", "sel1", "sel2", "sel3", "sel4", "dum1", "dum2", "dum3", "dum4")
+COLUMN_CONTROLS = ("az1", "az2", "pixrst", "tx", "rs", "eq", "sel1", "sel2", "sel3", "sel4", "dum1", "dum2", "dum3", "dum4")
 
 
 def clock_edge(cycle):
@@ -254,11 +255,11 @@ xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus
 * The conversion's 311 columns with the line's controls, dark through the reset conversion and bright
 * from the transfer on, so that none crosses in the signal phase. The lumped 310 move up at every
 * selection instant as the bright bank does, and the one column stays on ramp 4 as the converting one.
-xload_pixel vdd 0 load_fd pixrst tx vboost pixel_x310 qsig={bright:.6e} ttx={ttx:.6e}
-xload vdd vdd 0 load_fd rs az bright_sel1 bright_sel2 bright_sel3 bright_sel4 bright_dum1 bright_dum2 bright_dum3
+xload_pixel vdd 0 load_fd pixrst tx vboost pixel_line_x310 qsig={bright:.6e} ttx={ttx:.6e}
+xload vdd vdd 0 load_fd rs az1 az2 bright_sel1 bright_sel2 bright_sel3 bright_sel4 bright_dum1 bright_dum2 bright_dum3
 + bright_dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp load_cmp bright_eq column_x310
-xone_pixel vdd 0 one_fd pixrst tx vboost pixel qsig={bright:.6e} ttx={ttx:.6e}
-xone vdd vdd 0 one_fd rs az sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp one_cmp eq column
+xone_pixel vdd 0 one_fd pixrst tx vboost pixel_line qsig={bright:.6e} ttx={ttx:.6e}
+xone vdd vdd 0 one_fd rs az1 az2 sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp one_cmp eq column
 
 * CONTROLS
 {controls}
@@ -340,7 +341,7 @@ def line_falls(waves, edge):
 
     edge(cycle) is a clock edge's time in the run.
     """
-    stored = waves.at("v(ramp4)", edge(AZ_OPEN) - 1e-9)
+    stored = waves.at("v(ramp4)", edge(AZ2_OPEN) - 1e-9)
     falls = [straight_fall(waves, "v(ramp4)", edge(cycle)) for cycle in line_releases()]
     holds = [waves.at("v(ramp4)", edge(cycle) - 0.5e-9) for cycle in line_releases()]
     others = [straight_fall(waves, "v(ramp%d)" % ramp, edge(model.RESET_RELEASES[0])).slope for ramp in (1, 2, 3)]
@@ -366,8 +367,9 @@ xbias vdd 0 vbl vcl vbn vbp bias_bank
 {bias_start}
 
 * RAMPS
-* Ramp 4 rests at the generator's level of the auto-zero instant until RST closes, then follows
-* the generator's straight falls from the level that each leaves. Ramps 1 to 3 carry the
+* Ramp 4 rests at the generator's held level through AZ1, falls over the pedestal to its level of
+* the AZ2 instant and rests there until RST closes, then follows the generator's straight falls
+* from the level that each leaves. Ramps 1 to 3 carry the
 * dummies alone and rest at ramp 4's first level.
 vramp4 ramp4_src 0 pwl({ramp})
 rramp4 ramp4_src gen4 {resistance}
@@ -378,8 +380,8 @@ rrest3 rest gen3 {resistance}
 xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus
 
 * COLUMN
-xpixel vdd 0 fd pixrst tx vboost pixel qsig=0 ttx={ttx:.6e}
-xcolumn vdd vdd 0 fd rs az sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp eq column
+xpixel vdd 0 fd pixrst tx vboost pixel_line qsig=0 ttx={ttx:.6e}
+xcolumn vdd vdd 0 fd rs az1 az2 sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp eq column
 
 * CONTROLS
 {controls}
@@ -393,9 +395,16 @@ write block.raw
 """
 
 
-def ramp_points(stored, falls, holds):
-    """PWL of ramp 4: the stored level, then each straight fall and the level before it."""
-    points = [(0.0, stored), (clock_edge(RAMP_RESET) + CONTROL_DELAY, stored),
+def held_level(waves, edge):
+    """Ramp 4 while RST holds it, just before AZ1 opens."""
+    return waves.at("v(ramp4)", edge(AZ1_OPEN) - 1e-9)
+
+
+def ramp_points(held, stored, falls, holds):
+    """PWL of ramp 4: the held level through AZ1, a straight pedestal fall to the stored level, then
+    each straight fall and the level before it."""
+    points = [(0.0, held), (clock_edge(PEDESTAL[0]) + CONTROL_DELAY, held),
+              (clock_edge(PEDESTAL[1]) + CONTROL_DELAY, stored), (clock_edge(RAMP_RESET) + CONTROL_DELAY, stored),
               (clock_edge(RAMP_RESET) + CONTROL_DELAY + RETURN_TIME, holds[0])]
     following = holds[1:] + holds[-1:]
     for cycle, fall, hold, after in zip(line_releases(), falls, holds, following):
@@ -411,9 +420,9 @@ def ramp_points(stored, falls, holds):
     return " ".join("%.9e %.9f" % point for point in points)
 
 
-def block_deck(header, netlist, stored, falls, holds, bias):
+def block_deck(header, netlist, held, stored, falls, holds, bias):
     last = line_releases()[-1] + 28
-    return BLOCK_DECK.format(header=header, netlist=netlist, root=ROOT, ramp=ramp_points(stored, falls, holds),
+    return BLOCK_DECK.format(header=header, netlist=netlist, root=ROOT, ramp=ramp_points(held, stored, falls, holds),
                              resistance=RAMP_SOURCE, rest=holds[0], ttx=(TRANSFER[1] - TRANSFER[0]) * CLOCK,
                              bias_start=bias_start(bias),
                              controls="\n".join(column_sources(last)), end=clock_edge(last + 1))
@@ -442,7 +451,7 @@ def sample_figures(waves, instance, cmp, ramp, edge, vdd):
     under 0.1 clock at fast and CMP can lead the balance.
     """
     plus, minus = ("v(%s.%s)" % (instance, node) for node in channel_bench.COMPARATOR_INPUTS)
-    az_end = edge(AZ_OPEN) - 1e-9
+    az_end = edge(AZ2_OPEN) - 1e-9
     stored = waves.at(plus, az_end) - waves.at(minus, az_end)
     rows = []
     for cycle in line_releases():
@@ -468,8 +477,8 @@ def block_column(rows, block_stored, line_stored):
                         delay=sum(r["delay"] for r in rows) / len(rows))
 
 
-def comparator_block(header, netlist, workdir, stored, falls, holds, bias, vdd):
-    run_ngspice(block_deck(header, netlist, stored, falls, holds, bias), workdir, "block")
+def comparator_block(header, netlist, workdir, held, stored, falls, holds, bias, vdd):
+    run_ngspice(block_deck(header, netlist, held, stored, falls, holds, bias), workdir, "block")
     waves = rawfile.read(workdir / "block.raw")
     return sample_figures(waves, "xcolumn", "v(cmp)", "v(ramp4)", clock_edge, vdd)
 
@@ -548,7 +557,8 @@ def main():
         rows, _ = sample_figures(waves, "xcolumn0", "v(cmp0)", "v(ramp4)", channel_bench.edge, vdd)
 
         # COLUMN AND NOISE
-        block_rows, block_stored = comparator_block(header, netlist, workdir, stored, falls, holds, bias, vdd)
+        held = held_level(waves, channel_bench.edge)
+        block_rows, block_stored = comparator_block(header, netlist, workdir, held, stored, falls, holds, bias, vdd)
         column = block_column(block_rows, block_stored, stored)
         reset_falls, signal_falls = falls[:4], falls[4:]
         crossings = model.crossings(column, reset_falls, signal_falls)

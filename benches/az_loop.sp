@@ -25,11 +25,17 @@ rramp ramp_src rin 100
 xcramp rin 0 sky130_fd_pr__cap_mim_m3_1 W=120 L=120 MF=1 m=1
 
 * COMPARATOR IN AUTO-ZERO
-vaz az_in 0 {vdd}
-xbuf_az az_in 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
+* The second stage's loop also runs alone, after AZ1 has opened. A 1 TH inductor from each preamp
+* gate to its drain then holds the stored level at DC and leaves the gate open above 10 Hz.
+vaz1 az1_in 0 {vdd}
+xbuf_az1 az1_in 0 0 vdd vdd az1 sky130_fd_sc_hd__buf_2
+vaz2 az2_in 0 {vdd}
+xbuf_az2 az2_in 0 0 vdd vdd az2 sky130_fd_sc_hd__buf_2
 veq eq_in 0 0
 xbuf_eq eq_in 0 0 vdd vdd eq sky130_fd_sc_hd__buf_2
-xdut vdd 0 col rin az vbp vbn cmp eq comparator
+xdut vdd 0 col rin az1 az2 vbp vbn cmp eq comparator
+lhold_col xdut.gc xdut.x2 1t
+lhold_ramp xdut.gr xdut.x1 1t
 xload cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 
 * INJECTION
@@ -102,14 +108,43 @@ meas ac second_loop_gain find loop_mag at=10k
 meas ac second_unity_hz when loop_mag=1 fall=1
 meas ac second_phase_deg find loop_phase at=second_unity_hz
 let margin = 180 + second_phase_deg
+set second_margin = "$&margin"
+
+* SECOND STAGE LOOP, PREAMP OPEN
+alter vaz1 dc = 0
+alter @iout2[acmag] = 0
+alter @ig2[acmag] = 1
+ac dec 50 10k 10g
+alter @ig2[acmag] = 0
+alter @iout2[acmag] = 1
+ac dec 50 10k 10g
+let z11 = ac5.v(xdut.g2)
+let z21 = ac5.v(xdut.out2)
+let z12 = v(xdut.g2)
+let z22 = v(xdut.out2)
+let det = z11 * z22 - z12 * z21
+let y11 = z22 / det
+let y12 = -z12 / det
+let y21 = -z21 / det
+let y22 = z11 / det
+let loop_gain = (y21 - y12) * (-y12 / (y11 * y22 - y12 * y12))
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac alone_unity_hz when loop_mag=1 fall=1
+meas ac alone_phase_deg find loop_phase at=alone_unity_hz
+let alone_margin = 180 + alone_phase_deg
 
 * RESULTS
 let worst = $preamp_margin
-if margin < worst
-  let worst = margin
+if $second_margin < worst
+  let worst = $second_margin
+end
+if alone_margin < worst
+  let worst = alone_margin
 end
 echo "preamp_phase_margin_deg = $preamp_margin"
-echo "second_phase_margin_deg = $&margin"
+echo "second_phase_margin_deg = $second_margin"
+echo "second_alone_phase_margin_deg = $&alone_margin"
 echo "phase_margin_deg = $&worst"
 .endc
 .end

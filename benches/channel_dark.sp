@@ -61,7 +61,7 @@ ainputs [rst_n_pin ms_en_pin idle_pin] [rst_n ms_en idle] to_logic
 
 * LOGIC
 * The logic instance itself is in the inputs, because its output order follows the built model.
-acontrols [rst1 rst2 rst3 rst4 run1 run2 run3 run4 az pixrst tx rs bsel1 bsel2 bsel3 bsel4 bdum1 bdum2 bdum3 bdum4 beq] [rst1_a rst2_a rst3_a rst4_a run1_a run2_a run3_a run4_a az_a pixrst_a tx_a rs_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a beq_a] to_analog
+acontrols [rst1 rst2 rst3 rst4 run1 run2 run3 run4 az1 az2 pixrst tx rs bsel1 bsel2 bsel3 bsel4 bdum1 bdum2 bdum3 bdum4 beq] [rst1_a rst2_a rst3_a rst4_a run1_a run2_a run3_a run4_a az1_a az2_a pixrst_a tx_a rs_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a beq_a] to_analog
 
 * GENERATOR AND BUS
 xbuf_rst1 rst1_a 0 0 vdd vdd rst1_g sky130_fd_sc_hd__buf_4
@@ -78,20 +78,20 @@ xgenerator vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1_g rst2_g rst3_g rst4_
 xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus
 
 * OTHER 310 COLUMNS
-xbank_pixel vdd 0 bank_fd pixrst_a tx_a vboost pixel_x310 qsig={bright_charge} ttx={ttx}
-xbank vdda vddd 0 bank_fd rs_a az_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp bank_cmp beq_a column_x310
+xbank_pixel vdd 0 bank_fd pixrst_a tx_a vboost pixel_line_x310 qsig={bright_charge} ttx={ttx}
+xbank vdda vddd 0 bank_fd rs_a az1_a az2_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp bank_cmp beq_a column_x310
 abank [bank_cmp] [bank_cmpd] to_logic
 
 * TEST COLUMNS
-xpixel0 vdd 0 fd0 pixrst_a tx_a vboost pixel qsig={signal_charge0} ttx={ttx}
+xpixel0 vdd 0 fd0 pixrst_a tx_a vboost pixel_line qsig={signal_charge0} ttx={ttx}
 iplace0 fd0 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current0} {injection_off} {reset_current0} {injection_off + 100p} 0)
-xcolumn0 vdda vddd 0 fd0 rs_a az_a sel1_0_a sel2_0_a sel3_0_a sel4_0_a dum1_0_a dum2_0_a dum3_0_a dum4_0_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp0 eq0_a column
+xcolumn0 vdda vddd 0 fd0 rs_a az1_a az2_a sel1_0_a sel2_0_a sel3_0_a sel4_0_a dum1_0_a dum2_0_a dum3_0_a dum4_0_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp0 eq0_a column
 acmp0 [cmp0] [cmpd0] to_logic
 aselect0 [sel1_0 sel2_0 sel3_0 sel4_0 dum1_0 dum2_0 dum3_0 dum4_0 eq0] [sel1_0_a sel2_0_a sel3_0_a sel4_0_a dum1_0_a dum2_0_a dum3_0_a dum4_0_a eq0_a] to_analog
 
 * OTHER NINE TEST COLUMNS, DARK
-xothers_pixel vdd 0 fd_others pixrst_a tx_a vboost pixel_x9 qsig=0 ttx={ttx}
-xothers vdda vddd 0 fd_others rs_a az_a sel1_1_a sel2_1_a sel3_1_a sel4_1_a dum1_1_a dum2_1_a dum3_1_a dum4_1_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_others eq1_a column_x9
+xothers_pixel vdd 0 fd_others pixrst_a tx_a vboost pixel_line_x9 qsig=0 ttx={ttx}
+xothers vdda vddd 0 fd_others rs_a az1_a az2_a sel1_1_a sel2_1_a sel3_1_a sel4_1_a dum1_1_a dum2_1_a dum3_1_a dum4_1_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_others eq1_a column_x9
 acmp_others [cmp_others] [cmpd1] to_logic
 aselect1 [sel1_1 sel2_1 sel3_1 sel4_1 dum1_1 dum2_1 dum3_1 dum4_1 eq1] [sel1_1_a sel2_1_a sel3_1_a sel4_1_a dum1_1_a dum2_1_a dum3_1_a dum4_1_a eq1_a] to_analog
 

@@ -61,7 +61,7 @@ ainputs [rst_n_pin ms_en_pin idle_pin] [rst_n ms_en idle] to_logic
 
 * LOGIC
 * The logic instance itself is in the inputs, because its output order follows the built model.
-acontrols [rst1 rst2 rst3 rst4 run1 run2 run3 run4 az pixrst tx rs bsel1 bsel2 bsel3 bsel4 bdum1 bdum2 bdum3 bdum4 beq] [rst1_a rst2_a rst3_a rst4_a run1_a run2_a run3_a run4_a az_a pixrst_a tx_a rs_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a beq_a] to_analog
+acontrols [rst1 rst2 rst3 rst4 run1 run2 run3 run4 az1 az2 pixrst tx rs bsel1 bsel2 bsel3 bsel4 bdum1 bdum2 bdum3 bdum4 beq] [rst1_a rst2_a rst3_a rst4_a run1_a run2_a run3_a run4_a az1_a az2_a pixrst_a tx_a rs_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a beq_a] to_analog
 
 * GENERATOR AND BUS
 xbuf_rst1 rst1_a 0 0 vdd vdd rst1_g sky130_fd_sc_hd__buf_4
@@ -78,59 +78,59 @@ xgenerator vdd 0 iref vstart1 vstart2 vstart3 vstart4 rst1_g rst2_g rst3_g rst4_
 xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus
 
 * OTHER 310 COLUMNS
-xbank_pixel vdd 0 bank_fd pixrst_a tx_a vboost pixel_x310 qsig={bright_charge} ttx={ttx}
-xbank vdda vddd 0 bank_fd rs_a az_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp bank_cmp beq_a column_x310
+xbank_pixel vdd 0 bank_fd pixrst_a tx_a vboost pixel_line_x310 qsig={bright_charge} ttx={ttx}
+xbank vdda vddd 0 bank_fd rs_a az1_a az2_a bsel1_a bsel2_a bsel3_a bsel4_a bdum1_a bdum2_a bdum3_a bdum4_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp bank_cmp beq_a column_x310
 abank [bank_cmp] [bank_cmpd] to_logic
 
 * TEST COLUMNS
-xpixel0 vdd 0 fd0 pixrst_a tx_a vboost pixel qsig={signal_charge0} ttx={ttx}
+xpixel0 vdd 0 fd0 pixrst_a tx_a vboost pixel_line qsig={signal_charge0} ttx={ttx}
 iplace0 fd0 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current0} {injection_off} {reset_current0} {injection_off + 100p} 0)
-xcolumn0 vdda vddd 0 fd0 rs_a az_a sel1_0_a sel2_0_a sel3_0_a sel4_0_a dum1_0_a dum2_0_a dum3_0_a dum4_0_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp0 eq0_a column
+xcolumn0 vdda vddd 0 fd0 rs_a az1_a az2_a sel1_0_a sel2_0_a sel3_0_a sel4_0_a dum1_0_a dum2_0_a dum3_0_a dum4_0_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp0 eq0_a column
 acmp0 [cmp0] [cmpd0] to_logic
 aselect0 [sel1_0 sel2_0 sel3_0 sel4_0 dum1_0 dum2_0 dum3_0 dum4_0 eq0] [sel1_0_a sel2_0_a sel3_0_a sel4_0_a dum1_0_a dum2_0_a dum3_0_a dum4_0_a eq0_a] to_analog
-xpixel1 vdd 0 fd1 pixrst_a tx_a vboost pixel qsig={signal_charge1} ttx={ttx}
+xpixel1 vdd 0 fd1 pixrst_a tx_a vboost pixel_line qsig={signal_charge1} ttx={ttx}
 iplace1 fd1 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current1} {injection_off} {reset_current1} {injection_off + 100p} 0)
-xcolumn1 vdda vddd 0 fd1 rs_a az_a sel1_1_a sel2_1_a sel3_1_a sel4_1_a dum1_1_a dum2_1_a dum3_1_a dum4_1_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp1 eq1_a column
+xcolumn1 vdda vddd 0 fd1 rs_a az1_a az2_a sel1_1_a sel2_1_a sel3_1_a sel4_1_a dum1_1_a dum2_1_a dum3_1_a dum4_1_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp1 eq1_a column
 acmp1 [cmp1] [cmpd1] to_logic
 aselect1 [sel1_1 sel2_1 sel3_1 sel4_1 dum1_1 dum2_1 dum3_1 dum4_1 eq1] [sel1_1_a sel2_1_a sel3_1_a sel4_1_a dum1_1_a dum2_1_a dum3_1_a dum4_1_a eq1_a] to_analog
-xpixel2 vdd 0 fd2 pixrst_a tx_a vboost pixel qsig={signal_charge2} ttx={ttx}
+xpixel2 vdd 0 fd2 pixrst_a tx_a vboost pixel_line qsig={signal_charge2} ttx={ttx}
 iplace2 fd2 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current2} {injection_off} {reset_current2} {injection_off + 100p} 0)
-xcolumn2 vdda vddd 0 fd2 rs_a az_a sel1_2_a sel2_2_a sel3_2_a sel4_2_a dum1_2_a dum2_2_a dum3_2_a dum4_2_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp2 eq2_a column
+xcolumn2 vdda vddd 0 fd2 rs_a az1_a az2_a sel1_2_a sel2_2_a sel3_2_a sel4_2_a dum1_2_a dum2_2_a dum3_2_a dum4_2_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp2 eq2_a column
 acmp2 [cmp2] [cmpd2] to_logic
 aselect2 [sel1_2 sel2_2 sel3_2 sel4_2 dum1_2 dum2_2 dum3_2 dum4_2 eq2] [sel1_2_a sel2_2_a sel3_2_a sel4_2_a dum1_2_a dum2_2_a dum3_2_a dum4_2_a eq2_a] to_analog
-xpixel3 vdd 0 fd3 pixrst_a tx_a vboost pixel qsig={signal_charge3} ttx={ttx}
+xpixel3 vdd 0 fd3 pixrst_a tx_a vboost pixel_line qsig={signal_charge3} ttx={ttx}
 iplace3 fd3 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current3} {injection_off} {reset_current3} {injection_off + 100p} 0)
-xcolumn3 vdda vddd 0 fd3 rs_a az_a sel1_3_a sel2_3_a sel3_3_a sel4_3_a dum1_3_a dum2_3_a dum3_3_a dum4_3_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp3 eq3_a column
+xcolumn3 vdda vddd 0 fd3 rs_a az1_a az2_a sel1_3_a sel2_3_a sel3_3_a sel4_3_a dum1_3_a dum2_3_a dum3_3_a dum4_3_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp3 eq3_a column
 acmp3 [cmp3] [cmpd3] to_logic
 aselect3 [sel1_3 sel2_3 sel3_3 sel4_3 dum1_3 dum2_3 dum3_3 dum4_3 eq3] [sel1_3_a sel2_3_a sel3_3_a sel4_3_a dum1_3_a dum2_3_a dum3_3_a dum4_3_a eq3_a] to_analog
-xpixel4 vdd 0 fd4 pixrst_a tx_a vboost pixel qsig={signal_charge4} ttx={ttx}
+xpixel4 vdd 0 fd4 pixrst_a tx_a vboost pixel_line qsig={signal_charge4} ttx={ttx}
 iplace4 fd4 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current4} {injection_off} {reset_current4} {injection_off + 100p} 0)
-xcolumn4 vdda vddd 0 fd4 rs_a az_a sel1_4_a sel2_4_a sel3_4_a sel4_4_a dum1_4_a dum2_4_a dum3_4_a dum4_4_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp4 eq4_a column
+xcolumn4 vdda vddd 0 fd4 rs_a az1_a az2_a sel1_4_a sel2_4_a sel3_4_a sel4_4_a dum1_4_a dum2_4_a dum3_4_a dum4_4_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp4 eq4_a column
 acmp4 [cmp4] [cmpd4] to_logic
 aselect4 [sel1_4 sel2_4 sel3_4 sel4_4 dum1_4 dum2_4 dum3_4 dum4_4 eq4] [sel1_4_a sel2_4_a sel3_4_a sel4_4_a dum1_4_a dum2_4_a dum3_4_a dum4_4_a eq4_a] to_analog
-xpixel5 vdd 0 fd5 pixrst_a tx_a vboost pixel qsig={signal_charge5} ttx={ttx}
+xpixel5 vdd 0 fd5 pixrst_a tx_a vboost pixel_line qsig={signal_charge5} ttx={ttx}
 iplace5 fd5 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current5} {injection_off} {reset_current5} {injection_off + 100p} 0)
-xcolumn5 vdda vddd 0 fd5 rs_a az_a sel1_5_a sel2_5_a sel3_5_a sel4_5_a dum1_5_a dum2_5_a dum3_5_a dum4_5_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp5 eq5_a column
+xcolumn5 vdda vddd 0 fd5 rs_a az1_a az2_a sel1_5_a sel2_5_a sel3_5_a sel4_5_a dum1_5_a dum2_5_a dum3_5_a dum4_5_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp5 eq5_a column
 acmp5 [cmp5] [cmpd5] to_logic
 aselect5 [sel1_5 sel2_5 sel3_5 sel4_5 dum1_5 dum2_5 dum3_5 dum4_5 eq5] [sel1_5_a sel2_5_a sel3_5_a sel4_5_a dum1_5_a dum2_5_a dum3_5_a dum4_5_a eq5_a] to_analog
-xpixel6 vdd 0 fd6 pixrst_a tx_a vboost pixel qsig={signal_charge6} ttx={ttx}
+xpixel6 vdd 0 fd6 pixrst_a tx_a vboost pixel_line qsig={signal_charge6} ttx={ttx}
 iplace6 fd6 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current6} {injection_off} {reset_current6} {injection_off + 100p} 0)
-xcolumn6 vdda vddd 0 fd6 rs_a az_a sel1_6_a sel2_6_a sel3_6_a sel4_6_a dum1_6_a dum2_6_a dum3_6_a dum4_6_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp6 eq6_a column
+xcolumn6 vdda vddd 0 fd6 rs_a az1_a az2_a sel1_6_a sel2_6_a sel3_6_a sel4_6_a dum1_6_a dum2_6_a dum3_6_a dum4_6_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp6 eq6_a column
 acmp6 [cmp6] [cmpd6] to_logic
 aselect6 [sel1_6 sel2_6 sel3_6 sel4_6 dum1_6 dum2_6 dum3_6 dum4_6 eq6] [sel1_6_a sel2_6_a sel3_6_a sel4_6_a dum1_6_a dum2_6_a dum3_6_a dum4_6_a eq6_a] to_analog
-xpixel7 vdd 0 fd7 pixrst_a tx_a vboost pixel qsig={signal_charge7} ttx={ttx}
+xpixel7 vdd 0 fd7 pixrst_a tx_a vboost pixel_line qsig={signal_charge7} ttx={ttx}
 iplace7 fd7 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current7} {injection_off} {reset_current7} {injection_off + 100p} 0)
-xcolumn7 vdda vddd 0 fd7 rs_a az_a sel1_7_a sel2_7_a sel3_7_a sel4_7_a dum1_7_a dum2_7_a dum3_7_a dum4_7_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp7 eq7_a column
+xcolumn7 vdda vddd 0 fd7 rs_a az1_a az2_a sel1_7_a sel2_7_a sel3_7_a sel4_7_a dum1_7_a dum2_7_a dum3_7_a dum4_7_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp7 eq7_a column
 acmp7 [cmp7] [cmpd7] to_logic
 aselect7 [sel1_7 sel2_7 sel3_7 sel4_7 dum1_7 dum2_7 dum3_7 dum4_7 eq7] [sel1_7_a sel2_7_a sel3_7_a sel4_7_a dum1_7_a dum2_7_a dum3_7_a dum4_7_a eq7_a] to_analog
-xpixel8 vdd 0 fd8 pixrst_a tx_a vboost pixel qsig={signal_charge8} ttx={ttx}
+xpixel8 vdd 0 fd8 pixrst_a tx_a vboost pixel_line qsig={signal_charge8} ttx={ttx}
 iplace8 fd8 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current8} {injection_off} {reset_current8} {injection_off + 100p} 0)
-xcolumn8 vdda vddd 0 fd8 rs_a az_a sel1_8_a sel2_8_a sel3_8_a sel4_8_a dum1_8_a dum2_8_a dum3_8_a dum4_8_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp8 eq8_a column
+xcolumn8 vdda vddd 0 fd8 rs_a az1_a az2_a sel1_8_a sel2_8_a sel3_8_a sel4_8_a dum1_8_a dum2_8_a dum3_8_a dum4_8_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp8 eq8_a column
 acmp8 [cmp8] [cmpd8] to_logic
 aselect8 [sel1_8 sel2_8 sel3_8 sel4_8 dum1_8 dum2_8 dum3_8 dum4_8 eq8] [sel1_8_a sel2_8_a sel3_8_a sel4_8_a dum1_8_a dum2_8_a dum3_8_a dum4_8_a eq8_a] to_analog
-xpixel9 vdd 0 fd9 pixrst_a tx_a vboost pixel qsig={signal_charge9} ttx={ttx}
+xpixel9 vdd 0 fd9 pixrst_a tx_a vboost pixel_line qsig={signal_charge9} ttx={ttx}
 iplace9 fd9 0 pwl(0 0 {injection_on} 0 {injection_on + 100p} {reset_current9} {injection_off} {reset_current9} {injection_off + 100p} 0)
-xcolumn9 vdda vddd 0 fd9 rs_a az_a sel1_9_a sel2_9_a sel3_9_a sel4_9_a dum1_9_a dum2_9_a dum3_9_a dum4_9_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp9 eq9_a column
+xcolumn9 vdda vddd 0 fd9 rs_a az1_a az2_a sel1_9_a sel2_9_a sel3_9_a sel4_9_a dum1_9_a dum2_9_a dum3_9_a dum4_9_a ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp9 eq9_a column
 acmp9 [cmp9] [cmpd9] to_logic
 aselect9 [sel1_9 sel2_9 sel3_9 sel4_9 dum1_9 dum2_9 dum3_9 dum4_9 eq9] [sel1_9_a sel2_9_a sel3_9_a sel4_9_a dum1_9_a dum2_9_a dum3_9_a dum4_9_a eq9_a] to_analog
 

@@ -28,7 +28,7 @@ xpixel vddp 0 fd pixrst_in tx_in vboost pixel qsig=0 ttx=200n
 
 * RAMPS
 * Ramp 1 runs the reset-phase waveform from clock 50 and the signal ramp from clock 228.
-vramp1 ramp1_src 0 pwl(0n 1 320n 1 360n 0.996 460n 0.996 462n 1 500n 1 780n 0.972 782n 1 820n 1
+vramp1 ramp1_src 0 pwl(0n 1 280n 1 340n 0.994 460n 0.994 462n 1 500n 1 780n 0.972 782n 1 820n 1
 + 1100n 0.972 1102n 1 1140n 1 1420n 0.972 1422n 1 1460n 1 1740n 0.972 1742n 1 1780n 1
 + 2280n 1 4800n 0.748 4802n 1 4840n 1)
 vramp2 ramp2_src 0 1.0
@@ -47,7 +47,8 @@ xcramp4 ramp4 0 sky130_fd_pr__cap_mim_m3_1 W=120 L=120 MF=1 m=1
 vpixrst pixrst_in 0 pwl(0 {vdd} 159.95n {vdd} 160.05n 0)
 vtx tx_in 0 pwl(0 0 1799.95n 0 1800.05n {vdd} 1999.95n {vdd} 2000.05n 0)
 vrs rs_in 0 {vdd}
-vaz az_in 0 pwl(0 {vdd} 399.95n {vdd} 400.05n 0)
+vaz1 az1_in 0 pwl(0 {vdd} 259.95n {vdd} 260.05n 0)
+vaz2 az2_in 0 pwl(0 {vdd} 399.95n {vdd} 400.05n 0)
 * EQ is high for two clocks from four clocks before each release of ramp 1.
 veq eq_in 0 pwl(0 0
 + 459.95n 0 460.05n {vdd} 479.95n {vdd} 480.05n 0
@@ -56,18 +57,18 @@ veq eq_in 0 pwl(0 0
 + 1419.95n 0 1420.05n {vdd} 1439.95n {vdd} 1440.05n 0
 + 2239.95n 0 2240.05n {vdd} 2259.95n {vdd} 2260.05n 0)
 vsel1 sel1_in 0 {vdd}
-* SEL2 to SEL4 join their DUM enables until clock 30, while every ramp rests at VSTART, to set the
+* SEL2 to SEL4 join their DUM enables until clock 20, while every ramp rests at VSTART, to set the
 * dummy gates.
-vsel2 sel2_in 0 pwl(0 {vdd} 299.95n {vdd} 300.05n 0)
-vsel3 sel3_in 0 pwl(0 {vdd} 299.95n {vdd} 300.05n 0)
-vsel4 sel4_in 0 pwl(0 {vdd} 299.95n {vdd} 300.05n 0)
+vsel2 sel2_in 0 pwl(0 {vdd} 199.95n {vdd} 200.05n 0)
+vsel3 sel3_in 0 pwl(0 {vdd} 199.95n {vdd} 200.05n 0)
+vsel4 sel4_in 0 pwl(0 {vdd} 199.95n {vdd} 200.05n 0)
 vdum1 dum1_in 0 0
 vdum2 dum2_in 0 {vdd}
 vdum3 dum3_in 0 {vdd}
 vdum4 dum4_in 0 {vdd}
 
 * COLUMN
-xcolumn vdda vddd 0 fd rs_in az_in sel1_in sel2_in sel3_in sel4_in dum1_in dum2_in dum3_in dum4_in
+xcolumn vdda vddd 0 fd rs_in az1_in az2_in sel1_in sel2_in sel3_in sel4_in dum1_in dum2_in dum3_in dum4_in
 + ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_out eq_in column
 ccmp cmp_out 0 5f                $ wire estimate to the synchroniser
 

@@ -27,11 +27,11 @@ xpixel_bank vddp 0 fd_bank pixrst_in tx_bank vboost pixel_x310 qsig=1.7f ttx=200
 * RAMPS
 * Ramp 4 runs the pedestal, four reset samples from clock 50 and two signal samples from clock
 * 228, each 28 clocks falling and 4 in reset. The others rest at VSTART.
-vramp4 ramp4_src 0 pwl(0n 1 320n 1 360n 0.996 460n 0.996 462n 1
+vramp4 ramp4_src 0 pwl(0n 1 280n 1 340n 0.994 460n 0.994 462n 1
 + 500n 1 780n 0.972 782n 1 820n 1 1100n 0.972 1102n 1 1140n 1 1420n 0.972 1422n 1
 + 1460n 1 1740n 0.972 1742n 1
 + 2280n 1 2560n 0.972 2562n 1 2600n 1 2880n 0.972 2882n 1)
-vramp_idle ramp_idle 0 pwl(0n 1 320n 1 360n 0.996 460n 0.996 462n 1)
+vramp_idle ramp_idle 0 pwl(0n 1 280n 1 340n 0.994 460n 0.994 462n 1)
 rramp1 ramp_idle ramp1 100
 rramp2 ramp_idle ramp2 100
 rramp3 ramp_idle ramp3 100
@@ -47,7 +47,8 @@ vtx tx_in 0 pwl(0 0 399.95n 0 400.05n {vdd} 459.95n {vdd} 460.05n 0
 + 1799.95n 0 1800.05n {vdd} 1999.95n {vdd} 2000.05n 0)
 vtx_bank tx_bank 0 pwl(0 0 1799.95n 0 1800.05n {vdd} 1999.95n {vdd} 2000.05n 0)
 vrs rs_in 0 {vdd}
-vaz az_in 0 pwl(0 {vdd} 399.95n {vdd} 400.05n 0)
+vaz1 az1_in 0 pwl(0 {vdd} 259.95n {vdd} 260.05n 0)
+vaz2 az2_in 0 pwl(0 {vdd} 399.95n {vdd} 400.05n 0)
 * EQ for two clocks, from four clocks before each release
 veq eq_in 0 pwl(0 0
 + 459.95n 0 460.05n {vdd} 479.95n {vdd} 480.05n 0
@@ -57,16 +58,16 @@ veq eq_in 0 pwl(0 0
 + 2239.95n 0 2240.05n {vdd} 2259.95n {vdd} 2260.05n 0
 + 2559.95n 0 2560.05n {vdd} 2579.95n {vdd} 2580.05n 0)
 vsel4 sel4_in 0 {vdd}
-* SEL1 to SEL3 join their DUM enables until clock 30 to set the dummy gates.
-vsel_preset sel_preset 0 pwl(0 {vdd} 299.95n {vdd} 300.05n 0)
+* SEL1 to SEL3 join their DUM enables until clock 20 to set the dummy gates.
+vsel_preset sel_preset 0 pwl(0 {vdd} 199.95n {vdd} 200.05n 0)
 vdum_on dum_on 0 {vdd}
 vdum4 dum4_in 0 0
 
 * COLUMNS
-xtest vdda vddd 0 fd rs_in az_in sel_preset sel_preset sel_preset sel4_in dum_on dum_on dum_on dum4_in
+xtest vdda vddd 0 fd rs_in az1_in az2_in sel_preset sel_preset sel_preset sel4_in dum_on dum_on dum_on dum4_in
 + ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_test eq_in column
 ccmp cmp_test 0 5f               $ wire estimate to the synchroniser
-xbank vdda vddd 0 fd_bank rs_in az_in sel_preset sel_preset sel_preset sel4_in dum_on dum_on dum_on dum4_in
+xbank vdda vddd 0 fd_bank rs_in az1_in az2_in sel_preset sel_preset sel_preset sel4_in dum_on dum_on dum_on dum4_in
 + ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_bank eq_in column_x310
 xcmp_bank cmp_bank 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1    $ 310 synchroniser wires
 

@@ -38,7 +38,7 @@ vaz az_in 0 0
 xbuf_az az_in 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
 veq eq_in 0 0
 xbuf_eq eq_in 0 0 vdd vdd eq sky130_fd_sc_hd__buf_2
-xdut vdd 0 col rin az vbp vbn cmp eq comparator
+xdut vdd 0 col rin az az vbp vbn cmp eq comparator
 xload cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 
 .control

@@ -40,10 +40,10 @@ xspill spill_pin spill_gate fd_bank 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 + pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=310 m=310
 
 * RAMPS
-* Every ramp runs the 13-clock pedestal during AZ and returns to VSTART at clock 46, then holds,
-* so no comparator trips and COL moves only with the image and the biases.
-vramp ramp_src 0 pwl(0 1 {23*clk} 1 {36*clk} 0.987 {46*clk-e} 0.987 {46*clk+e} 1
-+ {line+23*clk} 1 {line+36*clk} 0.987 {line+46*clk-e} 0.987 {line+46*clk+e} 1)
+* Every ramp runs the six-clock pedestal between the two AZ openings, returns to VSTART at clock
+* 46 and holds, so no comparator trips and COL moves only with the image and the biases.
+vramp ramp_src 0 pwl(0 1 {28*clk} 1 {34*clk} 0.994 {46*clk-e} 0.994 {46*clk+e} 1
++ {line+28*clk} 1 {line+34*clk} 0.994 {line+46*clk-e} 0.994 {line+46*clk+e} 1)
 rramp1 ramp_src ramp1 100
 rramp2 ramp_src ramp2 100
 rramp3 ramp_src ramp3 100
@@ -54,10 +54,12 @@ xcramp3 ramp3 0 sky130_fd_pr__cap_mim_m3_1 W=120 L=120 MF=1 m=1
 xcramp4 ramp4 0 sky130_fd_pr__cap_mim_m3_1 W=120 L=120 MF=1 m=1
 
 * CONTROLS
-* PIXRST over clocks 0 to 15, AZ to 40, TX over 180 to 189, preset over 2 to 16, in both lines.
+* PIXRST over clocks 0 to 15, AZ1 to 26 and AZ2 to 40, TX over 180 to 189, preset over 2 to 16, in both lines.
 vpixrst pixrst_in 0 pwl(0 {vdd} {16*clk-e} {vdd} {16*clk+e} 0
 + {line-e} 0 {line+e} {vdd} {line+16*clk-e} {vdd} {line+16*clk+e} 0)
-vaz az_in 0 pwl(0 {vdd} {40*clk-e} {vdd} {40*clk+e} 0
+vaz1 az1_in 0 pwl(0 {vdd} {26*clk-e} {vdd} {26*clk+e} 0
++ {line-e} 0 {line+e} {vdd} {line+26*clk-e} {vdd} {line+26*clk+e} 0)
+vaz2 az2_in 0 pwl(0 {vdd} {40*clk-e} {vdd} {40*clk+e} 0
 + {line-e} 0 {line+e} {vdd} {line+40*clk-e} {vdd} {line+40*clk+e} 0)
 vtx tx_in 0 pwl(0 0 {180*clk-e} 0 {180*clk+e} {vdd} {190*clk-e} {vdd} {190*clk+e} 0
 + {line+180*clk-e} 0 {line+180*clk+e} {vdd} {line+190*clk-e} {vdd} {line+190*clk+e} 0)
@@ -70,10 +72,10 @@ vdum_on dum_on 0 {vdd}
 vdum4 dum4_in 0 0
 
 * COLUMNS
-xtest vdda vddd 0 fd rs_in az_in sel_preset sel_preset sel_preset sel4_in dum_on dum_on dum_on dum4_in
+xtest vdda vddd 0 fd rs_in az1_in az2_in sel_preset sel_preset sel_preset sel4_in dum_on dum_on dum_on dum4_in
 + ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_test eq_in column
 ccmp cmp_test 0 5f               $ wire estimate to the synchroniser
-xbank vdda vddd 0 fd_bank rs_in az_in sel_preset sel_preset sel_preset sel4_in dum_on dum_on dum_on dum4_in
+xbank vdda vddd 0 fd_bank rs_in az1_in az2_in sel_preset sel_preset sel_preset sel4_in dum_on dum_on dum_on dum4_in
 + ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_bank eq_in column_x310
 xcmp_bank cmp_bank 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1    $ 310 synchroniser wires
 

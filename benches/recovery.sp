@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vbl vcl vbn vbp bias_gen
 
 * DARK COLUMN INPUT
-* The residual offset steps in just after AZ opens, since a constant one would be stored.
+* The residual offset steps in just after AZ2 opens, since a constant one would be stored.
 * An offset of -2 mV moves the trip point 2 mV up, toward VSTART.
 vcol col_src 0 0.75
 voffset col_ofs col_src pwl(0 0 410n 0 412n {-offset_mv / 1000})
@@ -21,10 +21,10 @@ rcol col_ofs col 10k             $ follower output resistance
 ccol col 0 1.5p                  $ wire estimate, column line
 
 * RAMP 4
-* Pedestal at clocks 32 to 35, ramp reset at 46 to 49, four reset samples from clock 50, the
+* Pedestal at clocks 28 to 33, ramp reset at 46 to 49, four reset samples from clock 50, the
 * transfer hold from clock 178 and four signal samples from clock 228, each 28 clocks falling
 * and 4 in reset.
-vramp ramp_src 0 pwl(0 1.0 320n 1.0 360n 0.996 460n 0.996 462n 1.0
+vramp ramp_src 0 pwl(0 1.0 280n 1.0 340n 0.994 460n 0.994 462n 1.0
 + 500n 1.0 780n 0.972 782n 1.0 820n 1.0 1100n 0.972 1102n 1.0 1140n 1.0 1420n 0.972 1422n 1.0
 + 1460n 1.0 1740n 0.972 1742n 1.0
 + 2280n 1.0 2560n 0.972 2562n 1.0 2600n 1.0 2880n 0.972 2882n 1.0 2920n 1.0 3200n 0.972 3202n 1.0
@@ -33,8 +33,10 @@ rramp ramp_src rin 100           $ reset switch and strap
 xcramp rin 0 sky130_fd_pr__cap_mim_m3_1 W=120 L=120 MF=1 m=1
 
 * CONTROLS
-vaz az_in 0 pwl(0 {vdd} 399.95n {vdd} 400.05n 0)
-xbuf_az az_in 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
+vaz1 az1_in 0 pwl(0 {vdd} 259.95n {vdd} 260.05n 0)
+xbuf_az1 az1_in 0 0 vdd vdd az1 sky130_fd_sc_hd__buf_2
+vaz2 az2_in 0 pwl(0 {vdd} 399.95n {vdd} 400.05n 0)
+xbuf_az2 az2_in 0 0 vdd vdd az2 sky130_fd_sc_hd__buf_2
 
 * EQ for two clocks, from four clocks before each release
 veq eq_in 0 pwl(0 0
@@ -49,7 +51,7 @@ veq eq_in 0 pwl(0 0
 xbuf_eq eq_in 0 0 vdd vdd eq sky130_fd_sc_hd__buf_2
 
 * COMPARATOR
-xdut vdd 0 col rin az vbp vbn cmp eq comparator
+xdut vdd 0 col rin az1 az2 vbp vbn cmp eq comparator
 xload cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 
 .control

@@ -61,7 +61,7 @@ xbuf_eq eq_in 0 0 vdd vdd eq sky130_fd_sc_hd__buf_2
 * capacitor blocks it on the comparator side.
 xselector vdd 0 ramp1 ramp2 ramp3 ramp4 sel1 sel2 sel3 sel4 dum1 dum2 dum3 dum4 rin ramp_selector
 itest 0 rin 0
-xcomparator vdd 0 col rin az vbp vbn cmp eq comparator
+xcomparator vdd 0 col rin az az vbp vbn cmp eq comparator
 xload cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 
 .control

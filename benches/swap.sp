@@ -38,7 +38,7 @@ xbus gen1 gen2 gen3 gen4 ramp1 ramp2 ramp3 ramp4 0 ramp_bus
 * BRIGHT COLUMN, 310-FOLD
 * Zero-volt sense sources on its ramp pins give the charge that its path and dummies draw.
 xpixel_bank vdd 0 fd_bank pixrst_in tx_in vboost pixel_x310 qsig={qbright} ttx=200n
-xbank vdda vddd 0 fd_bank rs_bank az_bank bsel1 bsel2 bsel3 bsel4 bdum1 bdum2 bdum3 bdum4
+xbank vdda vddd 0 fd_bank rs_bank az_bank az_bank bsel1 bsel2 bsel3 bsel4 bdum1 bdum2 bdum3 bdum4
 + bank1 bank2 bank3 bank4 vbl vcl vbn vbp bank_cmp eq_bank column_x310
 vsense1 ramp1 bank1 0
 vsense2 ramp2 bank2 0
@@ -50,7 +50,7 @@ cbank_cmp bank_cmp 0 {5f*310}     $ wire estimate to the synchronisers
 * Overexposed like the bank, it gives the dummy match of one column: its path on ramp 1
 * against its dummies on ramps 2 to 4.
 xpixel vdd 0 fd pixrst_in tx_in vboost pixel qsig={qbright} ttx=200n
-xcolumn vdda vddd 0 fd rs_col az_col tsel1 tsel2 tsel3 tsel4 tdum1 tdum2 tdum3 tdum4
+xcolumn vdda vddd 0 fd rs_col az_col az_col tsel1 tsel2 tsel3 tsel4 tdum1 tdum2 tdum3 tdum4
 + column1 column2 column3 column4 vbl vcl vbn vbp cmp eq_col column
 vtsense1 ramp1 column1 0
 vtsense2 ramp2 column2 0
@@ -99,7 +99,7 @@ xbuf_run3 run3_src 0 0 vdd vdd run3 sky130_fd_sc_hd__buf_4
 xbuf_run4 run4_src 0 0 vdd vdd run4 sky130_fd_sc_hd__buf_4
 
 * PIXEL AND COMPARATOR CONTROLS
-* The pixels reset until 300 ns and transfer from 550 ns. AZ opens at 500 ns with the ramps held,
+* The pixels reset until 300 ns and transfer from 550 ns. AZ1 and AZ2 open at 500 ns with the ramps held,
 * and EQ clears the trip history in the 14th and 13th clocks before the first signal release, as
 * the sequencer drives it, and in the fourth and third clocks before the later one.
 vpixrst pixrst_in 0 pwl(0 {vdd} {300n-e} {vdd} {300n+e} 0)

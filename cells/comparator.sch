@@ -20,7 +20,9 @@ N -360 400 -220 400 {lab=VSS}
 N -220 400 -60 400 {lab=VSS}
 N -60 400 80 400 {lab=VSS}
 N 80 400 300 400 {lab=VSS}
-N 300 400 1400 400 {lab=VSS}
+N 300 400 740 400 {lab=VSS}
+N 740 400 880 400 {lab=VSS}
+N 880 400 1400 400 {lab=VSS}
 N 1400 400 2010 400 {lab=VSS}
 N 2010 400 2060 400 {lab=VSS}
 N 2060 400 2180 400 {lab=VSS}
@@ -135,11 +137,11 @@ N 2500 -450 2500 -400 {lab=CMP}
 N 2500 -400 2500 -350 {lab=CMP}
 N 2500 -400 2600 -400 {lab=CMP}
 N 2500 -290 2500 400 {lab=VSS}
-N -520 160 -420 160 {lab=AZ}
-N -420 100 -420 160 {lab=AZ}
-N -420 160 -420 220 {lab=AZ}
-N -420 100 -400 100 {lab=AZ}
-N -420 220 -400 220 {lab=AZ}
+N -520 160 -420 160 {lab=AZ2}
+N -420 100 -420 160 {lab=AZ2}
+N -420 160 -420 220 {lab=AZ2}
+N -420 100 -400 100 {lab=AZ2}
+N -420 220 -400 220 {lab=AZ2}
 N -360 130 -360 160 {lab=azn}
 N -360 160 -360 190 {lab=azn}
 N -360 160 -320 160 {lab=azn}
@@ -177,7 +179,8 @@ C {devices/iopin.sym} -520 -600 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -520 400 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -520 -160 0 0 {name=p3 lab=COL}
 C {devices/ipin.sym} -520 -300 0 0 {name=p4 lab=RIN}
-C {devices/ipin.sym} -520 160 0 0 {name=p5 lab=AZ}
+C {devices/ipin.sym} -520 350 0 0 {name=p10 lab=AZ1}
+C {devices/ipin.sym} -520 160 0 0 {name=p5 lab=AZ2}
 C {devices/ipin.sym} -520 -50 0 0 {name=p6 lab=VBP}
 C {devices/ipin.sym} -520 -100 0 0 {name=p7 lab=VBN}
 C {devices/opin.sym} 2600 -400 0 0 {name=p8 lab=CMP}
@@ -265,7 +268,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -420 0 1 {name=l13 lab=VSS}
-C {devices/lab_pin.sym} -40 -420 0 0 {name=l14 lab=azp}
+C {devices/lab_pin.sym} -40 -420 0 0 {name=l14 lab=az1p}
 C {sky130_fd_pr/pfet_01v8.sym} -160 -420 0 1 {name=M5
 L=0.5
 W=0.42
@@ -279,8 +282,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -180 -420 0 0 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} -140 -420 0 1 {name=l16 lab=azn}
-T {M4 M5 W=0.42 L=0.5  AZ shorts gr to x1. At 85 C a shorter
+C {devices/lab_pin.sym} -140 -420 0 1 {name=l16 lab=az1n}
+T {M4 M5 W=0.42 L=0.5  AZ1 shorts gr to x1. At 85 C a shorter
 pfet leaks while x1 or x2 sits at VDD} -300 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -420 0 1 {name=M6
 L=0.5
@@ -295,7 +298,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 600 -420 0 0 {name=l17 lab=VSS}
-C {devices/lab_pin.sym} 640 -420 0 1 {name=l18 lab=azp}
+C {devices/lab_pin.sym} 640 -420 0 1 {name=l18 lab=az1p}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -420 0 0 {name=M7
 L=0.5
 W=0.42
@@ -309,8 +312,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 780 -420 0 1 {name=l19 lab=VDD}
-C {devices/lab_pin.sym} 740 -420 0 0 {name=l20 lab=azn}
-T {M6 M7 W=0.42 L=0.5  AZ shorts gc to x2,
+C {devices/lab_pin.sym} 740 -420 0 0 {name=l20 lab=az1n}
+T {M6 M7 W=0.42 L=0.5  AZ1 shorts gc to x2,
 match M4 M5} 620 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 180 -430 0 0 {name=M8
 L=0.15
@@ -444,7 +447,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 -420 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1000 -420 0 1 {name=l40 lab=azn}
-T {M14 M15 W=0.42 L=0.5  AZ shorts g1 to y1, long
+T {M14 M15 W=0.42 L=0.5  AZ2 shorts g1 to y1, long
 to cut the off leakage at fast and 85 C} 900 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 -350 0 1 {name=M16
 L=0.5
@@ -474,7 +477,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -350 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1780 -350 0 0 {name=l44 lab=azn}
-T {M16 M17 W=0.42 L=0.5  AZ shorts g2 to out2, long because
+T {M16 M17 W=0.42 L=0.5  AZ2 shorts g2 to out2, long because
 out2 swings rail to rail past the off switch} 1560 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1990 -330 0 0 {name=M18
 L=0.15
@@ -518,7 +521,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2180 -320 0 1 {name=l48 lab=VSS}
-T {M19 W=2, M20 L=1  strong pfet, weak nfet, so the threshold sits near the out2 AZ level} 2060 -650 0 0 0.2 0.2 {}
+T {M19 W=2, M20 L=1  strong pfet, weak nfet, so the threshold sits near the out2 AZ2 level} 2060 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 -220 0 0 {name=M21
 L=0.15
 W=0.42
@@ -535,7 +538,7 @@ C {devices/lab_pin.sym} 2180 -220 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 2140 -220 0 0 {name=l50 lab=azn}
 C {devices/lab_pin.sym} 2180 -270 0 1 {name=l51 lab=mid3}
 T {M21 minimum  cuts the crowbar current while
-AZ holds out2 at the threshold} 2190 -160 0 0 0.2 0.2 {}
+AZ2 holds out2 at the threshold} 2190 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 -480 0 0 {name=M22
 L=0.15
 W=0.42
@@ -551,7 +554,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2360 -480 0 1 {name=l52 lab=VDD}
 C {devices/lab_pin.sym} 2320 -480 0 0 {name=l53 lab=azn}
 C {devices/lab_pin.sym} 2180 -400 0 1 {name=l54 lab=out3}
-T {M22 minimum  holds CMP low during AZ} 2300 -570 0 0 0.2 0.2 {}
+T {M22 minimum  holds CMP low during AZ2} 2300 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 -480 0 0 {name=M23
 L=0.15
 W=1
@@ -691,4 +694,83 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 80 220 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l72 lab=eqp}
-T {M25 to M32 minimum  local complements of AZ and EQ, aligned at each switch} -400 300 0 0 0.2 0.2 {}
+T {M25 to M36 minimum  local complements of AZ2, EQ and AZ1, aligned at each switch} -400 300 0 0 0.2 0.2 {}
+T {AZ1 opens while RST holds the ramp at VSTART, and AZ2 opens after the ramps have fallen
+the pedestal. The stored trip level is then set by that fall, whatever the columns' gates do.} 660 280 0 0 0.2 0.2 {}
+N 660 160 680 160 {lab=AZ1}
+N 680 100 680 160 {lab=AZ1}
+N 680 160 680 220 {lab=AZ1}
+N 680 100 700 100 {lab=AZ1}
+N 680 220 700 220 {lab=AZ1}
+N 740 130 740 160 {lab=az1n}
+N 740 160 740 190 {lab=az1n}
+N 740 160 780 160 {lab=az1n}
+N 780 160 820 160 {lab=az1n}
+N 820 100 820 160 {lab=az1n}
+N 820 160 820 220 {lab=az1n}
+N 820 100 840 100 {lab=az1n}
+N 820 220 840 220 {lab=az1n}
+N 880 130 880 160 {lab=az1p}
+N 880 160 880 190 {lab=az1p}
+N 880 160 1020 160 {lab=az1p}
+N -520 350 -460 350 {lab=AZ1}
+N 740 250 740 400 {lab=VSS}
+N 880 250 880 400 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 720 100 0 0 {name=M33
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=M34
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 860 100 0 0 {name=M35
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 860 220 0 0 {name=M36
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 100 0 1 {name=l100 lab=VDD}
+C {devices/lab_pin.sym} 740 70 0 1 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 740 220 0 1 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 780 160 3 0 {name=l103 lab=az1n}
+C {devices/lab_pin.sym} 880 100 0 1 {name=l104 lab=VDD}
+C {devices/lab_pin.sym} 880 70 0 1 {name=l105 lab=VDD}
+C {devices/lab_pin.sym} 880 220 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 1020 160 0 1 {name=l107 lab=az1p}
+C {devices/lab_pin.sym} -460 350 0 1 {name=l108 lab=AZ1}
+C {devices/lab_pin.sym} 660 160 0 0 {name=l109 lab=AZ1}

@@ -145,7 +145,7 @@ The first channel at typical read 2 LSB high at every corner. A review of its ne
    * - 22
      - A dark column converted wrongly. In the dark line it sat within about 0.3 mV of its trip level at every release, so whether a sample armed was decided by sub-mV glitches and the code changed with the simulator's settings. Ramp 4 carries the 320 auto-zeroed inputs during the pedestal, so it fell about 1 mV of its 13, the reset switch kicked it up by 2 mV, and the AZ loops pulled it back before AZ opened.
      - critical
-     - The paths park during a fourteen-clock pedestal (clocks 12 to 25), so ramp 4 falls with the dummy load alone, and return thirteen clocks before AZ opens. The charge that the returning inputs share with the floating ramp leaves it a fixed fraction of its fall under VSTART. Every dark release then has 3.7 to 7.3 mV of margin over the corners, and c0 is 7.4 to 9.4 clocks.
+     - The paths park during a fourteen-clock pedestal (clocks 12 to 25), so ramp 4 falls with the dummy load alone, and return thirteen clocks before AZ opens. The charge that the returning inputs share with the floating ramp leaves it a fixed fraction of its fall under VSTART. Every dark release then has 3.7 to 7.3 mV of margin over the corners, and c0 is 7.4 to 9.4 clocks. Finding 28 replaced the parked pedestal.
      - channel bench rows ``release_margin``, ``dark_code_error`` and ``dark_overflow`` at every corner, from the dark line that the placement runs
    * - 23
      - VBN carried the image into every column. The follower sinks and the comparator tails shared it, and a sink that an overexposed pixel drove into triode moved about 15 fC onto it.
@@ -172,3 +172,8 @@ The first channel at typical read 2 LSB high at every corner. A review of its ne
      - serious
      - The clock reaches the logic alone, from a ``d_osc`` inside XSPICE. The line decks use KLU with gmin at 1e-14, where the start-up solve converges at once. Each VSTART strap ends in 20 pF at the generator, so the bond wire no longer rings at 3.4 GHz after every reset, which had half the line's time points. The bench takes 15 to 19 CPU-minutes a corner, the more when the corners run together.
      - CPU time printed by the channel bench for every run (``cpu_*_s``, ``cpu_total_min``); clean-clone CI time in the README
+   * - 28
+     - After a bright line or power-up, dark columns read OVF: floating ramp 4 stored a pedestal that followed the columns' gates.
+     - critical
+     - AZ1 opens on ramps held at VSTART, AZ2 after six clocks of fall.
+     - lines and powerup benches

@@ -31,4 +31,4 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 # The flow places two of the block's eight columns. Every strobe also leaves on a port that carries the
 # input load of the other six (at most 12 fF a column in the synthesized netlist), so the sequencer is
 # timed driving the whole block.
-set_load 0.080 [get_ports {ramp_closing[*] window[*] equalise[*] line_start preset park sig_phase decide}]
+set_load 0.080 [get_ports {ramp_closing[*] window[*] equalise[*] line_start preset sig_phase decide}]

@@ -9,7 +9,6 @@ module column_logic (
   input  logic [3:0]        equalise,
   input  logic              line_start,
   input  logic              preset,
-  input  logic              park,
   input  logic              sig_phase,
   input  logic              decide,
   output logic [3:0]        sel,        // SEL1..SEL4
@@ -90,10 +89,7 @@ module column_logic (
     end else if (preset) begin
       sel <= 4'b1111;
       dum <= 4'b1111;
-    end else if (park) begin
-      sel <= 4'b0000;
-      dum <= 4'b1111;
-    end else if (line_start || sel == 4'b1111 || sel == 4'b0000) begin
+    end else if (line_start || sel == 4'b1111) begin
       in_sample     <= 1'b0;
       armed         <= 1'b0;
       stopped       <= 1'b0;

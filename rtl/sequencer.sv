@@ -7,21 +7,24 @@ module sequencer (
   output logic [3:0] ramp_run,   // RUN1..RUN4, ramp falling
   output logic [3:0] window,     // counting window per ramp, synchronised frame
   output logic [3:0] equalise,   // comparator equaliser before each release
-  output logic       az,
+  output logic       az1,        // preamp auto-zero
+  output logic       az2,        // second stage and output auto-zero
   output logic       pixrst,
   output logic       tx,
   output logic       rs,
   output logic       line_start, // clears the columns
   output logic       preset,     // every path and dummy on, to set the dummy gates while the ramps are held
-  output logic       park,       // paths open while the ramps fall for the pedestal
   output logic       sig_phase,
   output logic       decide,     // selection instants at phase counts 24, 48 and 96
   output logic       line_end
 );
 
   localparam logic [8:0] LAST = 9'd483;
-  localparam int PEDESTAL   = 12;   // fourteen clocks of fall with the paths parked, see the design notes
-  localparam int HOLD       = 26;
+  localparam int PRESET_END = 6;
+  localparam int AZ1_OPEN   = 26;
+  localparam int PEDESTAL   = 28;   // the ramps fall six clocks between the two auto-zero openings
+  localparam int HOLD       = 34;
+  localparam int AZ2_OPEN   = 40;
   localparam int RAMP_RESET = 46;
   localparam int RESET_CONV = 50;
   localparam int TRANSFER   = 178;
@@ -85,13 +88,13 @@ module sequencer (
       ramp_run   <= '0;
       window     <= '0;
       equalise   <= '0;
-      az         <= 1'b1;
+      az1        <= 1'b1;
+      az2        <= 1'b1;
       pixrst     <= 1'b1;
       tx         <= 1'b0;
       rs         <= 1'b1;
       line_start <= 1'b0;
       preset     <= 1'b0;
-      park       <= 1'b0;
       sig_phase  <= 1'b0;
       decide     <= 1'b0;
       line_end   <= 1'b0;
@@ -103,13 +106,13 @@ module sequencer (
         window[k]   <= ramp_run[k] && int'(count) >= RESET_CONV;
         equalise[k] <= equalising(int'(next), k);
       end
-      az         <= int'(next) < 40;
+      az1        <= int'(next) < AZ1_OPEN;
+      az2        <= int'(next) < AZ2_OPEN;
       pixrst     <= int'(next) < 16;
       tx         <= int'(next) >= 180 && int'(next) < 190;
       rs         <= 1'b1;
       line_start <= next == '0;
-      preset     <= int'(next) >= 2 && int'(next) < PEDESTAL - 6;   // ends while RST still holds the ramps
-      park       <= int'(next) >= PEDESTAL - 2 && int'(next) < HOLD;  // columns follow a clock later
+      preset     <= int'(next) >= 2 && int'(next) < PRESET_END;
       sig_phase  <= int'(next) >= SIGNAL;
       decide     <= int'(next) == SIGNAL + 25 || int'(next) == SIGNAL + 49 || int'(next) == SIGNAL + 97;
       line_end   <= next == LAST;

@@ -1,10 +1,11 @@
 * one column: follower, comparator, selector and their input buffers
-.subckt column vdda vddd vss fd rs_in az_in sel1_in sel2_in sel3_in sel4_in
+.subckt column vdda vddd vss fd rs_in az1_in az2_in sel1_in sel2_in sel3_in sel4_in
 + dum1_in dum2_in dum3_in dum4_in ramp1 ramp2 ramp3 ramp4 vbl vcl vbn vbp cmp_out eq_in
 
 * CONTROL BUFFERS
 xbuf_rs rs_in vss vss vddd vddd rs sky130_fd_sc_hd__buf_2
-xbuf_az az_in vss vss vddd vddd az sky130_fd_sc_hd__buf_2
+xbuf_az1 az1_in vss vss vddd vddd az1 sky130_fd_sc_hd__buf_2
+xbuf_az2 az2_in vss vss vddd vddd az2 sky130_fd_sc_hd__buf_2
 xbuf_eq eq_in vss vss vddd vddd eq sky130_fd_sc_hd__buf_2
 xbuf_sel1 sel1_in vss vss vddd vddd sel1 sky130_fd_sc_hd__buf_2
 xbuf_sel2 sel2_in vss vss vddd vddd sel2 sky130_fd_sc_hd__buf_2
@@ -20,7 +21,7 @@ xfollower vdda vss fd rs vbl col vcl pixel_follower
 ccol col vss 1.5p              $ wire estimate, 231 unselected pixels and the column line
 
 * COMPARATOR
-xcomparator vdda vss col rin az vbp vbn cmp eq comparator
+xcomparator vdda vss col rin az1 az2 vbp vbn cmp eq comparator
 xbuf_cmp cmp vss vss vddd vddd cmp_out sky130_fd_sc_hd__buf_2
 
 * SELECTOR

@@ -8,7 +8,7 @@ module logic_reset_tb;
   logic ms_en = 1'b1;
 
   logic [3:0] ramp_rst, ramp_closing, ramp_run, window, equalise;
-  logic az, pixrst, tx, rs, line_start, preset, park, sig_phase, decide, line_end;
+  logic az1, az2, pixrst, tx, rs, line_start, preset, sig_phase, decide, line_end;
   logic [3:0] sel, dum;
   logic signed [12:0] code;
   logic [1:0] ramp_id;
@@ -19,7 +19,7 @@ module logic_reset_tb;
   sequencer u_seq (.*);
 
   column_logic u_col (
-    .clk, .rst_n, .cmp, .ms_en, .ramp_closing, .window, .equalise, .line_start, .preset, .park, .sig_phase, .decide,
+    .clk, .rst_n, .cmp, .ms_en, .ramp_closing, .window, .equalise, .line_start, .preset, .sig_phase, .decide,
     .sel, .dum, .code, .ramp_id, .ovf, .eq
   );
 
@@ -42,7 +42,7 @@ module logic_reset_tb;
     count_unknown("ramp_run", ramp_run, 4);
     count_unknown("window", window, 4);
     count_unknown("equalise", equalise, 4);
-    count_unknown("flags", {az, pixrst, tx, rs, line_start, preset, park, sig_phase, decide, line_end}, 10);
+    count_unknown("flags", {az1, az2, pixrst, tx, rs, line_start, preset, sig_phase, decide, line_end}, 10);
     count_unknown("sel", sel, 4);
     count_unknown("dum", dum, 4);
     count_unknown("code", code, 13);

@@ -9,7 +9,7 @@ module logic_tb;
   logic ms_en;
 
   logic [3:0] ramp_rst, ramp_closing, ramp_run, window, equalise;
-  logic az, pixrst, tx, rs, line_start, preset, park, sig_phase, decide, line_end;
+  logic az1, az2, pixrst, tx, rs, line_start, preset, sig_phase, decide, line_end;
 
   always #5 clk = ~clk;
 
@@ -30,7 +30,7 @@ module logic_tb;
 
   for (genvar i = 0; i < COLUMNS; i++) begin : g_col
     column_logic u_col (
-      .clk, .rst_n, .cmp(cmp[i]), .ms_en, .ramp_closing, .window, .equalise, .line_start, .preset, .park, .sig_phase, .decide,
+      .clk, .rst_n, .cmp(cmp[i]), .ms_en, .ramp_closing, .window, .equalise, .line_start, .preset, .sig_phase, .decide,
       .sel(sel[i]), .dum(dum[i]), .code(code[i]), .ramp_id(ramp_id[i]), .ovf(ovf[i]), .eq(eq[i])
     );
   end
@@ -181,17 +181,16 @@ module logic_tb;
 
   // DUMMY RECONNECTION
   // A dummy returns to its ramp only on the edge on which RST closes on that ramp, or at the line start,
-  // in the preset and as the paths park, while the ramp is held.
+  // or in the preset, while the ramp is held.
   logic [3:0] dum_before [COLUMNS];
   logic [3:0] rst_before;
-  logic       preset_before, start_before, park_before;
+  logic       preset_before, start_before;
 
   always @(posedge clk) begin
     #1;
     for (int i = 0; i < COLUMNS; i++)
       for (int k = 0; k < 4; k++)
-        if (dum[i][k] === 1'b1 && dum_before[i][k] === 1'b0 && !preset_before && !start_before
-            && !(park_before && rst_before[k] === 1'b1 && ramp_rst[k] === 1'b1)) begin
+        if (dum[i][k] === 1'b1 && dum_before[i][k] === 1'b0 && !preset_before && !start_before) begin
           reconnections++;
           if (!(ramp_rst[k] === 1'b1 && rst_before[k] === 1'b0)) begin
             failures++;
@@ -203,7 +202,6 @@ module logic_tb;
     rst_before    = ramp_rst;
     preset_before = preset;
     start_before  = line_start;
-    park_before   = park;
   end
 
 endmodule

@@ -8,7 +8,7 @@ from adc.trim import ROOT, TrimError
 
 HEADER = """/* Generated code: do not edit. */
 VL_DATA(16,columns_d,8,0)
-VL_DATA(,controls,20,0)
+VL_DATA(,controls,21,0)
 VL_DATA(,columns_a,26,0)
 VL_DATA(,columns_b,26,0)
 VL_DATA(,columns_c,26,0)
@@ -21,12 +21,12 @@ def test_output_order_follows_the_header():
     nodes = bench.output_nodes(ports)
     assert nodes[:9] == ["sel4_9", "sel3_9", "sel2_9", "sel1_9", "dum4_9", "dum3_9", "dum2_9", "dum1_9", "eq9"]
     assert nodes[9] == "rst4"
-    assert len(nodes) == 21 + 90
+    assert len(nodes) == 22 + 90
 
 
 def test_wrong_width_fails():
     with pytest.raises(TrimError):
-        bench.output_ports(HEADER.replace("controls,20,0", "controls,19,0"))
+        bench.output_ports(HEADER.replace("controls,21,0", "controls,20,0"))
 
 
 def test_missing_port_fails():

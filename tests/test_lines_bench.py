@@ -41,7 +41,7 @@ def ramp_waves(first_edge, lines=3, level=0.9):
     time = numpy.linspace(0, end, 200001)
     ramp = numpy.full_like(time, 1.0)
     for n in range(lines):
-        at = first_edge + (n * channel.LINE + bench.AZ_OPEN) * channel.CLOCK
+        at = first_edge + (n * channel.LINE + bench.AZ2_OPEN) * channel.CLOCK
         ramp[(time > at - 20e-9) & (time < at + 20e-9)] = level - 0.001 * n
     return rawfile.Waveforms(time, {"time": time, "v(vstart4)": numpy.full_like(time, 1.0), "v(ramp4)": ramp})
 

@@ -66,8 +66,8 @@ class Falls(unittest.TestCase):
 class Pedestal(unittest.TestCase):
 
     def test_pedestal_and_ramp_reset(self):
-        self.assertEqual([mb.running(c, 4) for c in (11, 12, 25, 26, 49, 50)], [False, True, True, False, False, True])
-        self.assertEqual([mb.holding(c, 4) for c in (-1, 11, 12, 25, 45, 46, 49, 50, 78)],
+        self.assertEqual([mb.running(c, 4) for c in (27, 28, 33, 34, 49, 50)], [False, True, True, False, False, True])
+        self.assertEqual([mb.holding(c, 4) for c in (-1, 27, 28, 33, 45, 46, 49, 50, 78)],
                          [True, True, False, False, False, True, True, False, True])
 
     def test_equaliser_of_ramp_four(self):
@@ -79,11 +79,12 @@ class Pedestal(unittest.TestCase):
 
     def test_column_controls(self):
         control = mb.column_control
-        self.assertEqual([control("sel4", c) for c in (-1, 10, 11, 26, 27)], [True, True, False, False, True])
-        self.assertEqual([control("dum4", c) for c in (-1, 0, 3, 6, 7, 11, 26, 27)],
-                         [True, False, True, True, False, True, True, False])
+        self.assertEqual([control("sel4", c) for c in (-1, 10, 28, 33, 40)], [True] * 5)
+        self.assertEqual([control("dum4", c) for c in (-1, 0, 3, 6, 7, 11, 28, 34)],
+                         [True, False, True, True, False, False, False, False])
         self.assertEqual([control("sel1", c) for c in (-1, 0, 3, 7)], [True, False, True, False])
-        self.assertEqual([control("az", c) for c in (-1, 39, 40)], [True, True, False])
+        self.assertEqual([control("az1", c) for c in (-1, 25, 26)], [True, True, False])
+        self.assertEqual([control("az2", c) for c in (-1, 39, 40)], [True, True, False])
         self.assertEqual([control("tx", c) for c in (179, 180, 189, 190)], [False, True, True, False])
         with self.assertRaises(BenchError):
             control("sel5", 0)
@@ -91,10 +92,10 @@ class Pedestal(unittest.TestCase):
     def test_bright_column_moves_up(self):
         def changes(name):
             return [c for c in range(484) if mb.column_control(name, c, True) != mb.column_control(name, c - 1, True)]
-        self.assertEqual(changes("sel4"), [11, 27, 254])
+        self.assertEqual(changes("sel4"), [254])
         self.assertEqual(changes("sel3"), [0, 3, 7, 254, 278])
         self.assertEqual(changes("sel1"), [0, 3, 7, 326])
-        self.assertEqual(changes("dum4"), [0, 3, 7, 11, 27, 256])
+        self.assertEqual(changes("dum4"), [0, 3, 7, 256])
         self.assertEqual(changes("dum3"), [254, 288])
         self.assertEqual(changes("dum2"), [278, 352])
         self.assertEqual(changes("dum1"), [326])
@@ -108,7 +109,7 @@ class Sources(unittest.TestCase):
         return [(float(t), level) for t, level in zip(values[::2], values[1::2])]
 
     def test_edges_after_the_clock(self):
-        points = self.edges(mb.source("az", lambda c: mb.column_control("az", c), 60))
+        points = self.edges(mb.source("az2", lambda c: mb.column_control("az2", c), 60))
         self.assertEqual([level for _, level in points], ["0", "0", "{vdd}", "{vdd}", "0"])
         self.assertAlmostEqual((points[1][0] + points[2][0]) / 2, mb.LOGIC_RESET, places=15)
         self.assertAlmostEqual((points[3][0] + points[4][0]) / 2, mb.clock_edge(40) + mb.CONTROL_DELAY, places=15)
@@ -127,7 +128,8 @@ class Sources(unittest.TestCase):
         run4 = next(line for line in text.splitlines() if line.startswith("vrun4_a "))
         rises = [t for (t, a), (_, b) in zip(self.edges(run4), self.edges(run4)[1:]) if a == "0" and b == "{vdd}"]
         self.assertEqual(len(rises), 2)
-        self.assertLess(rises[0], mb.clock_edge(12) + 1e-9)
+        self.assertGreater(rises[0], mb.clock_edge(28))
+        self.assertLess(rises[0], mb.clock_edge(28) + 1e-9)
         self.assertGreater(rises[1], mb.clock_edge(50))
 
 
@@ -160,10 +162,13 @@ class ReplayedRamp(unittest.TestCase):
 
     def test_levels(self):
         falls, holds = self.falls()
-        values = [float(v) for v in mb.ramp_points(0.9961, falls, holds).split()]
+        values = [float(v) for v in mb.ramp_points(0.9998, 0.9961, falls, holds).split()]
         times, levels = numpy.array(values[::2]), numpy.array(values[1::2])
         self.assertTrue(numpy.all(numpy.diff(times) > 0))
-        self.assertAlmostEqual(float(numpy.interp(mb.clock_edge(40), times, levels)), 0.9961, places=9)
+        self.assertAlmostEqual(float(numpy.interp(mb.clock_edge(mb.AZ1_OPEN), times, levels)), 0.9998, places=9)
+        self.assertAlmostEqual(float(numpy.interp(mb.clock_edge(mb.AZ2_OPEN), times, levels)), 0.9961, places=9)
+        middle = (mb.clock_edge(mb.PEDESTAL[0]) + mb.clock_edge(mb.PEDESTAL[1])) / 2 + mb.CONTROL_DELAY
+        self.assertAlmostEqual(float(numpy.interp(middle, times, levels)), (0.9998 + 0.9961) / 2, places=9)
         for k, cycle in enumerate(mb.line_releases()):
             middle = mb.clock_edge(cycle) + 14 * CLOCK
             self.assertAlmostEqual(float(numpy.interp(middle, times, levels)), falls[k].start - 14 * falls[k].slope, places=9)
@@ -202,7 +207,7 @@ class SampleFigures(unittest.TestCase):
             ramp[inside] = 1.0 - 1e-3 * (time[inside] - release) / CLOCK
             crossing = release + (1.0 - (0.999 - depth)) / 1e-3 * CLOCK + delay * CLOCK
             cmp[(time >= crossing) & (time < release + 28 * CLOCK)] = 1.8
-        difference = numpy.where(time > mb.clock_edge(mb.AZ_OPEN), ramp - 0.999 + depth, 0.0)
+        difference = numpy.where(time > mb.clock_edge(mb.AZ2_OPEN), ramp - 0.999 + depth, 0.0)
         return rawfile.Waveforms(time, {"v(ramp4)": ramp, "v(cmp)": cmp, "v(x.xcomparator.gr)": difference,
                                         "v(x.xcomparator.gc)": numpy.zeros_like(time)})
 
@@ -366,6 +371,14 @@ class LineFalls(unittest.TestCase):
             self.assertAlmostEqual(hold, 1.0, places=12)
         for slope, expected in zip(others, (1.0e-3, 1.001e-3, 0.999e-3)):
             self.assertAlmostEqual(slope, expected, places=12)
+
+    def test_held_level_is_read_before_az1_opens(self):
+        waves = self.waves()
+        held = waves.vectors["v(ramp4)"].copy()
+        held[waves.time < mb.clock_edge(mb.AZ1_OPEN)] = 1.0004
+        waves.vectors["v(ramp4)"] = held
+        self.assertAlmostEqual(mb.held_level(waves, mb.clock_edge), 1.0004, places=12)
+        self.assertAlmostEqual(mb.line_falls(waves, mb.clock_edge)[0], 0.996, places=12)
 
     def test_flat_ramp_fails(self):
         waves = self.waves()

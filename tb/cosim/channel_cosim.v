@@ -1,7 +1,7 @@
 // Channel logic for d_cosim: the sequencer, ten test columns and the bright column of the lumped bank.
 module channel_cosim (
   input  wire [13:0] in,         // clk rst_n ms_en cmp[9:0] bank_cmp
-  output wire [20:0] controls,   // ramp_rst[3:0] ramp_run[3:0] az pixrst tx rs bank_sel[3:0] bank_dum[3:0] bank_eq
+  output wire [21:0] controls,   // ramp_rst[3:0] ramp_run[3:0] az1 az2 pixrst tx rs bank_sel[3:0] bank_dum[3:0] bank_eq
   output wire [26:0] columns_a,  // columns 0 to 2, each sel[3:0] dum[3:0] eq
   output wire [26:0] columns_b,  // columns 3 to 5
   output wire [26:0] columns_c,  // columns 6 to 8
@@ -18,11 +18,11 @@ module channel_cosim (
   wire bank_cmp = in[0];
 
   wire [3:0] ramp_rst, ramp_closing, ramp_run, window, equalise;
-  wire az, pixrst, tx, rs, line_start, preset, park, sig_phase, decide, line_end;
+  wire az1, az2, pixrst, tx, rs, line_start, preset, sig_phase, decide, line_end;
 
   sequencer u_sequencer (
     .clk(clk), .rst_n(rst_n), .ramp_rst(ramp_rst), .ramp_closing(ramp_closing), .ramp_run(ramp_run), .window(window), .equalise(equalise),
-    .az(az), .pixrst(pixrst), .tx(tx), .rs(rs), .line_start(line_start), .preset(preset), .park(park), .sig_phase(sig_phase),
+    .az1(az1), .az2(az2), .pixrst(pixrst), .tx(tx), .rs(rs), .line_start(line_start), .preset(preset), .sig_phase(sig_phase),
     .decide(decide), .line_end(line_end)
   );
 
@@ -39,7 +39,7 @@ module channel_cosim (
       wire eq;
       column_logic u_column (
         .clk(clk), .rst_n(rst_n), .cmp(cmp[9 - i]), .ms_en(ms_en), .ramp_closing(ramp_closing), .window(window), .equalise(equalise),
-        .line_start(line_start), .preset(preset), .park(park), .sig_phase(sig_phase), .decide(decide), .sel(sel), .dum(dum),
+        .line_start(line_start), .preset(preset), .sig_phase(sig_phase), .decide(decide), .sel(sel), .dum(dum),
         .code(code[i]), .ramp_id(ramp_id[i]), .ovf(ovf[i]), .eq(eq)
       );
       assign column_out[i] = {sel, dum, eq};
@@ -56,7 +56,7 @@ module channel_cosim (
 
   column_logic u_bright (
     .clk(clk), .rst_n(rst_n), .cmp(bank_cmp), .ms_en(ms_en), .ramp_closing(ramp_closing), .window(window), .equalise(equalise),
-    .line_start(line_start), .preset(preset), .park(park), .sig_phase(sig_phase), .decide(decide), .sel(bank_sel), .dum(bank_dum),
+    .line_start(line_start), .preset(preset), .sig_phase(sig_phase), .decide(decide), .sel(bank_sel), .dum(bank_dum),
     .code(bank_code), .ramp_id(bank_ramp), .ovf(bank_ovf), .eq(bank_eq)
   );
 
@@ -70,7 +70,7 @@ module channel_cosim (
       $fflush;
     end
 
-  assign controls  = {ramp_rst, ramp_run, az, pixrst, tx, rs, bank_sel, bank_dum, bank_eq};
+  assign controls  = {ramp_rst, ramp_run, az1, az2, pixrst, tx, rs, bank_sel, bank_dum, bank_eq};
   assign columns_a = {column_out[0], column_out[1], column_out[2]};
   assign columns_b = {column_out[3], column_out[4], column_out[5]};
   assign columns_c = {column_out[6], column_out[7], column_out[8]};

@@ -12,7 +12,7 @@ Everything runs from one 1.8 V supply (1.62 to 1.98 V) over -20 to 85 C. The tec
                                               |                  v
  ramp_generator -RAMP[3:0], bus to 320 columns-> ramp_selector <-+
    ^ IREF VSTART[3:0] RST[3:0] RUN[3:0]
- sequencer: RST RUN AZ PIXRST TX and the sampling strobes of every column
+ sequencer: RST RUN AZ1 AZ2 PIXRST TX and the sampling strobes of every column
 ```
 
 | Block | Kind | Source |
@@ -27,18 +27,18 @@ Everything runs from one 1.8 V supply (1.62 to 1.98 V) over -20 to 85 C. The tec
 | the other 310 columns, one column lumped 310-fold | generated SPICE | `adc/lump.py` writes `build/lumped/` |
 | IREF trim, placement, ideal channel, noise weighting | Python | `adc/` |
 
-The follower's sink is cascoded and sits on its own bias line VBL, and a clamp holds COL up when a pixel is overexposed. The cascode and the clamp share a second line VCL, so neither the sink nor the comparator tails see the image. The comparator is two auto-zeroed differential stages with poly resistor loads and an output inverter, and only the preamp tail is gated by VBN. Its input pair is small (W=1 L=0.5), because the pair's channel charge loads the ramp and follows the comparator's state. Its EQ input clears the trip history before each release of the column's ramp. The selector switches every path and dummy through break-before-make drivers inside the cell, and its W=1.5 gates keep the path from a ramp to the comparator under 30 kohm over the span.
+The follower's sink is cascoded and sits on its own bias line VBL, and a clamp holds COL up when a pixel is overexposed. The cascode and the clamp share a second line VCL, so neither the sink nor the comparator tails see the image. The comparator is two auto-zeroed differential stages with poly resistor loads and an output inverter, and only the preamp tail is gated by VBN. Its input pair is small (W=1 L=0.5), because the pair's channel charge loads the ramp and follows the comparator's state. It auto-zeroes in two steps. AZ1 opens on the preamp while RST holds every ramp at VSTART, and AZ2 opens on the second stage and the output after the ramps have fallen six clocks, so the trip level that a column stores is set by that fall and not by where its gates or the bias lines sit. Its EQ input clears the trip history before each release of the column's ramp. The selector switches every path and dummy through break-before-make drivers inside the cell, and its W=1.5 gates keep the path from a ramp to the comparator under 30 kohm over the span.
 
 | Cell | Ports |
 |---|---|
 | pixel_follower | VDD VSS FD RS VBL COL VCL |
-| comparator | VDD VSS COL RIN AZ VBP VBN CMP EQ |
+| comparator | VDD VSS COL RIN AZ1 AZ2 VBP VBN CMP EQ |
 | ramp_selector | VDD VSS RAMP1..4 SEL1..4 DUM1..4 RIN |
 | ramp_generator | VDD VSS IREF VSTART1..4 RST1..4 RUN1..4 RAMP1..4 |
 
 ## Line timing
 
-The line takes 484 clocks, and `doc/datasheet.md` (Line timing) lists its phases. Where the sequencer differs from the first plan (the parked pedestal, the early EQ before the first signal release, the transfer pulse), `doc/design_review.rst` records why. A released dummy returns on the edge on which RST closes on its ramp. The comparator stores its balance with ramp 4 below VSTART, so a dark column starts every sample 3.7 to 7.3 mV on its untripped side.
+The line takes 484 clocks, and `doc/datasheet.md` (Line timing) lists its phases. Where the sequencer differs from the first plan (the two-step auto-zero, the early EQ before the first signal release, the transfer pulse), `doc/design_review.rst` records why. A released dummy returns on the edge on which RST closes on its ramp. The comparator stores its trip level after six clocks of fall below VSTART, so a dark column starts every sample 2.4 to 6.1 mV on its untripped side.
 
 ## Results
 
@@ -105,6 +105,8 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
 | channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 17.4 to 19.4 min in the clean-clone CI runs, with every core busy (dark line 3.4 to 3.6 min in the first) |
+| lines | command (`adc/lines_bench.py`, which fills the plain deck `benches/lines.sp`) | two schematic columns, the lumped 310, the generator and the logic over three lines in succession from a settled start: every column dark, then the 310 at a COL step of 200 mV and test column B at 150 mV, then dark again. Every column's ramp, OVF and code in every line against the ideal channel (`wrong_ramps`, `code_error_lsb`), and the pedestal stored in each line (`pedestal_shift_mv`) | 13.3 min at slow |
+| powerup | command (`adc/lines_bench.py --powerup`) | the same three lines after VDD rises from 0 V in 10 ns, judged from the second line on | 12.4 to 12.9 min |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 5.5 to 6.5 min |

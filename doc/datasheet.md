@@ -12,13 +12,13 @@ One channel holds, for every column, a pixel follower with its current sink, an 
                                         |                  v
  ramp_generator -RAMP[3:0], bus to 320 columns-> ramp_selector <-+
    ^ IREF VSTART[3:0] RST[3:0] RUN[3:0]
- sequencer: RST RUN AZ PIXRST TX RS and the sampling strobes of every column
+ sequencer: RST RUN AZ1 AZ2 PIXRST TX RS and the sampling strobes of every column
 ```
 
 | Block | Contents |
 |---|---|
 | pixel_follower | lvt source follower, row switch, cascoded current sink on VBL, clamp on VCL for an overexposed pixel |
-| comparator | two auto-zeroed differential stages with poly resistor loads, an inverter, EQ to clear the trip history before each release |
+| comparator | two differential stages with poly resistor loads and an inverter, auto-zeroed in two steps (AZ1 on the preamp, AZ2 on the second stage and output), EQ to clear the trip history before each release |
 | ramp_selector | four transmission-gate paths to the comparator's ramp input and four matched dummies, break-before-make drivers inside |
 | ramp_generator | cascoded mirror from IREF, four steered output sinks, four 20 pF MIM ramp capacitors, reset switches to four VSTART straps |
 | column_logic | CMP synchroniser, ramp choice, sample arming, weighted up/down counter, overflow |
@@ -45,7 +45,7 @@ One channel holds, for every column, a pixel follower with its current sink, an 
 | Cell | Ports |
 |---|---|
 | pixel_follower | VDD VSS FD RS VBL COL VCL |
-| comparator | VDD VSS COL RIN AZ VBP VBN CMP EQ |
+| comparator | VDD VSS COL RIN AZ1 AZ2 VBP VBN CMP EQ |
 | ramp_selector | VDD VSS RAMP1..4 SEL1..4 DUM1..4 RIN |
 | ramp_generator | VDD VSS IREF VSTART1..4 RST1..4 RUN1..4 RAMP1..4 |
 
@@ -53,10 +53,10 @@ One channel holds, for every column, a pixel follower with its current sink, an 
 
 | Clocks | What happens |
 |---|---|
-| 0 to 15 | PIXRST resets FD. AZ is closed. RST holds every ramp at VSTART. Paths and dummies are all on from clock 2 to 5 to set the dummy gates. |
-| 11 to 26 | the paths are parked: every column's path is open and all four of its dummies are on |
-| 12 to 25 | pedestal: RST opens and every ramp falls for 14 clocks with the dummy load alone |
-| 27 to 45 | the paths return to ramp 4 and share their charge with it, so it settles a fixed share of its fall under VSTART. AZ opens at 40. |
+| 0 to 15 | PIXRST resets FD. AZ1 and AZ2 are closed. RST holds every ramp at VSTART. Paths and dummies are all on from clock 2 to 5 to set the dummy gates. |
+| 26 | AZ1 opens, with every ramp held at VSTART, so the preamp stores its balance against a driven node |
+| 28 to 33 | pedestal: RST opens and every ramp falls for six clocks, ramp 4 with every column's path on it |
+| 34 to 45 | the ramps hold. AZ2 opens at 40 and stores the preamp's output at the level that the fall left. |
 | 46 to 49 | RST closes and the ramps return to VSTART |
 | 50 to 177 | reset conversion: four samples on the 32-clock ramp |
 | 180 to 189 | TX moves the charge to FD |
@@ -77,6 +77,12 @@ A line takes 484 clocks (4.84 us).
 | Input range, COL step | 0 | | 240 | mV |
 
 The corners are tt at 1.80 V and 27 C, slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+## Power-up
+
+The powerup bench runs this order at every corner. VSTART (1.00 V) and the reference currents of the bias lines are applied first. VDD then rises from 0 V to its corner value in 10 ns, and the bias lines VBL, VCL, VBN and VBP come up with it and settle over several microseconds. RST_N rises 50 ns after VDD is up, and the first line starts on the next clock.
+
+The first line after power-up converts wrongly. It stores a pedestal of 9.8 to 12.4 mV over the corners, against 2.2 to 4.7 mV in the lines after it, so a dark column crosses 14 to 20 clocks into each sample and sets OVF. Every line from the second on, which starts 4.9 us after VDD, is right at every corner. The system must discard the first line.
 
 ## Electrical characteristics
 

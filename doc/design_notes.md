@@ -238,7 +238,7 @@ A dark column must sit clearly on the untripped side of its trip level at every 
 - Between the end of the fall and AZ opening the AZ loops pulled the floating ramp 4 back up by 0.9 mV. AZ then stored a level only 0.2 mV under VSTART.
 - A longer pedestal on the loaded ramp does not fix this. With 20 clocks of fall ending as AZ opens (clocks 20 to 39), the margin was 4.2 mV at tt but 8.7 mV at slow, and c0 was 8.0 and 11.2 clocks. The fall of a ramp loaded by auto-zeroed inputs follows the AZ loop's speed, which changes with the corner.
 
-The paths now park during the pedestal. The sequencer's `park` opens every column's path and connects all four dummies from the clock before RST opens until the clock after the fall ends, so ramp 4 falls with the dummy load alone, like the other three. When the paths return, each floating RIN shares its charge with ramp 4, which settles at a fixed fraction of its fall under VSTART, set mostly by the ratio of the ramp's capacitance to the 320 coupling capacitors. The pedestal is fourteen clocks (12 to 25), the paths return at clock 27, and AZ opens at 40, after thirteen clocks of settling. The preset runs from clock 2 to 5.
+The paths then parked during the pedestal. The sequencer's `park` opened every column's path and connected all four dummies from the clock before RST opened until the clock after the fall ended, so ramp 4 fell with the dummy load alone, like the other three. When the paths returned, each floating RIN shared its charge with ramp 4, which settled at a fraction of its fall under VSTART, set mostly by the ratio of the ramp's capacitance to the 320 coupling capacitors. The pedestal was fourteen clocks (12 to 25), the paths returned at clock 27, and AZ opened at 40, after thirteen clocks of settling. The two-step auto-zero (Stored pedestal across lines, below) replaced the park.
 
 | Pedestal | Corner | c0 (clocks) | Release margin, first (mV) | Release margin, worst (mV) |
 |---|---|---|---|---|
@@ -251,9 +251,30 @@ The paths now park during the pedestal. The sequencer's `park` opens every colum
 | 14 clocks parked, 13 clocks of settling, VSTART decoupled | tt / slow / fast | 7.5 / 9.9 / 7.7 | | 4.7 / 7.9 / 3.6 |
 | as above, 1.5 us of reset before the line | tt / slow / fast | 7.4 / 9.4 / 7.8 | | 4.5 / 7.3 / 3.7 |
 
-EQ no longer comes at clocks 480 and 481, where it preceded the next line's pedestal, because no path is on a ramp during the pedestal. The logic bench checks that a parked column's dummies return only while RST holds the ramp.
+EQ no longer comes at clocks 480 and 481, where it preceded the next line's pedestal.
 
-The figures come from the dark line of the channel bench (`python3 -m adc.channel_bench`, with or without `--dark`, with the signoff header of each corner, schematic cells and extracted generator, outside CI). Until the follower moved to its own bias line, the worst margin was on the signal releases, because the bright lumped column pulled the shared VBN down at the transfer and every COL rose. The parked pedestal still gives 1.7 to 2.2 times the margin at slow that it gives at tt and fast, and we did not find why. Sixteen clocks put c0 at 10.6 clocks at slow, over the 10 clocks that the plan budgets, so the pedestal is fourteen clocks, which leaves 3.7 mV at fast.
+The figures come from the dark line of the channel bench (`python3 -m adc.channel_bench`, with or without `--dark`, with the signoff header of each corner, schematic cells and extracted generator, outside CI). Until the follower moved to its own bias line, the worst margin was on the signal releases, because the bright lumped column pulled the shared VBN down at the transfer and every COL rose. The parked pedestal gave 1.7 to 2.2 times the margin at slow that it gave at tt and fast, and we did not find why. Sixteen clocks put c0 at 10.6 clocks at slow, over the 10 clocks that the plan budgets, so the pedestal was fourteen clocks, which left 3.7 mV at fast.
+
+## Stored pedestal across lines and after power-up
+
+The lines bench converts three lines in succession with two schematic columns, the lumped 310 and the extracted generator: every column dark, then the 310 at a COL step of 200 mV with test column B at 150 mV, then every column dark again. The powerup bench runs the same three lines after a 10 ns supply ramp from 0 V. The stored pedestal is VSTART less ramp 4 just before AZ opens. With the parked pedestal (`signoff sim` of both benches on the commit that added them, schematic columns, extracted generator):
+
+| Bench | Corner | Stored pedestal, lines 1, 2 and 3 (mV) | Dark columns of the failing lines |
+|---|---|---|---|
+| lines | slow | 5.43, 9.37, 25.35 | line 3 reads 16 with OVF on ramp 3, against 0 |
+| powerup | tt | -24.3, -44.4, 3.9 | line 2 reads 1792 with OVF on ramp 1 |
+| powerup | slow | -11.8, -38.4, -1.0 | lines 2 and 3 read 1792 with OVF on ramp 1 |
+| powerup | fast | -34.1, -21.4, 5.9 | line 2 reads 1792 with OVF on ramp 1 |
+
+Ramp 4 floated from the end of the pedestal until AZ opened, and the 320 coupling capacitors on low-impedance, auto-zeroed gates outweighed its own capacitor. The level that auto-zero stored therefore followed the columns' first-stage gates, which move several mV for each mV of VBN through the resistor loads and still carry the state of the line before. After a bright line the pedestal grew past the first selection instant, and while the bias lines settle after power-up it turned negative, so every dark sample started tripped.
+
+- **Two-step auto-zero.** The comparator's auto-zero is split in two. AZ1 shorts the preamp's gates to its drains and opens at clock 26, while RST still holds every ramp at VSTART, so the preamp stores its balance against a driven node. The ramps then fall for six clocks (28 to 33) with every column's path on ramp 4, and AZ2, on the second stage and the output, opens at clock 40. The second stage stores the preamp's output at the level that the fall left, so the trip level follows the generator's fall and its reset switch, whatever the gates and the bias lines do. The park went, because with AZ1 open the inputs load ramp 4 as lightly as in a conversion.
+- The lines bench at slow then stores 4.62, 4.67 and 4.67 mV, and every column of every line reads its predicted code on its predicted ramp. After power-up the first line is still wrong (c0 of 14.5 to 19.7 clocks while the bias lines settle, codes 128 to 376 with OVF), and the second and third lines are right at every corner within 1 LSB, with 2.2 to 4.7 mV stored.
+- **What it costs.** The preamp now trips P - K off its own balance, where P is the six-clock fall and K the kick of the reset switch as RST opens (about 1.4 mV at slow and 3.7 mV at fast, from the stored pedestal against the fall). The preamp's gain falls as both inputs drop with the signal, by 4% from 60 to 240 mV at slow (8.74 to 8.39 in a scratch deck of the comparator with both inputs ramped, outside CI), so the comparator range at slow grew from 0.052 to 0.094 clock (transfer bench). K also eats into the release margin, which fell from 3.70 to 2.39 mV at fast (dark line of the channel bench). Seven clocks of fall would give about 3.4 mV at fast but about 0.11 clock of range at slow, from the same figures scaled, so the fall is six clocks.
+- The second stage's loop alone, while AZ1 is open, keeps 78 to 96 degrees of phase margin (az_loop bench). CMP is seen low at once after every release in the recovery bench (0 ns against 10.3 ns at tt before), because EQ now leaves the preamp in the state that it holds at the release.
+- **Transfer charge that followed the time step.** In the first ten-column line with the two-step auto-zero, the larger columns at fast read up to 2 LSB high, because their COL fell 1.1% further than the gain table gave (`signoff sim` channel at fast). Their FD fell 1% further for the same charge, and the gain of the follower was the same in both runs (0.853, FD and COL saved in a rerun of the line deck, outside CI). TX from the logic fell 0.11 clock late in that run against 0.017 clock in the run before the change, and the bench pixel moved charge for as long as TX was high, so the charge followed the simulator's time step at TX's falling edge. The line decks and the gain table now use `pixel_line`, which moves each pulse's charge and stops. A direct ngspice check gave the same FD step within 0.06% for pulses 8% short and 20% long. The other benches drive TX from their own sources and keep `pixel`.
+- The column logic lost its `park` input with the park. The flow then gives 0 violations, 0.2744 ns of setup slack and 0.1086 ns of hold slack (`signoff sim` flow, one run), and the logic bench and reset test still report 0 failures and 0 unknown outputs.
+- The powerup bench first started from no operating point with VSTART already at 1.0 V. At slow ngspice stopped at 10 ps, with a reset switch's junction forward biased into a VDD still at 0 V. The bench now starts from the operating point with every supply at 0 V, VSTART and the bias references present, and VDD rising in 10 ns.
 
 ## Channel bench cost
 
@@ -506,13 +527,13 @@ At a boundary of B clocks (24, 48 or 96) between ramp k below and ramp k - 1 abo
 | model | the noise bench's circuit on the channel's bias bank in `.noise` (default solver); the channel bench's gain table; the IREF trim, one run of the generator alone on the conversion's load to the first reset fall at a fixed guess, then one proportional step; one dark column with the generator, the bright lumped column and the logic (d_cosim), MS_EN high (`benches/model_dark.sp`); the follower and comparator alone on ramp 4 replayed from that conversion | `dark_noise_ratio`, `dark_code_error_lsb`, the fitted spectrum, the twelve falls, the column's trips and delay, each sample's crossing in the transistors and in the model | 1.85, 1.86 and 1.98 min at tt, slow and fast (conversion 88 to 96 s, block 10 to 11 s, trim 8 to 9 s, gain table 2 s) |
 | steps | one signal phase of the generator with the ramps bench's lumped load, after one proportional IREF step, per mismatch sample | `step_24_lsb`, `step_48_lsb`, `step_96_lsb` and the starts and slopes that set them | 6.7 to 9.0 s a sample, 3.6 min for 30 |
 
-The model takes ramp 4's falls and the level that it holds at the auto-zero instant from the dark conversion itself. The column's trips and delay come from the block run, whose ramp replays those falls, so they do not come from the comparator that the model is compared with. The trips are taken relative to the level that auto-zero stored, and the conversion's own stored level is added back, because that level depends on the parked pedestal and on the 320 auto-zeroed inputs on ramp 4, which only a line run holds. The comparison therefore checks the counting, the weights and the block's trip and delay against the logic's code.
+The model takes ramp 4's falls and the level that it holds at the auto-zero instant from the dark conversion itself. The column's trips and delay come from the block run, whose ramp replays those falls, so they do not come from the comparator that the model is compared with. The trips are taken relative to the level that auto-zero stored, and the conversion's own stored level is added back, because that level is the state of ramp 4 as AZ2 opens, which only a line run holds. The comparison therefore checks the counting, the weights and the block's trip and delay against the logic's code.
 
 The delay from the preamp's balance to the CMP edge is under 0.1 clock at fast, and CMP can lead the balance. The balance is therefore sought through the whole fall, and the delay can be negative.
 
 ### Figures
 
-`signoff sim signoff/channel.toml model --corner tt,slow,fast -j 3` and `signoff sim signoff/channel.toml steps --corner tt --samples 30 -j 3` on this tree on 2026-12-24, outside CI. The noise comes from the schematic follower and comparator on the channel's bias bank. The dark conversion and the block run hold the schematic column, the conversion holds the extracted generator, and the steps come from the extracted generator. The noise and the ratios are model figures from a `.noise` estimate.
+`signoff sim signoff/channel.toml model --corner tt,slow,fast -j 3` and `signoff sim signoff/channel.toml steps --corner tt --samples 30 -j 3` on 2026-12-24, outside CI, on the tree of the parked pedestal (before the two-step auto-zero). The noise comes from the schematic follower and comparator on the channel's bias bank. The dark conversion and the block run hold the schematic column, the conversion holds the extracted generator, and the steps come from the extracted generator. The noise and the ratios are model figures from a `.noise` estimate.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -562,7 +583,7 @@ The generator-alone line gave the same twelve falls of ramp 4 as the dark conver
 
 - The merge turned the channel and dark lines into plain decks that read their inputs from a file, and the model bench still called the old deck writer. The bench now has its own one-column deck, filled the same way, with the column in the logic's first slot and the other nine slots idle.
 - At fast the delay from the preamp's balance to CMP is 0.01 to 0.08 clock sample by sample. In a trial with a smaller comparator input pair, CMP led the balance by up to 0.1 clock, and the bench failed because it sought the balance only up to the CMP edge. The balance is now sought through the whole fall.
-- Ramp 4 floats from clock 27 to 46, after the paths share their charge with it. Its level at the auto-zero instant moves by 0.1 mV or more with any change of step or tolerance, while the falls move by under 1 uV. The model therefore takes that level from the run that it is compared with.
+- With the parked pedestal, ramp 4 floated from clock 27 to 46 after the paths shared their charge with it. Its level at the auto-zero instant moved by 0.1 mV or more with any change of step or tolerance, while the falls moved by under 1 uV. The model therefore takes that level from the run that it is compared with.
 - With the noise bench's single-diode biases the dark noise ratio was 0.481, 0.512 and 0.460 at tt, slow and fast, above the row at slow. On the channel's bias bank, with 20 diodes at 20 uA, the ratio is 0.448, 0.460 and 0.441. The 0.45 stretch is missed at slow and met narrowly at tt.
 - The first fit took the floor as the white level and fitted a power law to the excess below it. The exponent came out under 1, so the law carried on through the floor, whose own flicker then counted twice. The model's CDS pair read 261 uV at tt against 284 uV from the spectrum. White and flicker are now fitted together, and the white variance comes from the band-weighted spectrum.
 - White noise through a single pole at the noise bandwidth correlated neighbouring reset samples by about e^-6.4 and gave 0.4336 instead of 0.433 for white noise alone. The model takes white noise as independent between samples, as the settling budget states.
@@ -570,7 +591,7 @@ The generator-alone line gave the same twelve falls of ramp 4 as the dark conver
 
 ## Receiving ramp at a selection instant
 
-At each selection instant the 310 lumped columns that move connect their paths to the receiving ramp, about two clocks after the selection edge. In the ten-column line of the clean-clone CI run of this tree (`.ci/run`, extracted generator, schematic columns) the receiving ramp dips below its fall by 95, 99 and 107 mV at tt (58 to 67 mV at slow, 135 to 144 mV at fast) at the 24, 48 and 96 clock instants, and stays more than 10 mV below it for 0.02 to 0.10 clock. Every code of the line is right at the three corners, so no column stopped on the dip. No row of the specification covers the dip, and we have not measured how far a moving column's comparator input goes past its trip level during it. A slower comparator or a larger image could turn it into a false stop, so it stays an open point.
+At each selection instant the 310 lumped columns that move connect their paths to the receiving ramp, about two clocks after the selection edge. In the ten-column line of the clean-clone CI run of the tree of the parked pedestal (`.ci/run`, extracted generator, schematic columns) the receiving ramp dips below its fall by 95, 99 and 107 mV at tt (58 to 67 mV at slow, 135 to 144 mV at fast) at the 24, 48 and 96 clock instants, and stays more than 10 mV below it for 0.02 to 0.10 clock. Every code of the line is right at the three corners, so no column stopped on the dip. No row of the specification covers the dip, and we have not measured how far a moving column's comparator input goes past its trip level during it. A slower comparator or a larger image could turn it into a false stop, so it stays an open point.
 
 ## Planted circuit faults
 
