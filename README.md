@@ -61,7 +61,7 @@ Figures of a `.ci/run` on a clean clone of this tree on 2026-12-24, with `../sha
 | Single-sample input-referred noise (.noise estimate, slow at 85 C) | 800 uV | | 310 uV | | met |
 | Dark noise ratio, eight signal and four reset samples (model) | 0.50 (stretch 0.45) | 0.448 | 0.460 | 0.441 | met, stretch missed at slow |
 | Model against transistors, dark-input code | 1 LSB | 0 | 0 | 0 | met |
-| Column analog power, bias share included | 30 uW | 23.2 uW | | | met |
+| Column analog power, bias share included (column bench: a dark column on ramp 1 alone, its selector held on it, no logic; a dark column converting with multiple sampling draws more) | 30 uW | 23.2 uW | | | met |
 | Auto-zero loop phase margin | 60 deg | 107.6 | 84.4 | 104.8 | met |
 | Recovery after a tripped sample, offset at -2 and +2 mV | 0.1 LSB | 0.032 | 0.026 | 0.018 | met |
 | CMP low after each ramp release | 20 ns | 10.3 | 1.9 | 4.6 | met |
@@ -71,7 +71,7 @@ Figures of a `.ci/run` on a clean clone of this tree on 2026-12-24, with `../sha
 | Spread of the four reset trip levels (kick bench) | 0.05 mV | 0.029 | 0.014 | 0.045 | met |
 | VBN kick, 310 columns crossing (VBP moves 0) | 0.1 mV | 0.010 | 0.024 | 0.010 | met |
 | Swap step on the receiving ramp, 310 columns arriving | 0.1 mV | 0.016 | 0.044 | 0.053 | met |
-| Dummy against a real comparator input | 0.3% | 0.23% | 3.69% | 0.50% | missed at slow and fast |
+| Dummy against a real comparator input (swap bench: an overexposed column, far from its trip) | 0.3% | 0.23% | 3.69% | 0.50% | missed at every corner |
 | Dark COL movement beside 310 overexposed columns, two lines | 0.1 mV | 0.078 | 0.046 | 0.152 | missed at fast |
 | Generator DRC, LVS (extracted layout) | clean, match | clean, match | | | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |

@@ -144,23 +144,25 @@ The white-noise limit of the dark noise ratio is sqrt(0.375/2) = 0.433. The nois
 | Slope mismatch, worst of six pairs | 30 seeds | | 0.190 | | 0.3 sigma | % | ramps | E |
 | Code step at the 24, 48 and 96 clock boundaries | 30 seeds | | 0.084, 0.108, 0.172 | | 0.7 sigma | LSB | steps | M, E |
 | Swap step on the receiving ramp | 310 columns arriving | 0.016 | 0.016 | 0.053 | 0.1 | mV | swap | S+E |
-| Dummy against a real comparator input | over the span | 0.23 | 0.23 | 3.69 | 0.3 | % | swap | S+E |
+| Dummy against a real comparator input | overexposed column, over the span | 0.23 | 0.23 | 3.69 | 0.3 | % | swap | S+E |
 | Trip level, reset against signal | kick bench, 310 columns crossing | 0.018 | 0.040 | 0.054 | 0.1 | mV | kick | S |
 | Spread of the four reset trip levels | kick bench | 0.014 | 0.029 | 0.045 | 0.05 | mV | kick | S |
 | VBN kick, 310 columns crossing | VBP moves 0 | 0.010 | 0.010 | 0.024 | 0.1 | mV | kick | S |
 | Dark COL movement beside 310 overexposed columns | two lines | 0.046 | 0.078 | 0.152 | 0.1 | mV | overexposed | S |
 
-The dummy match is missed at slow and fast, and the overexposed shift at fast. Both stay open with three recorded attempts (design notes, Ramp selector and Follower load on its own bias line).
+The dummy match is missed at every corner. The swap bench takes it from an overexposed column, which stays far from its trip over the whole span, so 0.23% at tt holds for such a column only. A column near its trip differs from its dummy by several percent at tt as well, because its input moves with its comparator's state (design notes, Ramp-side load of a column). The overexposed shift is missed at fast. Both rows stay open with three recorded attempts (design notes, Ramp selector and Follower load on its own bias line).
 
 ### Power, logic and area
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
-| Column analog power, bias share included | dark column | | 23.2 | | 30 | uW | column | S |
+| Column analog power, bias share included | dark column on ramp 1 alone (four reset falls and one signal fall), selector held on it, no logic | | 23.2 | | 30 | uW | column | S |
 | Worst setup slack | ss_n40C_1v60 and ff_100C_1v95 libraries, 5% derate | 0.266 | | 0.809 | at least 0 | ns | flow | R |
 | Worst hold slack | same | 0.152 | | 0.350 | at least 0 | ns | flow | R |
 | Routing and DRC violations | | | 0 | | 0 | | flow | R |
 | Generator core | common-centroid mirror and MIM array, 8.46 pF of extracted wiring | | 133,486 | | | um^2 | | E |
+
+The column bench runs ramp 1 alone, four reset falls and one signal fall, with the selector held on it and no logic. A dark column converting with multiple sampling, as the sequencer runs the line (four reset and eight signal samples, the selector's preset and EQ before every release), draws more.
 
 The flow times two libraries and no typical one. Setup is worst at the slow library (0.266 ns, 0.809 ns at fast), and hold at the fast library (0.152 ns, 0.350 ns at slow).
 
