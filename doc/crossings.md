@@ -28,25 +28,25 @@ The generator works at every crossing, and the slopes differ by at most 0.053% w
 
 ## Comparator and follower (schematic)
 
-Command: `make crossings` (`signoff sim benches/crossings.toml ramps column swap rin_path overexposed --corner CROSSING --samples 0 -j 3`), with the follower on its own bias line, the W=1.5 selector and the parked pedestal.
+Command: `make crossings` (`signoff sim benches/crossings.toml ramps column swap rin_path overexposed --corner CROSSING --samples 0 -j 3`), with the follower on its own bias line, the W=1.5 selector and the two-step auto-zero.
 
 | Crossing | c0, column bench (clocks) | Offset (mV) | Column power (uW) | RIN path (kohm) |
 |---|---|---|---|---|
-| slow and cold | 6.50 | 0.026 | 17.9 | 23.8 |
-| fast and hot, low supply | 5.17 | 0.078 | 21.3 | 12.0 |
-| ss, passives low | 5.92 | 0.032 | 18.0 | 23.8 |
-| ff, passives high | 5.29 | 0.063 | 34.3 | 5.5 |
+| slow and cold | 8.16 | 0.024 | 17.9 | 23.8 |
+| fast and hot, low supply | 7.09 | 0.061 | 21.2 | 12.0 |
+| ss, passives low | 7.89 | 0.027 | 18.1 | 23.8 |
+| ff, passives high | 7.09 | 0.052 | 34.3 | 5.5 |
 
 The comparator works at every crossing, and the RIN path stays under 30 kohm. The power row is judged at typical only. The 34 uW at ff with 1.98 V and 85 C is above the 30 uW of that row and is recorded here.
 
 | Crossing | Overexposed row (mV) | Own movement, dark neighbours (mV) | Image share (mV) |
 |---|---|---|---|
-| slow and cold | 0.054 | 0.008 | 0.046 |
-| fast and hot, low supply | 0.113 | 0.073 | 0.039 |
-| ss, passives low | 0.060 | 0.010 | 0.050 |
-| ff, passives high | 0.106 | 0.075 | 0.033 |
+| slow and cold | 0.048 | 0.002 | 0.046 |
+| fast and hot, low supply | 0.091 | 0.053 | 0.039 |
+| ss, passives low | 0.051 | 0.002 | 0.050 |
+| ff, passives high | 0.080 | 0.047 | 0.032 |
 
-The overexposed row misses 0.1 mV at both hot crossings, as it does at the fast corner, by the dark column's own movement as its FD leaks at 85 C. It stays listed in `signoff/pending`.
+The overexposed row holds at every crossing. At the fast corner, at 1.98 V, it misses 0.1 mV by the dark column's own movement as its FD leaks at 85 C, and stays listed in `signoff/pending`.
 
 ## Ramp selector (schematic, extracted generator)
 
