@@ -42,43 +42,48 @@ The line takes 484 clocks, and `doc/datasheet.md` (Line timing) lists its phases
 
 ## Results
 
-Figures of a `.ci/run` on a clean clone of this tree on 2026-12-24, with `../shared` beside it and an empty HOME. It took 27 minutes on 8 cores (1,622 s), and a second clean-clone run, after only the documents had changed, took 31 minutes (1,873 s) and gave the same 3,296 bench figures. Each ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the three rows of `signoff/pending` failing and its three faults caught, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds, its layout fault caught). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient, and the dark noise ratio and the boundary steps are model figures. The flow times its own slow and fast library corners. The channel bench took 17.4 to 19.4 CPU-minutes a corner in these runs, and the model bench 2.6 to 3.3. The second run is past the 30 minutes that CI aims at. Its channel rows took 1,533 s against 1,369 s, and the planted model fault, which runs the model bench at the three corners one after another, 320 s against 228 s. `doc/datasheet.md` gives the same figures as min, typical and max.
+Figures of a `.ci/run` on a clean clone of this tree on 2026-12-25, with `../shared` beside it and an empty HOME. It took 45 minutes on 8 cores (2,692 s), past the 30 minutes that CI aims at. It ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the three rows of `signoff/pending` failing and its three faults caught, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds, its layout fault caught). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient, and the dark noise ratio and the boundary steps are model figures. The flow times its own slow and fast library corners. In that run the channel bench took 21.1 to 21.6 CPU-minutes a corner, the lines bench 13.4, the powerup bench 10.3 to 11.4 and the model bench 2.4 to 2.8. `doc/datasheet.md` gives the same figures as min, typical and max.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Columns on the wrong ramp, ten converting at once | 0 | 0 | 0 | 0 | met |
 | Averaged-code error against the ideal channel | 1 LSB | 0 | 0 | 0 | met |
-| Every crossing a quarter clock from an edge | 0.25 clock | 0.352 | 0.216 | 0.366 | missed at slow |
-| Dark column above its trip level at every release (dark line) | 2 mV | 4.54 | 7.26 | 3.70 | met |
-| Dark-line code error, dark columns | 1 LSB | 0 | 0.375 | 0.25 | met |
+| Every crossing a quarter clock from an edge | 0.25 clock | 0.302 | 0.202 | 0.347 | missed at slow |
+| Dark column above its trip level at every release (dark line) | 2 mV | 4.21 | 6.13 | 2.39 | met |
+| Dark-line code error, dark columns | 1 LSB | 0 | 0 | 0 | met |
 | Dark columns with OVF | 0 | 0 | 0 | 0 | met |
-| Dark crossing c0 (plan budget 3 to 10 clocks) | | 7.44 | 9.39 | 7.83 | |
-| Trip level, reset against signal (channel) | 0.1 mV | 0.025 | 0.067 | 0.017 | met |
-| Spread of the four reset trip levels (channel) | 0.05 mV | 0.004 | 0.011 | 0.005 | met |
+| Dark crossing c0 (plan budget 3 to 10 clocks) | | 7.09 | 8.17 | 6.43 | |
+| Trip level, reset against signal (channel) | 0.1 mV | 0.025 | 0.041 | 0.017 | met |
+| Spread of the four reset trip levels (channel) | 0.05 mV | 0.008 | 0.007 | 0.009 | met |
+| Three lines in succession, dark, bright, dark: columns on the wrong ramp or with a wrong OVF | 0 | | 0 | | met |
+| Three lines in succession: code error of every column in every line | 1 LSB | | 1 | | met |
+| Three lines in succession: spread of the stored pedestal | 1 mV | | 0.055 | | met |
+| After power-up, from the second line: columns on the wrong ramp or with a wrong OVF | 0 | 0 | 0 | 0 | met |
+| After power-up, from the second line: code error | 1 LSB | 1 | 1 | 0 | met |
 | Slope mismatch, worst of six pairs (extracted generator) | 0.3% sigma | 0.190% | | | met |
 | Code step at the 24, 48 and 96 clock boundaries (model, extracted generator) | 0.7 LSB sigma | 0.084, 0.108, 0.172 | | | met |
-| Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0017 mV | | | met, stretch met |
+| Residual column offset after auto-zero and CDS | 1.0 mV sigma (stretch 0.5) | 0.0013 mV | | | met, stretch met |
 | Single-sample input-referred noise (.noise estimate, slow at 85 C) | 800 uV | | 310 uV | | met |
 | Dark noise ratio, eight signal and four reset samples (model) | 0.50 (stretch 0.45) | 0.448 | 0.460 | 0.441 | met, stretch missed at slow |
-| Model against transistors, dark-input code | 1 LSB | 0 | 0 | 0 | met |
-| Column analog power, bias share included (column bench: a dark column on ramp 1 alone, its selector held on it, no logic; a dark column converting with multiple sampling draws more) | 30 uW | 23.2 uW | | | met |
-| Auto-zero loop phase margin | 60 deg | 107.6 | 84.4 | 104.8 | met |
-| Recovery after a tripped sample, offset at -2 and +2 mV | 0.1 LSB | 0.032 | 0.026 | 0.018 | met |
-| CMP low after each ramp release | 20 ns | 10.3 | 1.9 | 4.6 | met |
-| Comparator delay over 0 to 240 mV | 0.1 clock | 0.019 | 0.052 | 0.014 | met |
+| Model against transistors, dark-input code | 1 LSB | 0.25 | 0.25 | 0 | met |
+| Column analog power, bias share included (column bench: a dark column on ramp 1 alone, its selector held on it, no logic; a dark column converting with multiple sampling draws more) | 30 uW | 23.1 uW | | | met |
+| Auto-zero loop phase margin, both stages and the second stage alone | 60 deg | 93.6 | 78.0 | 96.4 | met |
+| Recovery after a tripped sample, offset at -2 and +2 mV | 0.1 LSB | 0.029 | 0.040 | 0.019 | met |
+| CMP low after each ramp release | 20 ns | 0 | 0 | 0 | met |
+| Comparator delay over 0 to 240 mV | 0.1 clock | 0.002 | 0.094 | 0.002 | met |
 | RIN path, any ramp to the coupling capacitor | 30 kohm | 9.3 | 23.8 | 5.5 | met |
-| Trip level, reset against signal (kick bench) | 0.1 mV | 0.040 | 0.018 | 0.054 | met |
-| Spread of the four reset trip levels (kick bench) | 0.05 mV | 0.029 | 0.014 | 0.045 | met |
+| Trip level, reset against signal (kick bench) | 0.1 mV | 0.028 | 0.017 | 0.034 | met |
+| Spread of the four reset trip levels (kick bench) | 0.05 mV | 0.015 | 0.008 | 0.024 | met |
 | VBN kick, 310 columns crossing (VBP moves 0) | 0.1 mV | 0.010 | 0.024 | 0.010 | met |
-| Swap step on the receiving ramp, 310 columns arriving | 0.1 mV | 0.016 | 0.044 | 0.053 | met |
-| Dummy against a real comparator input (swap bench: an overexposed column, far from its trip) | 0.3% | 0.23% | 3.69% | 0.50% | missed at every corner |
-| Dark COL movement beside 310 overexposed columns, two lines | 0.1 mV | 0.078 | 0.046 | 0.152 | missed at fast |
+| Swap step on the receiving ramp, 310 columns arriving | 0.1 mV | 0.016 | 0.045 | 0.052 | met |
+| Dummy against a real comparator input (swap bench: an overexposed column, far from its trip) | 0.3% | 0.23% | 3.69% | 0.49% | missed at every corner |
+| Dark COL movement beside 310 overexposed columns, two lines | 0.1 mV | 0.062 | 0.043 | 0.105 | missed at fast |
 | Generator DRC, LVS (extracted layout) | clean, match | clean, match | | | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Routed logic, two placed columns: violations (flow) | 0 | 0 | | | met |
-| Routed logic: worst setup and hold slack, 5% derate (flow) | 0 ns, 0 ns | | 0.2655, 0.3500 | 0.8089, 0.1523 | met |
+| Routed logic: worst setup and hold slack, 5% derate (flow) | 0 ns, 0 ns | | 0.2744, 0.1893 | 0.8161, 0.1086 | met |
 
-At fast, 0.117 mV of the overexposed figure is the dark column's own movement with every neighbour dark, as the bench pixel's FD leaks at 85 C, and the image adds 0.035 mV. The generator core measures 133,486 um^2 with 8.46 pF of extracted wiring. Each VSTART strap ends in a 20 pF MIM beside it.
+A code error of 1 LSB in the line benches is one count of a single-sample column on ramp 1, whose crossing is not placed in the middle of a clock there. At fast, 0.070 mV of the overexposed figure is the dark column's own movement with every neighbour dark, as the bench pixel's FD leaks at 85 C, and the image adds 0.035 mV. The generator core measures 133,486 um^2 with 8.46 pF of extracted wiring. Each VSTART strap ends in a 20 pF MIM beside it.
 
 ## Use
 
@@ -86,7 +91,7 @@ At fast, 0.117 mV of the overexposed figure is the dark column's own movement wi
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the layout, the lumped columns and the d_cosim model, runs the channel bench at typical (about 15 to 19 CPU-minutes, depending on what else runs), and prints the ten columns and the rows' table |
+| `make` | builds the netlists, the layout, the lumped columns and the d_cosim model, runs the channel bench at typical (about 15 to 22 CPU-minutes, depending on what else runs), and prints the ten columns and the rows' table |
 | `make test` | what CI runs: the Python tests, then `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml` side by side |
 | `make logic` | the self-checking logic bench in Icarus |
 | `make logic-equivalence REFERENCE=FILE` | Yosys proof that `rtl/column_logic.sv` is cycle-equal to another copy of it, such as one taken from an earlier revision |
@@ -100,13 +105,13 @@ The tools come with the machine image: ngspice 45 with d_cosim, xschem, Verilato
 
 ## Benches
 
-Each bench prints its figures as `name = number`. CPU times are of one corner and one sample in the runs of the results above (ngspice on one thread, other runs sharing the 8 cores).
+Each bench prints its figures as `name = number`. CPU times are of one corner and one sample (ngspice on one thread, other runs sharing the 8 cores). Those of the command benches come from the run of the results above, which prints them, and those of the deck benches from the clean-clone runs of the tree before the two-step auto-zero, whose decks differed only in their auto-zero controls.
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 17.4 to 19.4 min in the clean-clone CI runs, with every core busy (dark line 3.4 to 3.6 min in the first) |
-| lines | command (`adc/lines_bench.py`, which fills the plain deck `benches/lines.sp`) | two schematic columns, the lumped 310, the generator and the logic over three lines in succession from a settled start: every column dark, then the 310 at a COL step of 200 mV and test column B at 150 mV, then dark again. Every column's ramp, OVF and code in every line against the ideal channel (`wrong_ramps`, `code_error_lsb`), and the pedestal stored in each line (`pedestal_shift_mv`) | 13.3 min at slow |
-| powerup | command (`adc/lines_bench.py --powerup`) | the same three lines after VDD rises from 0 V in 10 ns, judged from the second line on | 12.4 to 12.9 min |
+| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 21.1 to 21.6 min in the clean-clone CI run, with every core busy (dark line 3.7 to 4.0 min) |
+| lines | command (`adc/lines_bench.py`, which fills the plain deck `benches/lines.sp`) | two schematic columns, the lumped 310, the generator and the logic over three lines in succession from a settled start: every column dark, then the 310 at a COL step of 200 mV and test column B at 150 mV, then dark again. Every column's ramp, OVF and code in every line against the ideal channel (`wrong_ramps`, `code_error_lsb`), and the pedestal stored in each line (`pedestal_shift_mv`) | 13.4 min at slow |
+| powerup | command (`adc/lines_bench.py --powerup`) | the same three lines after VDD rises from 0 V in 10 ns, judged from the second line on | 10.3 to 11.4 min |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 5.5 to 6.5 min |
@@ -119,9 +124,9 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 | recovery | deck | a sample after a tripped one against one after a settled one, at -2 and +2 mV of offset | 4 s |
 | logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with CMP held high across each reset gap and every returning dummy checked against RST | 2 s |
 | logic_reset | Icarus | outputs still unknown after reset | 1.5 s |
-| model | command (`adc/model_bench.py`, `adc/model.py`) | `.noise` of follower and comparator at the trip point on the channel's bias bank, fitted as white plus flicker; the IREF trim on its own load; one dark column with the generator, the bright lumped column and the logic (d_cosim, `benches/model_dark.sp`), MS_EN high; a comparator block run on ramp 4's falls for the trips and delay. It prints `dark_noise_ratio` (eight signal and four reset samples against one CDS pair, model) with the ratios for 1, 2 and 4 samples, and `dark_code_error_lsb` (model against transistors) | 2.6 to 3.3 min in the clean-clone CI runs |
+| model | command (`adc/model_bench.py`, `adc/model.py`) | `.noise` of follower and comparator at the trip point on the channel's bias bank, fitted as white plus flicker; the IREF trim on its own load; one dark column with the generator, the bright lumped column and the logic (d_cosim, `benches/model_dark.sp`), MS_EN high; a comparator block run on ramp 4's falls for the trips and delay. It prints `dark_noise_ratio` (eight signal and four reset samples against one CDS pair, model) with the ratios for 1, 2 and 4 samples, and `dark_code_error_lsb` (model against transistors) | 2.4 to 2.8 min in the clean-clone CI run |
 | steps | command (`adc/steps_bench.py`) | one signal phase of the extracted generator per mismatch sample: the code step at the 24, 48 and 96 clock boundaries from that sample's slopes and starts, in LSB | 7 to 9 s a sample |
-| flow | command (`flow/run.py`) | the sequencer and two of a block's eight columns through the stock OpenROAD flow on sky130hd, the platform's KLayout DRC, then each corner's Liberty alone on the final database: violations, worst setup and hold slack | 6.6 to 6.8 min on one core |
+| flow | command (`flow/run.py`) | the sequencer and two of a block's eight columns through the stock OpenROAD flow on sky130hd, the platform's KLayout DRC, then each corner's Liberty alone on the final database: violations, worst setup and hold slack | 8.1 min on one core |
 
 ## Planted faults
 

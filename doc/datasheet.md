@@ -86,7 +86,7 @@ The first line after power-up converts wrongly. It stores a pedestal of 9.8 to 1
 
 ## Electrical characteristics
 
-Min and max are over the three corners, and typical is tt. Every figure comes from the clean-clone CI run of this tree on 2026-12-24 (`.ci/run`, which runs `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml`), read from its run folders. A second clean-clone run gave the same figures. The source column says what was simulated:
+Min and max are over the three corners, and typical is tt. Every figure comes from the clean-clone CI run of this tree on 2026-12-25 (`.ci/run`, which runs `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml`), read from its run folders. The source column says what was simulated:
 
 - S+E: schematic follower, comparator and selector (xschem netlists with junction areas and estimated wire loads) with the extracted generator layout.
 - S: schematic blocks alone.
@@ -101,17 +101,22 @@ Min and max are over the three corners, and typical is tt. Every figure comes fr
 | Resolution | 1 mV LSB, 13-bit code in eighths of an LSB | | 8 | | | bit | | design |
 | Code error against the ideal channel | ten columns converting at once, MS_EN high | 0 | 0 | 0 | 1 | LSB | channel | S+E |
 | Columns on the wrong ramp | ten columns | 0 | 0 | 0 | 0 | | channel | S+E |
-| Distance of every crossing from a clock edge | ten columns | 0.216 | 0.352 | 0.366 | at least 0.25 | clock | channel | S+E |
-| Dark-line code error | dark columns, eight signal and four reset samples | 0 | 0 | 0.375 | 1 | LSB | channel | S+E |
-| Dark crossing c0 | dark line | 7.44 | 7.44 | 9.39 | | clock | channel | S+E |
-| Dark column above its trip at each release | dark line | 3.70 | 4.54 | 7.26 | at least 2 | mV | channel | S+E |
+| Distance of every crossing from a clock edge | ten columns | 0.202 | 0.302 | 0.347 | at least 0.25 | clock | channel | S+E |
+| Dark-line code error | dark columns, eight signal and four reset samples | 0 | 0 | 0 | 1 | LSB | channel | S+E |
+| Dark crossing c0 | dark line | 6.43 | 7.09 | 8.17 | | clock | channel | S+E |
+| Dark column above its trip at each release | dark line | 2.39 | 4.21 | 6.13 | at least 2 | mV | channel | S+E |
 | Dark columns with OVF | dark line | 0 | 0 | 0 | 0 | | channel | S+E |
-| Trip level, reset against signal | ten-column line | 0.017 | 0.025 | 0.067 | 0.1 | mV | channel | S+E |
-| Spread of the four reset trip levels | ten-column line | 0.004 | 0.004 | 0.011 | 0.05 | mV | channel | S+E |
-| Residual column offset after auto-zero and CDS | 30 seeds | | 0.0017 | | 1.0 sigma | mV | column | S |
+| Trip level, reset against signal | ten-column line | 0.017 | 0.025 | 0.041 | 0.1 | mV | channel | S+E |
+| Spread of the four reset trip levels | ten-column line | 0.007 | 0.008 | 0.009 | 0.05 | mV | channel | S+E |
+| Three lines in succession, dark, bright, dark: columns on the wrong ramp or with a wrong OVF | slow, settled start | | | 0 | 0 | | lines | S+E |
+| Three lines in succession: code error of every column in every line | slow, settled start | | | 1 | 1 | LSB | lines | S+E |
+| Three lines in succession: spread of the stored pedestal | slow, settled start | | | 0.055 | 1 | mV | lines | S+E |
+| After power-up: columns on the wrong ramp or with a wrong OVF | from the second line | 0 | 0 | 0 | 0 | | powerup | S+E |
+| After power-up: code error | from the second line | 0 | 1 | 1 | 1 | LSB | powerup | S+E |
+| Residual column offset after auto-zero and CDS | 30 seeds | | 0.0013 | | 1.0 sigma | mV | column | S |
 | IREF after trim | ramp slope 1 mV a clock | 3.17 | 3.44 | 3.63 | | uA | channel | S+E |
 
-The count margin is missed at slow. Three recorded attempts are in the design notes (Count margin).
+The count margin is missed at slow. Three recorded attempts are in the design notes (Count margin). A code error of 1 LSB in the line benches is one count of a single-sample column on ramp 1, whose crossing those benches do not place in the middle of a clock.
 
 ### Noise
 
@@ -123,7 +128,7 @@ The count margin is missed at slow. Three recorded attempts are in the design no
 | Dark noise ratio, 1, 2 and 4 signal samples | typical | | 0.792, 0.618, 0.511 | | | | model | M |
 | White density at FD | | 60.8 | 67.8 | 77.3 | | nV/rtHz | model | M |
 | Flicker density at 1 kHz, at FD | | 752 | 752 | 767 | | nV/rtHz | model | M |
-| Model against transistors, dark-input code | one dark column, MS_EN high | 0 | 0 | 0 | 1 | LSB | model | M, S+E |
+| Model against transistors, dark-input code | one dark column, MS_EN high | 0 | 0.25 | 0.25 | 1 | LSB | model | M, S+E |
 
 The white-noise limit of the dark noise ratio is sqrt(0.375/2) = 0.433. The noise figures are `.noise` estimates, since ngspice has no periodic noise analysis.
 
@@ -131,10 +136,10 @@ The white-noise limit of the dark noise ratio is sqrt(0.375/2) = 0.433. The nois
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
-| Delay change over a 0 to 240 mV signal | five single-sample columns | 0.014 | 0.019 | 0.052 | 0.1 | clock | transfer | S |
-| Recovery after a tripped sample | offset at -2 and +2 mV | 0.017 | 0.032 | 0.032 | 0.1 | LSB | recovery | S |
-| CMP low after each ramp release | | 1.9 | 10.3 | 10.3 | at most 20 | ns | recovery | S |
-| Auto-zero loop phase margin | | 84.4 | 107.6 | 107.6 | at least 60 | deg | az_loop | S |
+| Delay change over a 0 to 240 mV signal | five single-sample columns | 0.002 | 0.002 | 0.094 | 0.1 | clock | transfer | S |
+| Recovery after a tripped sample | offset at -2 and +2 mV | 0.015 | 0.029 | 0.040 | 0.1 | LSB | recovery | S |
+| CMP low after each ramp release | | 0 | 0 | 0 | at most 20 | ns | recovery | S |
+| Auto-zero loop phase margin | both stages, and the second stage alone while AZ1 is open | 78.0 | 93.6 | 96.4 | at least 60 | deg | az_loop | S |
 | RIN path, any ramp to the coupling capacitor | over the ramp span | 5.5 | 9.3 | 23.8 | 30 | kohm | rin_path | S |
 
 ### Ramps and column interaction
@@ -143,12 +148,12 @@ The white-noise limit of the dark noise ratio is sqrt(0.375/2) = 0.433. The nois
 |---|---|---|---|---|---|---|---|---|
 | Slope mismatch, worst of six pairs | 30 seeds | | 0.190 | | 0.3 sigma | % | ramps | E |
 | Code step at the 24, 48 and 96 clock boundaries | 30 seeds | | 0.084, 0.108, 0.172 | | 0.7 sigma | LSB | steps | M, E |
-| Swap step on the receiving ramp | 310 columns arriving | 0.016 | 0.016 | 0.053 | 0.1 | mV | swap | S+E |
+| Swap step on the receiving ramp | 310 columns arriving | 0.016 | 0.016 | 0.052 | 0.1 | mV | swap | S+E |
 | Dummy against a real comparator input | overexposed column, over the span | 0.23 | 0.23 | 3.69 | 0.3 | % | swap | S+E |
-| Trip level, reset against signal | kick bench, 310 columns crossing | 0.018 | 0.040 | 0.054 | 0.1 | mV | kick | S |
-| Spread of the four reset trip levels | kick bench | 0.014 | 0.029 | 0.045 | 0.05 | mV | kick | S |
+| Trip level, reset against signal | kick bench, 310 columns crossing | 0.017 | 0.028 | 0.034 | 0.1 | mV | kick | S |
+| Spread of the four reset trip levels | kick bench | 0.008 | 0.015 | 0.024 | 0.05 | mV | kick | S |
 | VBN kick, 310 columns crossing | VBP moves 0 | 0.010 | 0.010 | 0.024 | 0.1 | mV | kick | S |
-| Dark COL movement beside 310 overexposed columns | two lines | 0.046 | 0.078 | 0.152 | 0.1 | mV | overexposed | S |
+| Dark COL movement beside 310 overexposed columns | two lines | 0.043 | 0.062 | 0.105 | 0.1 | mV | overexposed | S |
 
 The dummy match is missed at every corner. The swap bench takes it from an overexposed column, which stays far from its trip over the whole span, so 0.23% at tt holds for such a column only. A column near its trip differs from its dummy by several percent at tt as well, because its input moves with its comparator's state (design notes, Ramp-side load of a column). The overexposed shift is missed at fast. Both rows stay open with three recorded attempts (design notes, Ramp selector and Follower load on its own bias line).
 
@@ -156,15 +161,15 @@ The dummy match is missed at every corner. The swap bench takes it from an overe
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
-| Column analog power, bias share included | dark column on ramp 1 alone (four reset falls and one signal fall), selector held on it, no logic | | 23.2 | | 30 | uW | column | S |
-| Worst setup slack | ss_n40C_1v60 and ff_100C_1v95 libraries, 5% derate | 0.266 | | 0.809 | at least 0 | ns | flow | R |
-| Worst hold slack | same | 0.152 | | 0.350 | at least 0 | ns | flow | R |
+| Column analog power, bias share included | dark column on ramp 1 alone (four reset falls and one signal fall), selector held on it, no logic | | 23.1 | | 30 | uW | column | S |
+| Worst setup slack | ss_n40C_1v60 and ff_100C_1v95 libraries, 5% derate | 0.274 | | 0.816 | at least 0 | ns | flow | R |
+| Worst hold slack | same | 0.109 | | 0.189 | at least 0 | ns | flow | R |
 | Routing and DRC violations | | | 0 | | 0 | | flow | R |
 | Generator core | common-centroid mirror and MIM array, 8.46 pF of extracted wiring | | 133,486 | | | um^2 | | E |
 
 The column bench runs ramp 1 alone, four reset falls and one signal fall, with the selector held on it and no logic. A dark column converting with multiple sampling, as the sequencer runs the line (four reset and eight signal samples, the selector's preset and EQ before every release), draws more.
 
-The flow times two libraries and no typical one. Setup is worst at the slow library (0.266 ns, 0.809 ns at fast), and hold at the fast library (0.152 ns, 0.350 ns at slow).
+The flow times two libraries and no typical one. Setup is worst at the slow library (0.274 ns, 0.816 ns at fast), and hold at the fast library (0.109 ns, 0.189 ns at slow).
 
 ## Plots
 

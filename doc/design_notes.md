@@ -274,6 +274,19 @@ Ramp 4 floated from the end of the pedestal until AZ opened, and the 320 couplin
 - The second stage's loop alone, while AZ1 is open, keeps 78 to 96 degrees of phase margin (az_loop bench). CMP is seen low at once after every release in the recovery bench (0 ns against 10.3 ns at tt before), because EQ now leaves the preamp in the state that it holds at the release.
 - **Transfer charge that followed the time step.** In the first ten-column line with the two-step auto-zero, the larger columns at fast read up to 2 LSB high, because their COL fell 1.1% further than the gain table gave (`signoff sim` channel at fast). Their FD fell 1% further for the same charge, and the gain of the follower was the same in both runs (0.853, FD and COL saved in a rerun of the line deck, outside CI). TX from the logic fell 0.11 clock late in that run against 0.017 clock in the run before the change, and the bench pixel moved charge for as long as TX was high, so the charge followed the simulator's time step at TX's falling edge. The line decks and the gain table now use `pixel_line`, which moves each pulse's charge and stops. A direct ngspice check gave the same FD step within 0.06% for pulses 8% short and 20% long. The other benches drive TX from their own sources and keep `pixel`.
 - The column logic lost its `park` input with the park. The flow then gives 0 violations, 0.2744 ns of setup slack and 0.1086 ns of hold slack (`signoff sim` flow, one run), and the logic bench and reset test still report 0 failures and 0 unknown outputs.
+- Rows that moved, from the clean-clone CI runs before and after the change (tt, slow and fast):
+
+| Row | Limit | Parked pedestal | Two-step auto-zero |
+|---|---|---|---|
+| Release margin, dark line (mV) | 2 | 4.54, 7.26, 3.70 | 4.21, 6.13, 2.39 |
+| Dark crossing c0 (clock) | 3 to 10 | 7.44, 9.39, 7.83 | 7.09, 8.17, 6.43 |
+| Count margin (clock) | 0.25 | 0.352, 0.216, 0.366 | 0.302, 0.202, 0.347 |
+| Comparator range (clock) | 0.1 | 0.019, 0.052, 0.014 | 0.002, 0.094, 0.002 |
+| Auto-zero phase margin (deg) | 60 | 107.6, 84.4, 104.8 | 93.6, 78.0, 96.4 |
+| CMP low after a release (ns) | 20 | 10.3, 1.9, 4.6 | 0, 0, 0 |
+| Model against transistors (LSB) | 1 | 0, 0, 0 | 0.25, 0.25, 0 |
+| Dark COL beside 310 overexposed columns (mV) | 0.1 | 0.078, 0.046, 0.152 | 0.062, 0.043, 0.105 |
+
 - The powerup bench first started from no operating point with VSTART already at 1.0 V. At slow ngspice stopped at 10 ps, with a reset switch's junction forward biased into a VDD still at 0 V. The bench now starts from the operating point with every supply at 0 V, VSTART and the bias references present, and VDD rising in 10 ns.
 
 ## Channel bench cost
