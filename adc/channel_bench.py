@@ -22,10 +22,10 @@ TRANSFER = (180, 190)         # TX, as the sequencer drives it
 SIGNAL = 228
 TARGETS = [12, 22, 26, 36, 46, 50, 72, 94, 98, 168]    # counts of the first signal sample
 BRIGHT_TARGET = 200           # the lumped column crosses late on ramp 1
-INJECTION = (41, 43)          # small FD charge that places the reset crossings, after AZ opens at 40
+INJECTION = (41, 43)          # small FD charge that places the reset crossings, after AZ2 opens at 40
 PIXRST_END = 16
 GAIN_START = 20e-9
-TRIM_TX = 90e-9               # bright charge onto the trim load's FD after AZ opens
+TRIM_TX = 90e-9               # bright charge onto the trim load's FD after both auto-zero switches open
 TRIM_RELEASE = 500e-9
 SETTLE_MV = 0.05
 GAIN_CHARGES = [k * 0.2e-15 for k in range(20)]     # COL steps of 0 to at least 280 mV at every corner
@@ -56,8 +56,8 @@ def target_ramp(target):
 
 # TRIM LOAD
 # The channel's own ramp load: the lumped column and the ten test columns, lumped tenfold, dark, their
-# paths on ramp 4 and their dummies on the other ramps after a preset as the logic makes it. AZ opens
-# before the release, because a closed AZ puts the coupling capacitors on a low-impedance node.
+# paths on ramp 4 and their dummies on the other ramps after a preset as the logic makes it. AZ1 and
+# AZ2 open before the release, because a closed one puts the coupling capacitors on a low-impedance node.
 
 def trim_load(bright_charge):
     """Every column on ramp 4 and far above its trip level, as at the first signal release.

@@ -6,7 +6,7 @@ Channel, one dark column and nine dark lumped columns converting one line
 
 * LINE TIMING
 * Cycle c of the line starts at first_edge + c*clock. TX runs from clock 180 to 190, and each
-* column's small reset charge leaves FD between clocks 41 and 43, after AZ opens at 40.
+* column's small reset charge leaves FD between clocks 41 and 43, after AZ2 opens at 40.
 .param clock=10n settle=1.5u
 .param first_edge={settle + 20n}
 .param clock_on={first_edge - 6.25*clock}

@@ -9,7 +9,7 @@ Shared-bias kick, one test column beside 310 lumped columns
 .option gmin=1e-15
 .option reltol=1e-5
 
-* The test pixel gives up about 2 mV of COL as AZ opens, so its reset crossings come two clocks
+* The test pixel gives up about 2 mV of COL as AZ2 opens, so its reset crossings come two clocks
 * after those of the lumped columns, and about 7 mV more at the transfer.
 .param q_offset=25a
 

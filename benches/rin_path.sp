@@ -49,7 +49,7 @@ xbuf_dum3 dum3_in 0 0 vdd vdd dum3 sky130_fd_sc_hd__buf_2
 xbuf_dum4 dum4_in 0 0 vdd vdd dum4 sky130_fd_sc_hd__buf_2
 
 * COMPARATOR IN AUTO-ZERO
-* AZ is closed so that the gates sit at their stored levels. The path sees no DC current, so
+* AZ1 and AZ2 are closed so that the gates sit at their stored levels. The path sees no DC current, so
 * its resistance does not depend on the comparator's state.
 vaz az_in 0 {vdd}
 veq eq_in 0 0

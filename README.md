@@ -42,7 +42,7 @@ The line takes 484 clocks, and `doc/datasheet.md` (Line timing) lists its phases
 
 ## Results
 
-Figures of a `.ci/run` on a clean clone of this tree on 2026-12-25, with `../shared` beside it and an empty HOME. It took 45 minutes on 8 cores (2,692 s), past the 30 minutes that CI aims at. It ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the three rows of `signoff/pending` failing and its three faults caught, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds, its layout fault caught). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient, and the dark noise ratio and the boundary steps are model figures. The flow times its own slow and fast library corners. In that run the channel bench took 21.1 to 21.6 CPU-minutes a corner, the lines bench 13.4, the powerup bench 10.3 to 11.4 and the model bench 2.4 to 2.8. `doc/datasheet.md` gives the same figures as min, typical and max.
+Figures of a `.ci/run` on a clean clone of this tree on 2026-12-25, with `../shared` beside it and an empty HOME. It took 40 minutes on 8 cores (2,374 s), past the 30 minutes that CI aims at. A first clean-clone run of the same circuits and benches, before the line benches' rows moved to the head of the channel configuration, took 45 minutes (2,692 s) and gave the same figures. It ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the three rows of `signoff/pending` failing and its three faults caught, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds, its layout fault caught). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient, and the dark noise ratio and the boundary steps are model figures. The flow times its own slow and fast library corners. In that run the channel bench took 20.6 to 21.6 CPU-minutes a corner, the lines bench 14.6, the powerup bench 12.1 to 14.2 and the model bench 2.8 to 3.3. `doc/datasheet.md` gives the same figures as min, typical and max.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -109,9 +109,9 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 21.1 to 21.6 min in the clean-clone CI run, with every core busy (dark line 3.7 to 4.0 min) |
-| lines | command (`adc/lines_bench.py`, which fills the plain deck `benches/lines.sp`) | two schematic columns, the lumped 310, the generator and the logic over three lines in succession from a settled start: every column dark, then the 310 at a COL step of 200 mV and test column B at 150 mV, then dark again. Every column's ramp, OVF and code in every line against the ideal channel (`wrong_ramps`, `code_error_lsb`), and the pedestal stored in each line (`pedestal_shift_mv`) | 13.4 min at slow |
-| powerup | command (`adc/lines_bench.py --powerup`) | the same three lines after VDD rises from 0 V in 10 ns, judged from the second line on | 10.3 to 11.4 min |
+| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 20.6 to 21.6 min in the clean-clone CI run, with every core busy |
+| lines | command (`adc/lines_bench.py`, which fills the plain deck `benches/lines.sp`) | two schematic columns, the lumped 310, the generator and the logic over three lines in succession from a settled start: every column dark, then the 310 at a COL step of 200 mV and test column B at 150 mV, then dark again. Every column's ramp, OVF and code in every line against the ideal channel (`wrong_ramps`, `code_error_lsb`), and the pedestal stored in each line (`pedestal_shift_mv`) | 14.6 min at slow |
+| powerup | command (`adc/lines_bench.py --powerup`) | the same three lines after VDD rises from 0 V in 10 ns, judged from the second line on | 12.1 to 14.2 min |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 5.5 to 6.5 min |
@@ -124,9 +124,9 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 | recovery | deck | a sample after a tripped one against one after a settled one, at -2 and +2 mV of offset | 4 s |
 | logic | Icarus | self-checking bench of the sequencer and column logic against an ideal channel, with CMP held high across each reset gap and every returning dummy checked against RST | 2 s |
 | logic_reset | Icarus | outputs still unknown after reset | 1.5 s |
-| model | command (`adc/model_bench.py`, `adc/model.py`) | `.noise` of follower and comparator at the trip point on the channel's bias bank, fitted as white plus flicker; the IREF trim on its own load; one dark column with the generator, the bright lumped column and the logic (d_cosim, `benches/model_dark.sp`), MS_EN high; a comparator block run on ramp 4's falls for the trips and delay. It prints `dark_noise_ratio` (eight signal and four reset samples against one CDS pair, model) with the ratios for 1, 2 and 4 samples, and `dark_code_error_lsb` (model against transistors) | 2.4 to 2.8 min in the clean-clone CI run |
+| model | command (`adc/model_bench.py`, `adc/model.py`) | `.noise` of follower and comparator at the trip point on the channel's bias bank, fitted as white plus flicker; the IREF trim on its own load; one dark column with the generator, the bright lumped column and the logic (d_cosim, `benches/model_dark.sp`), MS_EN high; a comparator block run on ramp 4's falls for the trips and delay. It prints `dark_noise_ratio` (eight signal and four reset samples against one CDS pair, model) with the ratios for 1, 2 and 4 samples, and `dark_code_error_lsb` (model against transistors) | 2.8 to 3.3 min in the clean-clone CI run |
 | steps | command (`adc/steps_bench.py`) | one signal phase of the extracted generator per mismatch sample: the code step at the 24, 48 and 96 clock boundaries from that sample's slopes and starts, in LSB | 7 to 9 s a sample |
-| flow | command (`flow/run.py`) | the sequencer and two of a block's eight columns through the stock OpenROAD flow on sky130hd, the platform's KLayout DRC, then each corner's Liberty alone on the final database: violations, worst setup and hold slack | 8.1 min on one core |
+| flow | command (`flow/run.py`) | the sequencer and two of a block's eight columns through the stock OpenROAD flow on sky130hd, the platform's KLayout DRC, then each corner's Liberty alone on the final database: violations, worst setup and hold slack | 8.3 min on one core |
 
 ## Planted faults
 

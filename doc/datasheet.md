@@ -86,7 +86,7 @@ The first line after power-up converts wrongly. It stores a pedestal of 9.8 to 1
 
 ## Electrical characteristics
 
-Min and max are over the three corners, and typical is tt. Every figure comes from the clean-clone CI run of this tree on 2026-12-25 (`.ci/run`, which runs `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml`), read from its run folders. The source column says what was simulated:
+Min and max are over the three corners, and typical is tt. Every figure comes from the clean-clone CI run of this tree on 2026-12-25 (`.ci/run`, which runs `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml`), read from its run folders. An earlier clean-clone run of the same circuits gave the same figures. The source column says what was simulated:
 
 - S+E: schematic follower, comparator and selector (xschem netlists with junction areas and estimated wire loads) with the extracted generator layout.
 - S: schematic blocks alone.
