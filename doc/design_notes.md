@@ -287,6 +287,7 @@ Ramp 4 floated from the end of the pedestal until AZ opened, and the 320 couplin
 | Model against transistors (LSB) | 1 | 0, 0, 0 | 0.25, 0.25, 0 |
 | Dark COL beside 310 overexposed columns (mV) | 0.1 | 0.078, 0.046, 0.152 | 0.062, 0.043, 0.105 |
 
+- The channel bench took 20.6 to 21.6 CPU-minutes a corner in the clean-clone CI run of this tree, against 17.4 to 19.4 before, over the 20 that the plan budgets. We have not looked into which of the changes costs the time.
 - The powerup bench first started from no operating point with VSTART already at 1.0 V. At slow ngspice stopped at 10 ps, with a reset switch's junction forward biased into a VDD still at 0 V. The bench now starts from the operating point with every supply at 0 V, VSTART and the bias references present, and VDD rising in 10 ns.
 
 ## Channel bench cost
