@@ -369,8 +369,8 @@ xbias vdd 0 vbl vcl vbn vbp bias_bank
 * RAMPS
 * Ramp 4 rests at the generator's held level through AZ1, falls over the pedestal to its level of
 * the AZ2 instant and rests there until RST closes, then follows the generator's straight falls
-* from the level that each leaves. Ramps 1 to 3 carry the
-* dummies alone and rest at ramp 4's first level.
+* from the level that each leaves. Ramps 1 to 3 carry the dummies alone and rest at ramp 4's first
+* level.
 vramp4 ramp4_src 0 pwl({ramp})
 rramp4 ramp4_src gen4 {resistance}
 vrest rest 0 {rest:.6f}

@@ -82,7 +82,7 @@ The corners are tt at 1.80 V and 27 C, slow (ss, 1.62 V, -20 C, resistors and ca
 
 The powerup bench runs this order at every corner. VSTART (1.00 V) and the reference currents of the bias lines are applied first. VDD then rises from 0 V to its corner value in 10 ns, and the bias lines VBL, VCL, VBN and VBP come up with it and settle over several microseconds. RST_N rises 50 ns after VDD is up, and the first line starts on the next clock.
 
-The first line after power-up converts wrongly. It stores a pedestal of 9.8 to 12.4 mV over the corners, against 2.2 to 4.7 mV in the lines after it, so a dark column crosses 14 to 20 clocks into each sample and sets OVF. Every line from the second on, which starts 4.9 us after VDD, is right at every corner. The system must discard the first line.
+The first line after power-up converts wrongly. It stores a pedestal of 9.8 to 12.4 mV over the corners, against 2.2 to 4.7 mV in the lines after it (powerup bench, clean-clone CI run, schematic columns and extracted generator), so a dark column crosses 14 to 20 clocks into each sample and sets OVF. Every line from the second on, which starts 4.9 us after VDD, is right at every corner. The system must discard the first line.
 
 ## Electrical characteristics
 
