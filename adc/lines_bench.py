@@ -1,4 +1,5 @@
-"""Lines bench: two columns and the lumped 310 convert three lines in succession, dark, bright, dark."""
+"""Lines bench: two columns and the lumped 310 convert lines in succession, from a settled start or
+after power-up."""
 import re
 import sys
 
@@ -10,9 +11,17 @@ AZ2_OPEN = 40
 DECK = ROOT / "benches/lines.sp"
 
 # IMAGE
-# COL steps of the bank (310 columns) and of the two test columns, line by line. Column 0 stays dark.
-BANK_MV = (0, 200, 0)
-COLUMN_MV = ((0, 0, 0), (0, 150, 0))
+# COL steps of the bank (310 columns) and of the two test columns, line by line, by start. Column 0
+# stays dark. From a settled start one bright line sits between two dark ones. After power-up the
+# first line is discarded and every later line is bright, with column 1 at the middle of ramp 1's
+# range (crossing near 168 clocks), so that bright lines follow each other while the bias lines
+# settle.
+POWERUP_LINES = 8
+IMAGES = {
+    "settled": dict(bank=(0, 200, 0), columns=((0, 0, 0), (0, 150, 0))),
+    "powerup": dict(bank=(0,) + (200,) * (POWERUP_LINES - 1),
+                    columns=((0,) * POWERUP_LINES, (0,) + (165,) * (POWERUP_LINES - 1))),
+}
 
 # STARTS
 # From a settled start the biases are held at their operating point and the logic in reset for
@@ -23,7 +32,6 @@ STARTS = {
     "settled": dict(steady=1, settle=channel.SETTLE, supply_ramp=1e-9, first_judged=1),
     "powerup": dict(steady=0, settle=45e-9, supply_ramp=10e-9, first_judged=2),
 }
-
 
 class Line:
     """Waveforms of one line of a run, timed from that line's cycle 0."""
@@ -124,6 +132,15 @@ def evaluate(waves, log, first_edge, steps, vdd):
     return results
 
 
+def first_right(results):
+    """First line from which every line is right, None where the last is not."""
+    first = None
+    for n, line in enumerate(results, 1):
+        right = all(not row["wrong"] and row["error_lsb"] <= RIGHT_LSB for row in line["rows"])
+        first = (first or n) if right else None
+    return first
+
+
 def summary(results, first_judged):
     """Wrong ramps, worst code error and the pedestal's spread over the judged lines."""
     judged = results[first_judged - 1:]
@@ -136,7 +153,34 @@ def summary(results, first_judged):
                 pedestal_shift_mv=max(pedestals) - min(pedestals))
 
 
+# RIGHT
+# A line is right where every column takes its predicted ramp and OVF and reads within 1 LSB of its
+# predicted code, as the binding row on the extracted generator reads.
+RIGHT_LSB = 1.0
+
+
 # INPUTS
+
+def image_charges(image, table):
+    """FD charges of the bank pixel and each test pixel, the lines that transfer them, and each line's
+    isolated COL steps in probe order.
+
+    The pixels share one transfer enable and each holds one charge, so a line is lit where the bank
+    is, and each test column has one step in every lit line and none in the others.
+    """
+    bank, columns = image["bank"], image["columns"]
+    transfers = [bool(mv) for mv in bank]
+    if not any(transfers) or any(len(c) != len(bank) for c in columns):
+        raise TrimError("the image needs a lit line and one step per line for every column")
+    levels = [bank[transfers.index(True)]] + [c[transfers.index(True)] for c in columns]
+    for level, line in zip(levels, [bank] + list(columns)):
+        if list(line) != [level if lit else 0 for lit in transfers]:
+            raise TrimError("a pixel holds one charge: the same step in every lit line and none elsewhere")
+    charges = [channel.charge_for(mv * 1e-3, table) if mv else 0.0 for mv in levels]
+    steps = [[channel.isolated_step(0.0, charge if lit else 0.0, table) for charge in charges[1:] + charges[:1]]
+             for lit in transfers]
+    return charges, transfers, steps
+
 
 def run_inputs(header, netlist, workdir, iref, ports, bias, start, charges, transfers):
     """charges: FD charge of the bank pixel (one column's share) and of each test pixel.
@@ -185,17 +229,7 @@ def main(argv=None):
                             includes=channel.trim_files(), release=channel.TRIM_RELEASE)
         bias = channel.bias_point(header, workdir)
 
-        # Each pixel that carries charge holds that of its bright line, and transfers only there.
-        bright_lines = [n for n, mv in enumerate(BANK_MV) if mv]
-        if len(bright_lines) != 1 or any(mv for c in COLUMN_MV for k, mv in enumerate(c) if k != bright_lines[0]):
-            raise TrimError("the bench transfers charge in exactly one line")
-        lit = bright_lines[0]
-        charges = [channel.charge_for(BANK_MV[lit] * 1e-3, table) if BANK_MV[lit] else 0.0]
-        charges += [channel.charge_for(c[lit] * 1e-3, table) if c[lit] else 0.0 for c in COLUMN_MV]
-        transfers = [n == lit for n in range(len(BANK_MV))]
-        steps = [[channel.isolated_step(0.0, charge if n == lit else 0.0, table)
-                  for charge in charges[1:] + charges[:1]] for n in range(len(BANK_MV))]
-
+        charges, transfers, steps = image_charges(IMAGES[mode], table)
         inputs = run_inputs(header, netlist, workdir, iref, ports, bias, start, charges, transfers)
         (workdir / "inputs.spice").write_text(inputs)
         log = run_ngspice(DECK.read_text(), workdir, "lines")
@@ -213,6 +247,11 @@ def main(argv=None):
     print("iref_ua = %.4f" % (iref * 1e6))
     print_lines(results)
     print("first_judged_line = %d" % start["first_judged"])
+    right = first_right(results)
+    if right is not None:
+        print("first_right_line = %d" % right)
+    else:
+        print("lines bench: the last line is not right", file=sys.stderr)
     for name, value in figures.items():
         print("%s = %s" % (name, ("%d" if name == "wrong_ramps" else "%.4f") % value))
     channel.print_cpu()
@@ -223,6 +262,8 @@ def print_lines(results):
     names = ("a", "b", "bank")
     for n, line in enumerate(results, 1):
         print("pedestal_line%d_mv = %.4f" % (n, line["pedestal"]))
+        print("wrong_line%d = %d" % (n, sum(row["wrong"] for row in line["rows"])))
+        print("error_line%d_lsb = %.4f" % (n, max(row["error_lsb"] for row in line["rows"])))
         for name, row in zip(names, line["rows"]):
             key = "%s_line%d" % (name, n)
             print("code_%s = %d" % (key, row["code"]))

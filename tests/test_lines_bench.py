@@ -6,7 +6,7 @@ import pytest
 from adc import channel_bench as channel, lines_bench as bench, rawfile
 from adc.trim import TrimError
 
-from tests.test_channel_bench import HEADER, deck_timing
+from tests.test_channel_bench import HEADER, LINEAR, deck_timing
 
 
 def code_lines(lines, codes=None):
@@ -184,7 +184,55 @@ def test_deck_timing_matches_the_bench():
     assert timing["first_edge"] == pytest.approx(channel.FIRST_EDGE)
     assert timing["clock_on"] == pytest.approx(channel.CLOCK_ON)
     assert timing["line_end"] == pytest.approx(channel.FIRST_EDGE + (3 * bench.LINE + 1) * channel.CLOCK)
-    assert len(bench.BANK_MV) == len(bench.COLUMN_MV[0]) == 3
+    assert len(bench.IMAGES["settled"]["bank"]) == 3
+
+
+@pytest.mark.parametrize("mode", ["settled", "powerup"])
+def test_each_image_gives_every_column_a_step_in_every_line(mode):
+    image = bench.IMAGES[mode]
+    assert all(len(column) == len(image["bank"]) for column in image["columns"])
+    charges, transfers, steps = bench.image_charges(image, LINEAR)
+    assert len(transfers) == len(steps) == len(image["bank"]) and not transfers[0]
+
+
+def test_the_powerup_image_has_bright_lines_in_succession_from_the_first_judged():
+    image = bench.IMAGES["powerup"]
+    judged = bench.STARTS["powerup"]["first_judged"]
+    assert all(image["bank"][judged - 1:judged + 1]) and len(image["bank"]) >= judged + 1
+    assert all(image["columns"][1][judged - 1:judged + 1]) and not any(image["columns"][0])
+
+
+def test_image_charges_give_each_lit_line_its_steps():
+    image = dict(bank=(0, 200, 200, 0), columns=((0, 0, 0, 0), (0, 150, 150, 0)))
+    charges, transfers, steps = bench.image_charges(image, LINEAR)
+    assert transfers == [False, True, True, False]
+    assert charges == pytest.approx([2.0e-15, 0.0, 1.5e-15])
+    # probe order: column 0, column 1, bank
+    assert steps[1] == pytest.approx([0.0, 0.150, 0.200])
+    assert steps[2] == steps[1] and steps[0] == steps[3] == pytest.approx([0.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("image", [dict(bank=(0, 200, 0), columns=((0, 150, 150), (0, 0, 0))),
+                                   dict(bank=(0, 200, 200), columns=((0, 0, 0), (0, 150, 100))),
+                                   dict(bank=(0, 0, 0), columns=((0, 0, 0), (0, 0, 0))),
+                                   dict(bank=(0, 200, 0), columns=((0, 0), (0, 150, 0)))])
+def test_an_image_a_pixel_cannot_hold_fails(image):
+    with pytest.raises(TrimError):
+        bench.image_charges(image, LINEAR)
+
+
+def lines_of(errors, wrong=None):
+    wrong = wrong or [False] * len(errors)
+    return [dict(pedestal=0.0, rows=rows([e, 0, 0], (w, False, False))) for e, w in zip(errors, wrong)]
+
+
+def test_the_first_right_line_is_the_first_of_a_right_run_to_the_end():
+    assert bench.first_right(lines_of([3.0, 2.0, 1.0, 0.5])) == 3
+    assert bench.first_right(lines_of([3.0, 0.5, 2.0, 1.0, 0.0])) == 4
+    assert bench.first_right(lines_of([0.0, 0.5, 0.25])) == 1
+    assert bench.first_right(lines_of([0.0, 0.5, 1.25])) is None
+    assert bench.first_right(lines_of([0.0, 0.5, 0.0], [False, False, True])) is None
+    assert bench.first_right(lines_of([0.0, 0.0, 0.0], [True, False, False])) == 2
 
 
 def test_fallback_prefers_the_column_then_the_line():

@@ -112,7 +112,7 @@ Min and max are over the three corners, and typical is tt. Every figure comes fr
 | Three lines in succession: code error of every column in every line | slow, settled start | | | 1 | 1 | LSB | lines | S+E |
 | Three lines in succession: spread of the stored pedestal | slow, settled start | | | 0.055 | 1 | mV | lines | S+E |
 | After power-up: columns on the wrong ramp or with a wrong OVF | from the second line | 0 | 0 | 0 | 0 | | powerup | S+E |
-| After power-up: code error | from the second line | 0 | 1 | 1 | 1 | LSB | powerup | S+E |
+| After power-up: code error | from the second line, seven bright lines (`signoff sim`) | 1 | 1 | 2.75 | 1 | LSB | powerup | S+E |
 | Residual column offset after auto-zero and CDS | 30 seeds | | 0.0013 | | 1.0 sigma | mV | column | S |
 | IREF after trim | ramp slope 1 mV a clock | 3.17 | 3.44 | 3.63 | | uA | channel | S+E |
 
