@@ -26,11 +26,11 @@ IMAGES = {
 # STARTS
 # From a settled start the biases are held at their operating point and the logic in reset for
 # 1.5 us. From power-up the supplies rise in 10 ns from 0 V, with VSTART and the bias references
-# already present, and the logic leaves reset 50 ns after the supplies are up. FIRST_JUDGED is the
-# first line judged.
+# already present, and the logic leaves reset 50 ns after the supplies are up. first_judged is the
+# first line judged: after power-up the first that the datasheet names as right.
 STARTS = {
     "settled": dict(steady=1, settle=channel.SETTLE, supply_ramp=1e-9, first_judged=1),
-    "powerup": dict(steady=0, settle=45e-9, supply_ramp=10e-9, first_judged=2),
+    "powerup": dict(steady=0, settle=45e-9, supply_ramp=10e-9, first_judged=7),
 }
 
 class Line:

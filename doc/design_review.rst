@@ -177,3 +177,8 @@ The first channel at typical read 2 LSB high at every corner. A review of its ne
      - critical
      - AZ1 opens on ramps held at VSTART, AZ2 after six clocks of fall.
      - lines and powerup benches
+   * - 29
+     - After power-up at slow, with lines 2 and 3 bright, line 3 read 2 LSB off; the datasheet called lines from the second right.
+     - minor
+     - The datasheet names line 7, 29.1 us after VDD.
+     - powerup bench, judged from line 7

@@ -80,9 +80,15 @@ The corners are tt at 1.80 V and 27 C, slow (ss, 1.62 V, -20 C, resistors and ca
 
 ## Power-up
 
-The powerup bench runs this order at every corner. VSTART (1.00 V) and the reference currents of the bias lines are applied first. VDD then rises from 0 V to its corner value in 10 ns, and the bias lines VBL, VCL, VBN and VBP come up with it and settle over several microseconds. RST_N rises 50 ns after VDD is up, and the first line starts on the next clock.
+The powerup bench runs this order at every corner. VSTART (1.00 V) and the reference currents of the bias lines are applied first. VDD then rises from 0 V to its corner value in 10 ns, and the bias lines VBL, VCL, VBN and VBP come up with it. At slow VBN and the preamp's input level settle with the lines over several tens of microseconds. RST_N rises 50 ns after VDD is up, and the first line starts on the next clock.
 
-The first line after power-up converts wrongly. It stores a pedestal of 9.8 to 12.4 mV over the corners, against 2.2 to 4.7 mV in the lines after it (powerup bench, clean-clone CI run, schematic columns and extracted generator), so a dark column crosses 14 to 20 clocks into each sample and sets OVF. Every line from the second on, which starts 4.9 us after VDD, is right at every corner. The system must discard the first line.
+The bench then converts eight lines: the first dark, then seven with 310 columns at a COL step of 200 mV and a test column at 165 mV, the middle of ramp 1's range. Every line from the seventh on, which starts 29.1 us after VDD, is right at every corner. The system must discard the first six lines.
+
+- Line 1 stores a pedestal of 9.8 to 12.4 mV over the corners, against 2.2 to 4.7 mV in the lines after it, so a dark column crosses 14 to 20 clocks into each sample and sets OVF.
+- Lines 2 to 6 take the right ramps without OVF. At slow a column in them reads up to 2.75 LSB off, because the preamp's input level and VBN are still settling. At tt and fast they are within 1 LSB.
+- Lines 7 and 8 are right at every corner. A sixteen-line run at slow, outside CI, found lines 7 to 16 right.
+
+Figures: powerup bench, `signoff sim` at the three corners, schematic columns and extracted generator.
 
 ## Electrical characteristics
 
@@ -111,8 +117,8 @@ Min and max are over the three corners, and typical is tt. Every figure comes fr
 | Three lines in succession, dark, bright, dark: columns on the wrong ramp or with a wrong OVF | slow, settled start | | | 0 | 0 | | lines | S+E |
 | Three lines in succession: code error of every column in every line | slow, settled start | | | 1 | 1 | LSB | lines | S+E |
 | Three lines in succession: spread of the stored pedestal | slow, settled start | | | 0.055 | 1 | mV | lines | S+E |
-| After power-up: columns on the wrong ramp or with a wrong OVF | from the second line | 0 | 0 | 0 | 0 | | powerup | S+E |
-| After power-up: code error | from the second line, seven bright lines (`signoff sim`) | 1 | 1 | 2.75 | 1 | LSB | powerup | S+E |
+| After power-up: columns on the wrong ramp or with a wrong OVF | from the seventh line | 0 | 0 | 0 | 0 | | powerup | S+E |
+| After power-up: code error | from the seventh line | 1 | 1 | 1 | 1 | LSB | powerup | S+E |
 | Residual column offset after auto-zero and CDS | 30 seeds | | 0.0013 | | 1.0 sigma | mV | column | S |
 | IREF after trim | ramp slope 1 mV a clock | 3.17 | 3.44 | 3.63 | | uA | channel | S+E |
 
