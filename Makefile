@@ -18,13 +18,15 @@ channel: build
 
 # CI
 # signoff run exits 0 on PASS and on OPEN, where every failure is on signoff/pending. The drawn
-# generator's configuration runs beside the channel's on two jobs. The channel's takes seven, one more than
-# the cores left, because its three line runs hold three of them for most of the run.
+# generator's configuration runs beside the channel's on two jobs. The channel's takes one job fewer than
+# the cores (seven of eight), one more than the cores left, because its line runs hold three of them for
+# most of the run. Its bench time-outs are wall time, so on fewer cores it takes fewer jobs.
+CHANNEL_JOBS := $(shell n=$$(nproc); echo $$(( n > 2 ? n - 1 : 1 )))
 test: build
 	python3 -m pytest -q tests
 	@mkdir -p build
 	signoff run -j 2 signoff/ramp_generator.toml > build/ramp_generator.signoff.log 2>&1 & generator=$$!; \
-	signoff run -j 7 signoff/channel.toml; channel=$$?; \
+	signoff run -j $(CHANNEL_JOBS) signoff/channel.toml; channel=$$?; \
 	wait $$generator; drawn=$$?; \
 	cat build/ramp_generator.signoff.log; \
 	test $$channel -eq 0 && test $$drawn -eq 0

@@ -132,6 +132,12 @@ def evaluate(waves, log, first_edge, steps, vdd):
     return results
 
 
+# RIGHT
+# A line is right where every column takes its predicted ramp and OVF and reads within 1 LSB of its
+# predicted code, as the binding row on the extracted generator reads.
+RIGHT_LSB = 1.0
+
+
 def first_right(results):
     """First line from which every line is right, None where the last is not."""
     first = None
@@ -153,12 +159,6 @@ def summary(results, first_judged):
                 pedestal_shift_mv=max(pedestals) - min(pedestals))
 
 
-# RIGHT
-# A line is right where every column takes its predicted ramp and OVF and reads within 1 LSB of its
-# predicted code, as the binding row on the extracted generator reads.
-RIGHT_LSB = 1.0
-
-
 # INPUTS
 
 def image_charges(image, table):
@@ -172,7 +172,8 @@ def image_charges(image, table):
     transfers = [bool(mv) for mv in bank]
     if not any(transfers) or any(len(c) != len(bank) for c in columns):
         raise TrimError("the image needs a lit line and one step per line for every column")
-    levels = [bank[transfers.index(True)]] + [c[transfers.index(True)] for c in columns]
+    first_lit = transfers.index(True)
+    levels = [line[first_lit] for line in (bank, *columns)]
     for level, line in zip(levels, [bank] + list(columns)):
         if list(line) != [level if lit else 0 for lit in transfers]:
             raise TrimError("a pixel holds one charge: the same step in every lit line and none elsewhere")
