@@ -170,7 +170,7 @@ The first channel at typical read 2 LSB high at every corner. A review of its ne
    * - 27
      - The channel bench took 60 to over 90 CPU-minutes a corner, because the analog clock forced a breakpoint on every edge and a failing start-up solve cost a minute a run.
      - serious
-     - The clock reaches the logic alone, from a ``d_osc`` inside XSPICE. The line decks use KLU with gmin at 1e-14, where the start-up solve converges at once. Each VSTART strap ends in 20 pF at the generator, so the bond wire no longer rings at 3.4 GHz after every reset, which had half the line's time points. The bench took 15 to 19 CPU-minutes a corner then, and takes 19.7 to 20.4 with the two-step auto-zero in the latest clean-clone CI run, over the 20 that the plan budgets at tt and slow.
+     - The clock reaches the logic alone, from a ``d_osc`` inside XSPICE. The line decks use KLU with gmin at 1e-14, where the start-up solve converges at once. Each VSTART strap ends in 20 pF at the generator, so the bond wire no longer rings at 3.4 GHz after every reset, which had half the line's time points. The bench took 15 to 19 CPU-minutes a corner then, and takes 19.7 to 24.6 with the two-step auto-zero in the last two clean-clone CI runs, over the 20 that the plan budgets.
      - CPU time printed by the channel bench for every run (``cpu_*_s``, ``cpu_total_min``); clean-clone CI time in the README
    * - 28
      - After a bright line or power-up, dark columns read OVF: floating ramp 4 stored a pedestal that followed the columns' gates.

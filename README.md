@@ -42,7 +42,7 @@ The line takes 484 clocks, and `doc/datasheet.md` (Line timing) lists its phases
 
 ## Results
 
-Figures of a `.ci/run` on a clean clone of this tree on 2026-12-25, with `../shared` beside it and an empty HOME. It took 57 minutes on 8 cores (3,431 s), past the 30 minutes that CI aims at. The run before it took 40 minutes, when the powerup bench converted three lines in 12.1 to 14.2 CPU-minutes a corner. It ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the three rows of `signoff/pending` failing and its three faults caught, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds, its layout fault caught). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient, and the dark noise ratio and the boundary steps are model figures. The flow times its own slow and fast library corners. In that run, with every core busy, the channel bench took 19.7 to 20.4 CPU-minutes a corner, the lines bench 12.1, the powerup bench 29.1 to 29.6 and the model bench 3.2 to 3.6. `doc/datasheet.md` gives the same figures as min, typical and max.
+Figures of a `.ci/run` on a clean clone of this tree on 2026-12-25, with `../shared` beside it and an empty HOME. It took 59 minutes on 8 cores (3,534 s), past the 30 minutes that CI aims at. A clean-clone run of the same benches an hour before took 57 minutes and gave the same figures, and the run before the powerup bench grew from three lines to eight took 40 minutes. It ended SIGNOFF OPEN for `signoff/channel.toml`, with exactly the three rows of `signoff/pending` failing and its three faults caught, and SIGNOFF PASS for `signoff/ramp_generator.toml` (DRC clean, LVS match, slope mismatch 0.121 to 0.190% sigma on 30 seeds, its layout fault caught). The generator is the extracted layout in every bench that holds it, and every other block is the schematic (xschem netlists with the kit's junction areas and estimated wire loads). Rows with samples ran 30 fixed seeds at tt. The noise figures are `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient, and the dark noise ratio and the boundary steps are model figures. The flow times its own slow and fast library corners. In that run, with every core busy, the channel bench took 23.1 to 24.6 CPU-minutes a corner (19.7 to 20.4 in the run an hour before), over the 20 that the plan budgets, the lines bench 14.9, the powerup bench 29.0 to 33.3 against its 40-minute time-out, and the model bench 3.5 to 3.8. `doc/datasheet.md` gives the same figures as min, typical and max.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -109,9 +109,9 @@ Each bench prints its figures as `name = number`. CPU times are of one corner an
 
 | Bench | Kind | What it measures | CPU time |
 |---|---|---|---|
-| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 19.7 to 20.4 min in the clean-clone CI run, with every core busy |
-| lines | command (`adc/lines_bench.py`, which fills the plain deck `benches/lines.sp`) | two schematic columns, the lumped 310, the generator and the logic over three lines in succession from a settled start: every column dark, then the 310 at a COL step of 200 mV and test column B at 150 mV, then dark again. Every column's ramp, OVF and code in every line against the ideal channel (`wrong_ramps`, `code_error_lsb`), and the pedestal stored in each line (`pedestal_shift_mv`) | 12.1 min at slow in the clean-clone CI run |
-| powerup | command (`adc/lines_bench.py --powerup`) | eight lines after VDD rises from 0 V in 10 ns: the first dark, then seven in which the 310 sit at a COL step of 200 mV and test column B at 165 mV, the middle of ramp 1's range. Every column's ramp, OVF and code against the ideal channel from the seventh line, the first that the datasheet names as right (`wrong_ramps`, `code_error_lsb`), each line's worst error (`error_line*_lsb`) and the first line from which every line of the run is right (`first_right_line`) | 29.1 to 29.6 min in the clean-clone CI run, with every core busy; 16.6 to 17.2 min in `signoff sim`, three corners at a time |
+| channel | command (`adc/channel_bench.py`, which fills the plain decks `benches/channel_dark.sp` and `benches/channel_line.sp` through their `inputs.spice`) | tabulates COL's step against charge, trims IREF on the channel's own load, runs a whole dark line (one dark column, the other nine as one ninefold dark column, the bright lumped column): the dark codes, the release margins, c0, every fall of every ramp and COL's drift. It then places the ten inputs on the traced falls, and ten columns, the generator, the lumped 310 and the logic (d_cosim, with a digital clock) convert one line in MS mode: each column's placement, ramp, code, ideal code, crossing fractions, trip levels and COL crosstalk, `wrong_ramps`, `code_error_lsb`, `count_margin_clocks`. It prints the CPU time of every ngspice run (`cpu_*_s`, `cpu_total_min`) | 23.1 to 24.6 min in the clean-clone CI run, with every core busy |
+| lines | command (`adc/lines_bench.py`, which fills the plain deck `benches/lines.sp`) | two schematic columns, the lumped 310, the generator and the logic over three lines in succession from a settled start: every column dark, then the 310 at a COL step of 200 mV and test column B at 150 mV, then dark again. Every column's ramp, OVF and code in every line against the ideal channel (`wrong_ramps`, `code_error_lsb`), and the pedestal stored in each line (`pedestal_shift_mv`) | 14.9 min at slow in the clean-clone CI run |
+| powerup | command (`adc/lines_bench.py --powerup`) | eight lines after VDD rises from 0 V in 10 ns: the first dark, then seven in which the 310 sit at a COL step of 200 mV and test column B at 165 mV, the middle of ramp 1's range. Every column's ramp, OVF and code against the ideal channel from the seventh line, the first that the datasheet names as right (`wrong_ramps`, `code_error_lsb`), each line's worst error (`error_line*_lsb`) and the first line from which every line of the run is right (`first_right_line`) | 29.0 to 33.3 min in the clean-clone CI run, with every core busy; 16.6 to 17.2 min in `signoff sim`, three corners at a time |
 | ramps | deck | slope and start of each ramp over a full fall, restart error after each reset, the six pairwise slope mismatches | 52 s (extracted) |
 | column | deck | one column, MS_EN low, dark: residual offset from interpolated CMP edges, analog power from the supply currents with the bias share | 31 s |
 | transfer | deck | five single-sample columns at 0 to 240 mV: crossing error against COL's step | 5.5 to 6.5 min |

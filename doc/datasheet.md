@@ -88,11 +88,11 @@ The bench then converts eight lines: the first dark, then seven with 310 columns
 - Lines 2 to 6 take the right ramps without OVF. At slow a column in them reads up to 2.75 LSB off, because the preamp's input level and VBN are still settling. At tt and fast they are within 1 LSB.
 - Lines 7 and 8 are right at every corner. A sixteen-line run at slow, outside CI, found lines 7 to 16 right.
 
-Figures: powerup bench, `signoff sim` at the three corners, schematic columns and extracted generator.
+Figures: powerup bench, schematic columns and extracted generator, in the clean-clone CI run and the same in `signoff sim` at the three corners.
 
 ## Electrical characteristics
 
-Min and max are over the three corners, and typical is tt. Every figure comes from the clean-clone CI run of this tree on 2026-12-25 (`.ci/run`, which runs `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml`), read from its run folders. An earlier clean-clone run of the same circuits gave the same figures. The source column says what was simulated:
+Min and max are over the three corners, and typical is tt. Every figure comes from the clean-clone CI run of this tree on 2026-12-25 (`.ci/run`, which runs `signoff run` on `signoff/channel.toml` and `signoff/ramp_generator.toml`), read from its run folders. An earlier clean-clone run of the same tree gave the same figures. The source column says what was simulated:
 
 - S+E: schematic follower, comparator and selector (xschem netlists with junction areas and estimated wire loads) with the extracted generator layout.
 - S: schematic blocks alone.
